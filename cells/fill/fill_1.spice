@@ -1,0 +1,3 @@
+* fill_1: one site of rails and wells
+.subckt fill_1 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,7 @@
+// Inverter, drive 1.
+module inv_1 (
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule

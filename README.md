@@ -1,0 +1,37 @@
+# orcanary
+
+orcanary is a standard-cell library for SKY130 and a Python package that tiles its cells into a timing-monitor
+macro. Each macro row launches an edge into a line of delay inverters. Every tap of the line feeds an
+error-detecting flop, and the count of flagged taps reads out slack at the typical and slow corners and under
+mismatch.
+
+The cells sit on a 3.33 um row template of our own (site `orcanary_unit`, 0.48 um wide), described in
+doc/template.rst. Each cell has a hand-written schematic, a Verilog model and a layout generator under
+cells/<family>/. The generators draw with klayout.db, and the LEF and Liberty views are written from the drawn
+layout.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from a clone of this repository:
+
+| command | what it does |
+|---|---|
+| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef) and Liberty (build/lib) |
+| `make check` | runs `make`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
+
+`make views` copies the rebuilt LEF and Liberty over the committed copies in lef/ and lib/ after a cell changes.
+CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
+
+## Tools
+
+The project needs these on the machine: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and OpenSTA, the SKY130
+kit under `$PDK_ROOT/sky130A`, and the sign-off command `signoff`. Python 3.11 or newer with venv and ssl is
+needed for the package, which takes numpy and klayout from PyPI and pytest for its tests.
+
+## Sign-off
+
+`signoff run signoff/orcanary.toml` judges what `make` has built: DRC, abutment, LVS, extraction, LEF, Liberty,
+logic and arcs against ngspice, the committed views, goals and the project's own benches. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list,
+signoff/pending, which names every figure, cell, row and fault not met or not built yet. No release is cut while
+that list holds a row.
