@@ -46,7 +46,7 @@ views: lef lib
 	cp build/lib/*.lib lib/
 
 # CHECKS
-test: $(VENV)/.installed
+test: all
 	$(PYTHON) -m pytest -q
 
 signoff: all

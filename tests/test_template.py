@@ -97,3 +97,9 @@ def test_gds_of_another_cell_fails(drawn, tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         template_check.check_folder(tmp_path)
+
+
+def test_every_built_cell_keeps_the_template(drawn):
+    built = template_check.check_folder(ROOT / "build/gds")
+    assert sorted(built) == sorted(drawn), "build/gds does not hold every cell; run make"
+    assert {name: findings for name, findings in built.items() if findings} == {}

@@ -1,0 +1,128 @@
+Design review
+=============
+
+Each row is a fault that was shown against the plan or the drawn cells, with the case that shows it. The
+"covered by" column names the test or sign-off item that must hold it, and says so where that part is not
+built yet. Rows R1 to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a
+second reading of the plan and the specification, and were not simulated. Rows T1 and T2 came from the first
+sign-off runs of the row template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - tt, T = 1.0 ns, DCLK 540 ps late, no tap late. The launch flop toggles on the capture edge, so the next
+       edge reaches taps 1 to 3 before DCLK rises and they read ERR high. The count reads 3 instead of 0.
+     - high
+     - An untapped offset of dlyinv_2 stages ahead of tap 1, with the budget condition
+       t_1 > t_close + t_hold(shadow) at tt, ss, ff and over mismatch.
+     - monitor_reading bench at the long, budget and shortest periods, three corners (monitor not built yet)
+   * - R2
+     - tt, T = 2 ns, DCLK 200 ps late. All taps read 0 at 900 ps after the capture edge but ERR is high 15 ps
+       before the next edge, because the shadow latch reopens when DCLK falls.
+     - high
+     - ERR is read only in the slice from t_d + t_xor to the earlier of T/2 + t_d and T + t_cq, at a read
+       time stated per corner. The default period puts the typical edge near tap 7.
+     - errff_window and monitor_reading benches (errff_1 not built yet)
+   * - R3
+     - CLK rises with D = 0, CLK falls, D rises and holds. The transistors give ERR high, while a model with
+       both elements sampling on CLK rising gives ERR low, so the logic check fails.
+     - high
+     - The shadow is modelled as a latch transparent while CLK is low, ERR = Q xor S, in Liberty and Verilog,
+       with D to ERR and CLK to ERR arcs.
+     - signoff logic, liberty and arcs on errff_1 (not built yet)
+   * - R4
+     - tt_mm, 200 samples, n 0.42 / p 1.0 at L = 0.25, scaled by 1, 4 and 16. The VM slope is -0.76, outside
+       -0.65 to -0.35, because the kit's geometry factor on the nfet mismatch falls with size.
+     - high
+     - dlyinv_2 is drawn where the kit's formula predicts a slope at least three standard errors inside the
+       band (about n 0.84/0.5), with 300 samples per area. Its area is recorded, not bounded.
+     - mismatch spec rows and a unit test of the formula (dlyinv_2 not built yet)
+   * - R5
+     - The plan expected -0.5 for the VM slope and +0.5 for the absolute delay sigma. Probes gave -0.76 and
+       -0.18, the latter because the fixed tap load dominates a small stage.
+     - medium
+     - The expected slope is the kit formula's. The absolute delay slope is reported, not bounded.
+     - the study's report (not built yet)
+   * - R6
+     - A mismatch study written as a deck is refused, because a deck simulates one sample and signoff drops
+       its own .lib lines, so no mismatch would be drawn.
+     - medium
+     - A command bench that loads the _mm section for the corner's process in place of the plain header and
+       exits non-zero when a sample fails.
+     - mismatch spec rows in signoff run (not built yet)
+   * - R7
+     - A shadow latch on an inverted clock still gives a clean ERR interval, from -25 to 2045 ps, so every
+       edge row passes.
+     - high
+     - A row holds the window to the value stated in the cell's datasheet within 10 %, with edges searched
+       within 40 ps of the stated ones and the search bound printed when no edge is found.
+     - fault shadow_clock_inverted against errff_window_stated (errff_1 not built yet)
+   * - R8
+     - A fault run that ends in an error, such as the study exiting non-zero or a failing build, counts as no
+       catch.
+     - medium
+     - The mismatch and length-matching faults are command entries with ``says``, and the benches print
+       failing figures instead of erroring.
+     - signoff faults (faults not added yet)
+   * - R9
+     - Characterising errff_1 alone took 27 minutes and a 200-sample window Monte Carlo 200 CPU minutes, so
+       CI on 2 cores came to about 150 minutes.
+     - high
+     - The budget is kept in CPU minutes (96). Each simulation loads the models once and loops inside, edge
+       searches start at the stated values, and Monte Carlo samples share one netlist.
+     - doc/ci.rst, measured at every issue on all cores and on 2
+   * - R10
+     - 63 samples at tt moved the tap-4 arrival by a sigma of 6.7 ps against taps of 89 to 104 ps. The count
+       moved in about 6 % of samples, by one tap at most.
+     - medium
+     - The weekly reading bisects, per sample, the period at which a chosen tap's ERR flips, to 1 ps.
+     - test of ``orcanary margin`` against a hand calculation (not built yet)
+   * - R11
+     - At T = 1.24 ns the ss corner moves a mid-ruler edge about 3.9 taps toward tap 1, off the ruler from
+       tap 4.
+     - medium
+     - The typical edge sits near tap 7.
+     - monitor_reading bench at ss (monitor not built yet)
+   * - R12
+     - The high-speed technology LEF lies only in the flow's platform folder, not under $PDK_ROOT.
+     - low
+     - The platform uses the kit's sky130_fd_sc_hd__nom.tlef with our site and tracks.
+     - signoff routed (block not built yet)
+   * - W1
+     - Setup of 40 ps for rising D and 90 ps for falling D, with the bench driving rising D only. The stated
+       window opens at -40 ps and every row passes, yet a falling D at -50 ps still asserts ERR. In the
+       monitor, neighbouring taps see opposite edges and each tap alternates every cycle, so half of all
+       detections use the window that was never measured.
+     - high
+     - The errff_window bench and the study's window run both D directions. The datasheet states the edges
+       per direction, and each row takes the worse of the two.
+     - errff_window rows and mismatch_worst_window; the rule stands in their pending rows (not built yet)
+   * - W2
+     - An output parasitic counted twice in inv_4's extracted netlist shifts the datasheet figure and its
+       cross-check alike, because both run on signoff's extracted netlist. The difference row reads zero and
+       the independent check never takes place.
+     - medium
+     - The cross-check bench runs on the hand-written schematic in cells/, with tolerances that allow for the
+       layout's parasitics and still catch a factor of 2 or a swapped edge.
+     - datasheet rows; the rule stands in their pending rows (not built yet)
+   * - T1
+     - tap_1 with its swapped implants drawn up to y = 1.66, placed between logic cells. The neighbour's nsdm
+       (below 1.66) and the tap's nsdm (above 1.66) meet corner to corner at the cell edge, and likewise
+       psdm, so the kit's deck reported nsdm.1, nsdm.2, psdm.1 and psdm.2 in every row with a tap.
+     - high
+     - The swapped implants stop 0.40 um short of 1.66 (doc/template.rst). The logic cells' implant edges are
+       unchanged.
+     - signoff drc and abutment on tap_1, inv_1 and fill_1
+   * - T2
+     - Two tap_1 cells side by side, with taps 0.22 um wide centred in the site, leave 0.26 um between taps,
+       under difftap.3 (0.27 um).
+     - medium
+     - The taps are 0.20 um wide.
+     - signoff abutment
