@@ -99,7 +99,9 @@ sign-off runs of the row template.
      - Setup of 40 ps for rising D and 90 ps for falling D, with the bench driving rising D only. The stated
        window opens at -40 ps and every row passes, yet a falling D at -50 ps still asserts ERR. In the
        monitor, neighbouring taps see opposite edges and each tap alternates every cycle, so half of all
-       detections use the window that was never measured.
+       detections use the window that was never measured. The case is real in kind: the kit's Liberty for
+       dfxtp_1 at tt (read, not simulated) gives a setup of 36 ps for rising D and 64 ps for falling D at a
+       0.5 ns clock slew and a 0.01 ns data slew.
      - high
      - The errff_window bench and the study's window run both D directions. The datasheet states the edges
        per direction, and each row takes the worse of the two.

@@ -22,7 +22,8 @@ def build_lef(args):
     lef.write_site(Path(args.out, "site.lef"))
     for path in gds:
         target = Path(args.out, path.stem + ".lef")
-        lef.write_cell(path, target)
+        verilog = sorted(Path(args.root, "cells").glob(f"*/{path.stem}.v"))
+        lef.write_cell(path, target, verilog[0] if verilog else None)
         print(f"{path.stem}: {target}")
 
 
@@ -47,6 +48,7 @@ def main(argv=None):
 
     lef = commands.add_parser("lef", help="write LEF abstracts of built GDS")
     lef.add_argument("cells", nargs="*")
+    lef.add_argument("--root", default=".")
     lef.add_argument("--gds", default="build/gds")
     lef.add_argument("--out", default="build/lef")
     lef.set_defaults(run=build_lef)

@@ -150,9 +150,6 @@ def header(source):
 
 def write_cell(gds, target, verilog=None):
     gds = Path(gds)
-    if verilog is None:
-        found = sorted(Path("cells").glob(f"*/{gds.stem}.v"))
-        verilog = found[0] if found else None
     lines = header(gds.as_posix()) + abstract(gds, verilog) + ["", "END LIBRARY"]
     Path(target).write_text("\n".join(lines) + "\n")
 
