@@ -1,7 +1,7 @@
 Cells
 =====
 
-Each cell has a hand-written schematic (``cells/<family>/<cell>.spice``), a Verilog model and a layout generator
+Each cell has a schematic written as source (``cells/<family>/<cell>.spice``), a Verilog model and a layout generator
 (``cells/<family>/layout.py``) that draws every drive of its family with klayout.db. The schematic is never
 derived from the layout, and LVS holds the two together.
 

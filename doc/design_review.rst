@@ -111,7 +111,7 @@ sign-off runs of the row template.
        cross-check alike, because both run on signoff's extracted netlist. The difference row reads zero and
        the independent check never takes place.
      - medium
-     - The cross-check bench runs on the hand-written schematic in cells/, with tolerances that allow for the
+     - The cross-check bench runs on the schematic in cells/, with tolerances that allow for the
        layout's parasitics and still catch a factor of 2 or a swapped edge.
      - datasheet rows; the rule stands in their pending rows (not built yet)
    * - T1

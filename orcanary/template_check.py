@@ -7,7 +7,6 @@ from orcanary import template as t
 from orcanary.layout import DBU, LAYERS, nm
 
 ALLOWED_LAYERS = set(LAYERS.values())
-SIGNAL_LABEL_LAYERS = ("li1.label",)
 VIA_CLEARANCE = 0.085 + 0.14  # half an mcon pad plus met1 spacing
 
 

@@ -6,7 +6,7 @@ error-detecting flop, and the count of flagged taps reads out slack at the typic
 mismatch.
 
 The cells sit on a 3.33 um row template of our own (site `orcanary_unit`, 0.48 um wide), described in
-doc/template.rst. Each cell has a hand-written schematic, a Verilog model and a layout generator under
+doc/template.rst. Each cell has a SPICE schematic written as source, a Verilog model and a layout generator under
 cells/<family>/. The generators draw with klayout.db, and the LEF and Liberty views are written from the drawn
 layout.
 
