@@ -76,7 +76,7 @@ def check(gds):
             if not (db.Region(box(0, y - half, right, y + half)) - drawn).is_empty():
                 findings.add(f"{key} rail", f"{net} does not fill {rail_width} um on y = {y} across the cell")
             # Straps may leave the rail, but a sliver across the whole width means a wider rail.
-            for sliver in (box(0, y + half, right, y + half + 0.005), box(0, y - half - 0.005, right, y - half)):
+            for sliver in (box(0, y + half, right, y + half + 0.001), box(0, y - half - 0.001, right, y - half)):
                 if (db.Region(sliver) - drawn).is_empty():
                     findings.add(f"{key} rail", f"{net} is wider than {rail_width} um on y = {y}")
         mcon = layer("mcon")
