@@ -50,7 +50,7 @@ def check(gds):
     # LAYERS
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if (info.layer, info.datatype) not in ALLOWED_LAYERS and not cell.bbox_per_layer(index).empty():
+        if (info.layer, info.datatype) not in ALLOWED_LAYERS and not cell.shapes(index).is_empty():
             findings.add("layers", f"{info.layer}/{info.datatype} is not a layer of the template")
 
     # BOUNDARY

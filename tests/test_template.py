@@ -20,6 +20,9 @@ def apply(layout, cell, edit):
     shapes = cell.shapes(layer_index(layout, edit["layer"]))
     if edit["op"] == "add":
         shapes.insert(db.Box(*[nm(v) for v in edit["box"]]))
+    elif edit["op"] == "text":
+        x, y = edit["at"]
+        shapes.insert(db.Text(edit["text"], db.Trans(nm(x), nm(y))))
     elif edit["op"] == "move":
         at, by, edge = nm(edit["at"]), nm(edit["by"]), edit["edge"]
         moved = 0

@@ -1,5 +1,5 @@
 # Each case edits a copy of a freshly drawn cell just past one limit of the row template.
-# Edits: move (every box on a layer with the given edge at `at`, by `by` um), add (a box), unlabel, relabel.
+# Edits: move (every box on a layer with the given edge at `at`, by `by` um), add (a box), text, unlabel, relabel.
 
 [[case]]
 name = "VGND met1 rail 5 nm narrow"
@@ -120,6 +120,12 @@ name = "layer outside the template"
 cell = "inv_1"
 finding = "layers"
 edits = [{op = "add", layer = "78/44", box = [0.3, 1.9, 1.1, 3.1]}]
+
+[[case]]
+name = "label alone on a layer outside the template"
+cell = "fill_1"
+finding = "layers"
+edits = [{op = "text", layer = "83/44", text = "fill_1", at = [0.0, 0.0]}]
 
 [[case]]
 name = "VPB label missing"
