@@ -22,8 +22,7 @@ def build_lef(args):
     lef.write_site(Path(args.out, "site.lef"))
     for path in gds:
         target = Path(args.out, path.stem + ".lef")
-        verilog = sorted(Path(args.root, "cells").glob(f"*/{path.stem}.v"))
-        lef.write_cell(path, target, verilog[0] if verilog else None)
+        lef.write_cell(path, target, layout.model(args.root, path.stem))
         print(f"{path.stem}: {target}")
 
 

@@ -134,6 +134,12 @@ def families(root):
     return modules
 
 
+def model(root, name):
+    """The cell's Verilog model under cells/, or None for a cell that has none."""
+    found = sorted(Path(root, "cells").glob(f"*/{name}.v"))
+    return found[0] if found else None
+
+
 def draw_all(root, names=None):
     cells = {}
     for module in families(root).values():
