@@ -6,9 +6,10 @@ import pytest
 
 from conftest import ROOT
 from orcanary import template_check
-from orcanary.layout import LAYERS, nm
+from orcanary.layout import LAYERS, families, nm
 
 CASES = tomllib.loads((ROOT / "tests/cases/template_limits.toml").read_text())["case"]
+CELLS = sorted(name for module in families(ROOT).values() for name in module.CELLS)
 
 
 def layer_index(layout, name):
@@ -59,7 +60,7 @@ def edited_copy(source, case, folder):
     return target
 
 
-@pytest.mark.parametrize("name", ["inv_1", "tap_1", "fill_1"])
+@pytest.mark.parametrize("name", CELLS)
 def test_drawn_cells_keep_the_template(drawn, name):
     assert template_check.check(drawn[name]) == []
 
