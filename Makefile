@@ -6,10 +6,11 @@ PYTHON := $(VENV)/bin/python
 ORCANARY := $(VENV)/bin/orcanary
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef lib views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog views test signoff check clean
 
-all: cells mag lef lib
+all: cells mag lef lib verilog
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -36,14 +37,30 @@ lef: cells
 	rm -rf build/lef
 	$(ORCANARY) lef --gds build/gds --out build/lef
 
-lib: cells
+# CHARACTERISATION
+# Cells are simulated on the netlist that signoff extracts, which is also the one its arcs check simulates.
+extract: cells
+	rm -rf build/extracted
+	signoff extract signoff/orcanary.toml $(CELLS) -j $(JOBS)
+
+char: extract
+	rm -rf build/char
+	$(ORCANARY) characterise --netlists build/extracted --out build/char --jobs $(JOBS)
+
+lib: char
 	rm -rf build/lib
-	$(ORCANARY) liberty --gds build/gds --out build/lib
+	$(ORCANARY) liberty --gds build/gds --measured build/char --out build/lib
+
+# Specify delays come from the typical corner's tables.
+verilog: lib
+	rm -rf build/verilog
+	$(ORCANARY) verilog --liberty build/lib/orcanary__tt.lib --out build/verilog
 
 # Copies the rebuilt views over the committed ones after a change to a cell.
-views: lef lib
+views: lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	mkdir -p verilog && cp build/verilog/*.v verilog/
 
 # CHECKS
 test: all

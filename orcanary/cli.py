@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -31,8 +32,38 @@ def build_liberty(args):
 
     for corner in args.corners:
         target = Path(args.out, f"orcanary__{corner}.lib")
-        liberty.write(args.root, corner, Path(args.gds), target)
+        liberty.write(args.root, corner, Path(args.gds), target, Path(args.measured))
         print(f"{corner}: {target}")
+
+
+def build_verilog(args):
+    from orcanary import verilog
+
+    names = args.cells or sorted(name for module in layout.families(args.root).values() for name in module.CELLS)
+    sources = []
+    for name in names:
+        source = layout.model(args.root, name)
+        if source is None:
+            raise FileNotFoundError(f"{name} has no Verilog model under cells/")
+        sources.append(source)
+    for target in verilog.write_all(sources, Path(args.liberty), Path(args.out)):
+        print(f"{target.stem}: {target}")
+
+
+def run_characterise(args):
+    from orcanary import characterise, library
+
+    for corner in args.corners:
+        library.corner(args.root, corner)
+    cells = args.cells or characterise.logic_cells(args.root)
+    failures = characterise.run_all(args.root, cells, args.corners, args.netlists, args.out, args.jobs)
+    for failure in failures:
+        print(f"orcanary characterise: {failure}", file=sys.stderr)
+    if failures:
+        raise RuntimeError(f"{len(failures)} of {len(cells) * len(args.corners)} runs failed")
+    for corner in args.corners:
+        for cell in cells:
+            print(f"{cell} at {corner}: {Path(args.out, corner, cell + '.json')}")
 
 
 def main(argv=None):
@@ -56,13 +87,30 @@ def main(argv=None):
     lib.add_argument("--root", default=".")
     lib.add_argument("--corners", nargs="+", default=["tt", "ss"])
     lib.add_argument("--gds", default="build/gds")
+    lib.add_argument("--measured", default="build/char", help="characterisation results")
     lib.add_argument("--out", default="build/lib")
     lib.set_defaults(run=build_liberty)
+
+    models = commands.add_parser("verilog", help="write Verilog models with specify delays from Liberty")
+    models.add_argument("cells", nargs="*")
+    models.add_argument("--root", default=".")
+    models.add_argument("--liberty", default="build/lib/orcanary__tt.lib")
+    models.add_argument("--out", default="build/verilog")
+    models.set_defaults(run=build_verilog)
+
+    char = commands.add_parser("characterise", help="simulate extracted cells for their Liberty tables")
+    char.add_argument("cells", nargs="*", help="default: every drawn cell with a logic function")
+    char.add_argument("--root", default=".")
+    char.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    char.add_argument("--netlists", default="build/extracted", help="where signoff extract wrote the netlists")
+    char.add_argument("--out", default="build/char")
+    char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    char.set_defaults(run=run_characterise)
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"orcanary {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

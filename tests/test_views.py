@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from conftest import ROOT
@@ -23,17 +25,20 @@ def test_lef_refuses_a_port_without_label(drawn, tmp_path):
 
 
 def test_liberty_takes_corners_from_the_limits(drawn, tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(drawn["tap_1"], gds)
     target = tmp_path / "orcanary__ss.lib"
-    liberty.write(ROOT, "ss", drawn["inv_1"].parent, target)
+    liberty.write(ROOT, "ss", gds, target, tmp_path / "char")
     text = target.read_text()
     assert 'operating_conditions ("ss_100C_1v60")' in text
     assert "nom_voltage : 1.60;" in text
-    assert 'function : "!A";' in text
+    assert 'cell ("tap_1")' in text
 
 
 def test_liberty_refuses_an_unknown_corner(drawn, tmp_path):
     with pytest.raises(KeyError, match="nokit"):
-        liberty.write(ROOT, "nokit", drawn["inv_1"].parent, tmp_path / "x.lib")
+        liberty.write(ROOT, "nokit", drawn["inv_1"].parent, tmp_path / "x.lib", tmp_path / "char")
 
 
 def test_cli_reports_missing_gds_and_writes_nothing(tmp_path, capsys):

@@ -1,0 +1,134 @@
+import json
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from orcanary import layout, lef, library
+from orcanary.characterise import bench, function
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
+
+def logic_cells(root):
+    """Drawn cells that have a logic function, in name order."""
+    drawn = {name for module in layout.families(root).values() for name in module.CELLS}
+    return sorted(drawn & set(library.FUNCTIONS))
+
+
+def plan(root, cell, corner, netlist):
+    verilog = layout.model(root, cell)
+    if verilog is None:
+        raise FileNotFoundError(f"{cell} has no Verilog model under cells/")
+    if cell not in library.FUNCTIONS:
+        raise KeyError(f"{cell} has no logic function to characterise")
+    return bench.Plan(cell, corner, netlist, lef.directions(verilog), library.FUNCTIONS[cell])
+
+
+def tables(run_plan, leak, points, number, arc):
+    """The six Liberty tables of one arc in one side state, in ns and pJ."""
+    vdd = run_plan.vdd
+    side = run_plan.runs[number][1]
+    positive = arc["sense"] == "positive_unate"
+    result = {}
+    for edge in ("rise", "fall"):
+        out_edge = edge if positive else ("fall" if edge == "rise" else "rise")
+        after = run_plan.states.index({**side, arc["pin"]: 1 if edge == "rise" else 0})
+        rail = vdd if out_edge == "rise" else 0.0
+        delay, slew, energy = [], [], []
+        for i, slew_ns in enumerate(run_plan.slews):
+            delay.append([])
+            slew.append([])
+            energy.append([])
+            for j, load in enumerate(run_plan.loads):
+                point = points[(number, i, j)][edge]
+                if abs(point["final"] - rail) > bench.SETTLED * vdd:
+                    raise ValueError(
+                        f"{run_plan.cell}: {arc['output']} did not settle after {arc['pin']} {edge} "
+                        f"at slew {slew_ns} ns, load {load} pF ({point['final']:.3f} V)")
+                window = bench.half_period_ns(slew_ns, load) * 1e-9
+                supplied = -(point["supply"] + point["body"]) * vdd
+                internal = supplied - leak[after] * window - (load * 1e-12 * vdd * vdd if out_edge == "rise" else 0)
+                delay[-1].append(point["delay"] * 1e9)
+                slew[-1].append(point["slew"] * 1e9)
+                energy[-1].append(internal * 1e12)
+        result[f"cell_{out_edge}"] = delay
+        result[f"{out_edge}_transition"] = slew
+        result[f"{out_edge}_power"] = energy
+    return result
+
+
+def capacitance(run_plan, points, number):
+    i, j = run_plan.middle
+    point = points[(number, i, j)]
+    return {"rise": -point["rise"]["charge"] / run_plan.vdd * 1e12,
+            "fall": point["fall"]["charge"] / run_plan.vdd * 1e12}
+
+
+def results(run_plan, leak, points):
+    """Everything the Liberty writer needs for one cell at one corner."""
+    arcs = []
+    pins = {pin: {"rise": 0.0, "fall": 0.0} for pin in run_plan.inputs}
+    for arc in run_plan.arcs:
+        numbers = [n for n, (each, _) in enumerate(run_plan.runs) if each is arc]
+        per_side = [tables(run_plan, leak, points, n, arc) for n in numbers]
+        entry = {key: arc[key] for key in ("output", "pin", "sense")}
+        if not arc["unate"]:
+            entry["when"] = "|".join(f"({function.when(side)})" if len(arc["sides"]) > 1 else function.when(side)
+                                     for side in arc["sides"])
+        for name in TABLES:
+            entry[name] = function.slowest([each[name] for each in per_side])
+        arcs.append(entry)
+        for n in numbers:
+            for edge, value in capacitance(run_plan, points, n).items():
+                pins[arc["pin"]][edge] = max(pins[arc["pin"]][edge], value)
+    return {
+        "cell": run_plan.cell,
+        "corner": run_plan.corner["name"],
+        "netlist": run_plan.netlist.as_posix(),
+        "slews_ns": run_plan.slews,
+        "loads_pf": run_plan.loads,
+        "capacitance_pf": pins,
+        "leakage_nw": [{"when": function.when(state), "value": leak[n] * 1e9}
+                       for n, state in enumerate(run_plan.states)],
+        "arcs": arcs,
+    }
+
+
+def characterise(root, cell, corner_name, netlist, folder):
+    run_plan = plan(root, cell, library.corner(root, corner_name), netlist)
+    output = bench.run(run_plan.deck(), folder)
+    leak, points = run_plan.read(output)
+    return results(run_plan, leak, points)
+
+
+def job(arguments):
+    root, cell, corner, netlist, out = arguments
+    folder = Path(out, corner, cell)
+    try:
+        data = characterise(root, cell, corner, netlist, folder)
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
+        return f"{cell} at {corner}: {error}"
+    Path(out, corner, f"{cell}.json").write_text(json.dumps(data, indent=1) + "\n")
+    return None
+
+
+def run_all(root, cells, corners, netlists, out, jobs):
+    """Characterises every cell at every corner, one ngspice session per worker. Returns the failures."""
+    work = [(str(root), cell, corner, str(Path(netlists, f"{cell}.spice")), str(out))
+            for corner in corners for cell in cells]
+    for corner in corners:
+        Path(out, corner).mkdir(parents=True, exist_ok=True)
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return [failure for failure in pool.map(job, work) if failure]
+
+
+def load(folder, corner, cell):
+    path = Path(folder, corner, f"{cell}.json")
+    if not path.is_file():
+        raise FileNotFoundError(f"no characterisation of {cell} at {corner} in {path}; run make lib")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not readable ({error})") from None
+    if data.get("cell") != cell or data.get("corner") != corner:
+        raise ValueError(f"{path}: holds {data.get('cell')} at {data.get('corner')}")
+    return data
