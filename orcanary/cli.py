@@ -63,7 +63,8 @@ def run_characterise(args):
         raise RuntimeError(f"{len(failures)} of {len(cells) * len(args.corners)} runs failed")
     for corner in args.corners:
         for cell in cells:
-            print(f"{cell} at {corner}: {Path(args.out, corner, cell + '.json')}")
+            data = characterise.load(args.out, corner, cell)
+            print(f"{cell} at {corner}: {Path(args.out, corner, cell + '.json')}, ngspice {data['ngspice_cpu_s']} CPU s")
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 import json
+import resource
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -103,10 +104,13 @@ def characterise(root, cell, corner_name, netlist, folder):
 def job(arguments):
     root, cell, corner, netlist, out = arguments
     folder = Path(out, corner, cell)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         data = characterise(root, cell, corner, netlist, folder)
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         return f"{cell} at {corner}: {error}"
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data["ngspice_cpu_s"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1)
     Path(out, corner, f"{cell}.json").write_text(json.dumps(data, indent=1) + "\n")
     return None
 

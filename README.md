@@ -7,8 +7,9 @@ mismatch.
 
 The cells sit on a 3.33 um row template of our own (site `orcanary_unit`, 0.48 um wide), described in
 doc/template.rst. Each cell has a SPICE schematic written as source, a Verilog model and a layout generator under
-cells/<family>/. The generators draw with klayout.db, and the LEF and Liberty views are written from the drawn
-layout.
+cells/<family>/. The generators draw with klayout.db, and the LEF view is written from the drawn layout. Liberty
+comes from our own characteriser, which runs ngspice on the netlist that `signoff extract` writes
+(doc/characterisation.rst), and the Verilog models in verilog/ take their `specify` delays from it.
 
 ## Set-up and use
 
@@ -16,10 +17,11 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef) and Liberty (build/lib) |
+| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib) and Verilog models (build/verilog) |
 | `make check` | runs `make`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
 
-`make views` copies the rebuilt LEF and Liberty over the committed copies in lef/ and lib/ after a cell changes.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed copies in lef/, lib/ and verilog/ after
+a cell changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
 CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
 
 ## Tools
