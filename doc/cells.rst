@@ -23,6 +23,12 @@ Drawn cells
      - 1.44 x 3.33
      - 4.7952
      - inv_1, 3.7536
+   * - dlyinv_2
+     - Y = !A, long channel
+     - nfet 0.95/0.5, pfet 2 x 1.16/0.5
+     - 2.40 x 3.33
+     - 7.992
+     - clkinvlp_2, 5.0048 (area), no cell for delay (see below)
    * - tap_1
      - ties nwell to VPWR and substrate to VGND
      - none
@@ -38,7 +44,12 @@ Drawn cells
 
 The areas are those that ``signoff run signoff/orcanary.toml`` reported from LVS. The kit's figures are its LEF
 sizes. Our cells are taller than the kit's (3.33 um against 2.72 um), so a cell of the same width has 22 % more
-area. inv_1 meets its locked area goal of 4.7952 um2 exactly.
+area. inv_1 meets its locked area goal of 4.7952 um2 exactly. dlyinv_2 has no area bound, because the mismatch
+sizing below sets its size.
+
+The architecture names clkinvlp_2 as the kit cell nearest to dlyinv_2 in area and clkdlyinv3sd1_1 in delay. The
+kit's sky130_fd_sc_hd on this machine has no clkdlyinv3sd1_1 (its LEF, Liberty and GDS hold no cell of that
+name), so dlyinv_2 has no kit cell for delay yet.
 
 inv_1 uses the same widths as the kit's inv_1, but its pfet is the standard-threshold ``pfet_01v8``, because the
 template allows no other device. We expect it to be faster and leakier than the kit's cell, which
@@ -51,3 +62,239 @@ The gate runs vertically at x = 0.72. The input contact sits on a poly pad to th
 (0.40, 1.50), between the two diffusions, and the A pin on li1 covers the track points (0.24, 1.295) and
 (0.24, 1.665). The output strap on li1 joins both drains and covers the x = 1.20 column. Sources reach the li1
 rails directly. No met1 is used outside the rails, so every track point of both pins is free for a via.
+
+Layout of dlyinv_2
+------------------
+
+The pfet is folded into two fingers of 1.16 um on either side of a shared drain at x = 1.20, with its sources at
+x = 0.41 and 1.99. The nfet is one finger of 0.95 um under the right gate only, with its drain at x = 1.20 and its
+source at x = 1.99, which leaves the lower left of the cell free. The two gates are joined by a poly band between
+the diffusions, and the input contact sits on a poly pad at (0.40, 1.51), 0.245 um below the pfet diffusion
+(Magic's licon.9 with psdm.5a asks 0.235 um). The A pin on li1 covers the track points of x = 0.24 from
+y = 0.555 to 1.665, and the Y strip on li1 joins both drains along the x = 1.20 column. No met1 is used outside
+the rails. The cell is five sites wide.
+
+Sizing of dlyinv_2
+------------------
+
+dlyinv_2 is the ruler stage of the monitor, and the specification asks that the slope of log sigma(VM) against
+log gate area lies between -0.65 and -0.35 when the stage is scaled by 1, 2 and 4 in W and L. The area law of the
+inverter chapter (The CMOS Bench, Chapter 11, section 06, Pelgrom's law on a MOS bench) predicts -0.5. The kit
+departs from it, so we sized the stage with the kit's own mismatch model. ``orcanary/study/prediction.py`` computes
+the prediction, and its tests hold the constants and the factor to the kit's model files.
+
+The kit's threshold mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each device draws a threshold offset with
+
+   sigma(Vt) = A / sqrt(W L) x F(W, L), with W and L in um,
+
+where A is ``sw_mm_vth0`` of the kit's ``models_global.spice``. For ``nfet_01v8`` the ``delvto`` line of
+``models_fet.spice`` multiplies the offset by a geometry factor. The ``pfet_01v8`` offset is added outside its
+factor, so F = 1 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - A (mV um)
+     - F(W, L)
+   * - sky130_fd_pr__nfet_01v8
+     - 3.356
+     - (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999)
+   * - sky130_fd_pr__pfet_01v8
+     - 5.856
+     - 1
+
+F is 2.96 at 0.42/0.25, 1.59 at 0.84/0.5 and 1.21 at 1.68/1.0, and it tends to 0.956 for very large devices. It
+acts on each device as drawn. Parallel fingers average their offsets, so n fingers of width W/n give
+sigma(Vt) = A / sqrt(W L) x F(W/n, L), which is larger than a single finger of width W. The pfet can be folded
+freely for that reason, while the nfet is kept to one finger.
+
+The two thresholds are independent, so
+
+   sigma(VM)^2 = (dVM/dVtn x sigma(Vtn))^2 + (dVM/d|Vtp| x sigma(Vtp))^2,
+
+and the predicted slope is the least-squares fit of ln sigma(VM) against ln area over the three scales. With 300
+samples per area the log of each measured sigma has a standard error of about 1/sqrt(2(N - 1)), and the fitted
+slope over areas of 1, 4 and 16 then has a standard error of 0.0209. Three standard errors inside the band is
+therefore a predicted slope between -0.587 and -0.413.
+
+Sensitivities
+~~~~~~~~~~~~~
+
+The sensitivities come from one ngspice session at tt (1.80 V, 25 C) with the kit's combined models. Every copy
+of the inverter has its gate tied to its drain, so its operating point is VM itself. A voltage source in series
+with one device's gate shifts that device's gate drive exactly as a threshold shift of the opposite sign would
+(the sources sit on the rails, so there is no body effect). Each copy carries one of five offsets (none, +5 mV
+and -5 mV on the nfet gate, +5 mV and -5 mV on the pfet gate), and the central difference gives dVM/dVtn and
+dVM/d|Vtp|. All copies of all candidates and scales share one netlist and one model load. The devices are those
+of the schematic, scaled, with the pfet in its fingers. At the chosen size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - scale
+     - area (um2)
+     - VM (V)
+     - dVM/dVtn
+     - dVM/d|Vtp|
+     - sigma(VM) (mV)
+   * - 1
+     - 1.635
+     - 0.745
+     - 0.541
+     - -0.450
+     - 4.72
+   * - 2
+     - 6.540
+     - 0.692
+     - 0.542
+     - -0.453
+     - 1.99
+   * - 4
+     - 26.160
+     - 0.662
+     - 0.556
+     - -0.440
+     - 0.93
+
+VM sits well below mid-rail and falls with L, so the nfet, which carries the geometry factor, weighs slightly more
+than the pfet.
+
+Predicted slopes
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet W/L
+     - pfet W/L
+     - sigma(Vtn), sigma(Vtp) at 1x (mV)
+     - predicted slope
+     - standard errors inside the band
+   * - 0.42/0.25
+     - 1.0/0.25
+     - 30.67, 11.71
+     - -0.757
+     - -5.1 (outside)
+   * - 0.84/0.25
+     - 2 x 1.0/0.25
+     - 14.54, 8.28
+     - -0.644
+     - 0.3
+   * - 0.84/0.5
+     - 2.0/0.5
+     - 8.25, 5.86
+     - -0.591
+     - 2.8
+   * - 0.84/0.5
+     - 2 x 1.16/0.5
+     - 8.25, 5.44
+     - -0.594
+     - 2.7
+   * - 1.0/0.5
+     - 2.0/0.5
+     - 7.15, 5.86
+     - -0.578
+     - 3.5
+   * - 0.95/0.5
+     - 2.0/0.5
+     - 7.45, 5.86
+     - -0.581
+     - 3.3
+   * - 0.95/0.5
+     - 3 x 1.16/0.5
+     - 7.45, 4.44
+     - -0.586
+     - 3.1
+   * - 2 x 0.475/0.5
+     - 2 x 1.16/0.5
+     - 9.97, 5.44
+     - -0.651
+     - -0.1 (outside)
+   * - **0.95/0.5**
+     - **2 x 1.16/0.5**
+     - **7.45, 5.44**
+     - **-0.584**
+     - **3.2**
+
+The figures at 0.42/0.25 (17.6, 5.2 and 2.2 mV, slope -0.757) agree with the Monte Carlo probe of design review
+R4 (17.6, 4.8 and 2.2 mV, slope -0.76), and a test holds them there. The plan quotes -0.58 at 0.84/0.5 and -0.57 at
+1.0/0.5. Our figures are about 0.01 steeper (-0.591 and -0.578), because the plan's figures follow from equal
+sensitivities of 0.5 on both devices (-0.582 and -0.565), while the measured nfet sensitivity is about 0.54 against
+0.45 for the pfet. At 0.84/0.5 that leaves 2.8 standard errors, short of the three that R4 asks for, and 1.0/0.5
+cannot be drawn as one finger, because the nfet region holds at most 0.95 um. The last candidate but one shows
+why the nfet stays one finger: the same 0.95 um folded into two fingers leaves the band.
+
+Chosen size
+~~~~~~~~~~~
+
+dlyinv_2 has an nfet of 0.95/0.5 in one finger, the full height of the nfet region, and a pfet of 2 x 1.16/0.5,
+the full height of the pfet region in two fingers. Its predicted VM slope is -0.584, 3.2 standard errors inside
+the band. That margin is thin, and the mismatch study's fitted slope decides.
+
+Scratch probes at tt_mm, not kept in the repository, support the prediction at this size:
+
+- Diode-connected devices at 1 uA, 300 per group, gave sigma(Vgs) of 7.38 and 1.25 mV for the nfet at 1x and 4x
+  and 5.38 and 1.41 mV for the pfet, against 7.45, 1.29, 5.44 and 1.36 mV from the formula.
+- A threshold shift through ``delvto`` (the kit's ``sw_vth0`` of the nfet set to 5 mV) moved VM by 0.536 and
+  0.558 times the shift at 1x and 4x, against 0.541 and 0.556 from the gate offsets.
+- Three Monte Carlo runs of 300 self-biased copies per area in one operating point (seeds 7, 11 and 13) fitted
+  VM slopes of -0.535, -0.550 and -0.606, a mean of -0.564 against the predicted -0.584. Their spread of 0.037
+  is larger than the standard error of 0.021, which three runs can neither confirm nor rule out.
+
+We aimed the pfet at a balanced stage, because neighbouring taps of the ruler see opposite edges. Neither a
+mid-rail VM nor a balanced stage can be reached at L = 0.5 um. VM rose only from 0.743 V to 0.782 V as the pfet
+grew from two fingers of 1.0 um to five of 1.16 um (prediction runs at tt), because the pfet's threshold keeps VM
+below ``VDD - |Vtp|``. A scratch probe on the schematic, not kept in the repository (four-stage chains with an nfet of
+0.95/0.5 and the tap load below, at tt), gave a rise delay that fell from 240 ps at two fingers of 1.16 um to
+228 ps at three and stopped there, while the fall delay grew from 153 ps to 172 ps at four fingers, because the
+wider pfet loads the previous stage. Two full-height fingers keep the cell at five sites, and a third finger would
+buy about 5 % of rise delay for two more sites.
+
+Tap delay
+~~~~~~~~~
+
+``benches/dlyinv_chain.sp`` is a chain of four dlyinv_2 on the extracted netlist, driven by a 100 ps ramp. Each
+stage output carries the load of a ruler tap, 4.17 fF:
+
+- an errff_1 D input, taken as two dfxtp_1 D pins (the main flop and the shadow latch), 2 x 1.678 fF from the
+  kit's sky130_fd_sc_hd tt Liberty (the ss Liberty gives 1.578 fF, and we keep the tt load at both corners).
+- 5 um of met2 and 5 um of met3 at minimum width, 0.0779 fF/um and 0.0857 fF/um from the area and edge
+  capacitances of the kit's sky130_fd_sc_hd__nom.tlef, 0.82 fF together.
+
+The delays of stages 2 and 3 are measured at 50 % of VDD on both edges. Rise and fall are each the mean of the
+two stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - mean (ps)
+   * - tt
+     - 267.7
+     - 172.5
+     - 220.1
+   * - ss
+     - 383.3
+     - 270.5
+     - 326.9
+
+Stages 2 and 3 agree within 4.3 ps at tt and 5.6 ps at ss. The ss corner is 1.49 times as slow as tt. The deck
+is written as a signoff bench. We ran it with ``signoff sim CONFIG dlyinv_chain --corner tt`` (and ``ss``) at
+commit c484c2c, where CONFIG includes signoff/orcanary.toml and adds a ``[[bench]]`` named dlyinv_chain with
+deck ``benches/dlyinv_chain.sp``. signoff/orcanary.toml does not list the bench yet, so the deck does not run in
+``signoff run``. The prediction figures above come from three runs at the same commit:
+
+.. code-block:: text
+
+   python -m orcanary.study.prediction cells/dlyinv/dlyinv_2.spice --size 0.84/0.5 2.0/0.5 \
+       --size 0.84/0.5 2x1.16/0.5 --size 0.95/0.5 2x1.0/0.5 --size 0.95/0.5 3x1.16/0.5 \
+       --size 0.42/0.25 1.0/0.25 --size 0.84/0.25 2x1.0/0.25 --size 0.95/0.5 2.0/0.5 \
+       --size 2x0.475/0.5 2x1.16/0.5
+   python -m orcanary.study.prediction --size 1.0/0.5 2.0/0.5
+   python -m orcanary.study.prediction --size 0.95/0.5 4x1.16/0.5 --size 0.95/0.5 5x1.16/0.5
