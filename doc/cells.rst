@@ -337,10 +337,11 @@ two stages.
      - 326.9
 
 Stages 2 and 3 agree within 4.3 ps at tt and 5.6 ps at ss. The ss corner is 1.49 times as slow as tt. The deck
-is written as a signoff bench. We ran it with ``signoff sim CONFIG dlyinv_chain --corner tt`` (and ``ss``) at
-commit c484c2c, where CONFIG includes signoff/orcanary.toml and adds a ``[[bench]]`` named dlyinv_chain with
-deck ``benches/dlyinv_chain.sp``. signoff/orcanary.toml does not list the bench yet, so the deck does not run in
-``signoff run``. The prediction figures above come from three runs at the same commit:
+is a ``[[bench]]`` of signoff/orcanary.toml, and no limit uses it yet, so ``signoff run`` skips it. The figures
+above come from ``signoff sim signoff/orcanary.toml dlyinv_chain --corner tt`` (and ``ss``), run on the commit
+that added the bench to the configuration, and they equal those of the first runs at commit c484c2c.
+
+The prediction figures above come from three runs at the same commit:
 
 .. code-block:: text
 

@@ -155,6 +155,32 @@ def test_unknown_corner_fails(tmp_path):
         characterise.characterise(ROOT, "inv_1", "nokit", tmp_path / "inv_1.spice", tmp_path / "run")
 
 
+def fake_ngspice(folder, monkeypatch, printed, code=0):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{printed}'\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="ngspice is not on the PATH"):
+        bench.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_ngspice_error_line_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, "Error: could not find a valid modelname")
+    with pytest.raises(RuntimeError, match="valid modelname"):
+        bench.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, "done", code=1)
+    with pytest.raises(RuntimeError, match="exit 1"):
+        bench.run("* empty\n.end\n", tmp_path / "run")
+
+
 # SETTLING LIMIT
 def test_output_just_inside_the_settling_limit_passes(tmp_path):
     plan = make_plan(tmp_path)
@@ -236,8 +262,11 @@ def test_table_with_a_missing_row_fails():
 
 # LIBERTY AND VERILOG VIEWS
 def test_liberty_needs_the_characterisation(tmp_path, drawn):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(drawn["inv_1"], gds)
     with pytest.raises(FileNotFoundError, match="no characterisation of inv_1 at tt"):
-        liberty.write(ROOT, "tt", drawn["inv_1"].parent, tmp_path / "x.lib", tmp_path / "char")
+        liberty.write(ROOT, "tt", gds, tmp_path / "x.lib", tmp_path / "char")
 
 
 def test_specify_comes_from_the_liberty_tables(tmp_path, drawn):

@@ -157,11 +157,6 @@ def test_printout_with_a_wrong_sign_fails():
         p.parse_sensitivities(text, 1)
 
 
-def test_missing_ngspice_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="cannot run"):
-        p.run_ngspice("* empty\n.end\n", tmp_path, ngspice=str(tmp_path / "no-ngspice"))
-
-
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(RuntimeError, match="no kit models"):
         p.measure([inverter((0.84, 0.5), (2.0, 0.5))], root=ROOT, pdk_root=str(tmp_path))

@@ -176,19 +176,21 @@ class Plan:
             raise ValueError(f"{self.cell}: unreadable ngspice line {line.strip()!r}") from None
 
 
-def run(deck, folder):
+def run(deck, folder, name="deck"):
     """Runs one ngspice session in its own folder, on one thread, and returns what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise FileNotFoundError("ngspice is not on the PATH") from None
     output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.log")
+    (folder / f"{name}.log").write_text(output)
+    errors = re.findall(r"^\s*error.*$", output, re.M | re.I)
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice failed in {folder} ({first}); see {name}.log")
     return result.stdout

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, replace
@@ -10,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from orcanary import library
 from orcanary import template as t
-from orcanary.liberty import corners
+from orcanary.characterise import bench
 
 # KIT MISMATCH CONSTANTS
 # sw_mm_vth0_* of models_global.spice, in V um; the kit divides them by sqrt(l * w * mult) in um.
@@ -21,7 +21,6 @@ SCALES = (1, 2, 4)
 SAMPLES = 300
 BAND = (-0.65, -0.35)
 OFFSET = 0.005  # V, gate offset of the central difference
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 @dataclass(frozen=True)
@@ -176,7 +175,7 @@ def device_lines(name, device, drain, gate, rail):
 
 def sensitivity_deck(inverters, corner, pdk_root):
     lines = [f"* VM sensitivities at {corner['name']}",
-             f".lib {Path(pdk_root, MODELS)} {corner['process']}",
+             f".lib {Path(pdk_root, bench.MODELS)} {corner['process']}",
              f".temp {corner['temp']}",
              f"vdd vdd 0 {corner['vdd']}"]
     probes = []
@@ -214,35 +213,15 @@ def parse_sensitivities(text, count):
     return found
 
 
-def run_ngspice(deck, folder, ngspice="ngspice"):
-    path = Path(folder, "sensitivity.sp")
-    path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, check=False)
-    except FileNotFoundError as error:
-        raise RuntimeError(f"cannot run {ngspice}: {error}") from error
-    output = result.stdout + result.stderr
-    Path(folder, "sensitivity.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
-        tail = "\n".join(output.strip().splitlines()[-10:])
-        raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
-    return output
-
-
-def measure(inverters, corner="tt", root=".", scales=SCALES, pdk_root=None, ngspice="ngspice", folder=None):
+def measure(inverters, corner="tt", root=".", scales=SCALES, pdk_root=None, folder=None):
     """Sensitivities of each inverter at each scale, as a list per inverter."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, MODELS).is_file():
-        raise RuntimeError(f"no kit models at {pdk_root}/{MODELS}; set PDK_ROOT")
-    settings = corners(root)
-    if corner not in settings:
-        raise ValueError(f"unknown corner {corner!r}; the limits name {', '.join(settings)}")
+    if not pdk_root or not Path(pdk_root, bench.MODELS).is_file():
+        raise RuntimeError(f"no kit models at {pdk_root}/{bench.MODELS}; set PDK_ROOT")
     copies = [inverter.scaled(scale) for inverter in inverters for scale in scales]
-    deck = sensitivity_deck(copies, settings[corner], pdk_root)
+    deck = sensitivity_deck(copies, library.corner(root, corner), pdk_root)
     with tempfile.TemporaryDirectory(prefix="sensitivity") as scratch:
-        output = run_ngspice(deck, folder or scratch, ngspice)
+        output = bench.run(deck, folder or scratch, "sensitivity")
     found = parse_sensitivities(output, len(copies))
     return [found[i * len(scales):(i + 1) * len(scales)] for i in range(len(inverters))]
 
