@@ -59,7 +59,8 @@ name), so dlyinv_2 has no kit cell for delay yet.
 
 inv_1 uses the same widths as the kit's inv_1, but its pfet is the standard-threshold ``pfet_01v8``, because the
 template allows no other device. We expect it to be faster and leakier than the kit's cell, which
-uses ``pfet_01v8_hvt``. Delay, energy and leakage are not characterised yet.
+uses ``pfet_01v8_hvt``. Delay, energy and leakage of the logic cells are in doc/characterisation.rst. They have
+not been set beside the kit's cells yet.
 
 xor2_1 is a NOR2 that drives an AOI21, so X = !(A B + !(A + B)) in ten transistors. It uses the widths of the
 kit's xor2_1, nfets of 0.65 um and pfets of 1.00 um, and like inv_1 it has standard-threshold pfets.

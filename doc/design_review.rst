@@ -5,7 +5,8 @@ Each row is a fault that was shown against the plan or the drawn cells, with the
 "covered by" column names the test or sign-off item that must hold it, and says so where that part is not
 built yet. Rows R1 to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a
 second reading of the plan and the specification, and were not simulated. Rows T1 and T2 came from the first
-sign-off runs of the row template.
+sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, and row K1 from the first
+characterisation runs.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,8 @@ sign-off runs of the row template.
      - high
      - dlyinv_2 is drawn where the kit's formula predicts a slope at least three standard errors inside the
        band (about n 0.84/0.5), with 300 samples per area. Its area is recorded, not bounded.
-     - mismatch spec rows and a unit test of the formula (dlyinv_2 not built yet)
+     - mismatch spec rows (study not built yet); tests/test_prediction.py holds the formula to R4's probe at
+       0.42/0.25
    * - R5
      - The plan expected -0.5 for the VM slope and +0.5 for the absolute delay sigma. Probes gave -0.76 and
        -0.18, the latter because the fixed tap load dominates a small stage.
@@ -128,3 +130,33 @@ sign-off runs of the row template.
      - medium
      - The taps are 0.20 um wide.
      - signoff abutment
+   * - D1
+     - The plan's size for dlyinv_2, an nfet of 0.84/0.5 with a pfet of 2.0/0.5, predicts a VM slope of -0.591
+       with the VM sensitivities that ngspice measures (0.54 for the nfet, -0.45 for the pfet), which is 2.8
+       standard errors inside the band for 300 samples per area, short of the three that R4 asks for. The plan's
+       -0.58 follows from sensitivities of 0.5 on both devices.
+     - medium
+     - The nfet is 0.95/0.5 in one finger, the full nfet region, with a pfet of 2 x 1.16/0.5. The predicted slope
+       is -0.584, 3.2 standard errors inside. Folding the nfet would raise its geometry factor and leave the band.
+     - tests/test_prediction.py; the mismatch spec rows decide (study not built yet)
+   * - D2
+     - The drawn dlyinv_2 with a tap load of 4.17 fF takes 220 ps a stage at tt and 327 ps at ss (rise 268 and
+       383 ps, fall 173 and 271 ps). The timing budget was closed with taps of 104 ps, so its period, offset and
+       t_close no longer hold, and rise and fall differ by a factor of 1.55.
+     - medium
+     - None yet. The budget must be worked again with the drawn cells when the monitor is built.
+     - monitor_reading bench (monitor not built yet); the chain figures come from the dlyinv_chain bench
+   * - D3
+     - The plan names clkdlyinv3sd1_1 as the kit cell nearest to dlyinv_2 in delay. The kit's sky130_fd_sc_hd on
+       this machine has no cell of that name.
+     - low
+     - clkinvlp_2 stands for area. A delay counterpart is chosen when the side-by-side is built.
+     - the side-by-side with sky130_fd_sc_hd (not built yet)
+   * - K1
+     - With a 20 ps time-step limit the characteriser gave inv_1 a fall slew of 18.8 ps at 0.04 ns and 0.5 fF,
+       where signoff's arcs check found 13.4 ps (41 % off), because the fastest output edges held one or two
+       time points.
+     - high
+     - The step limit is 2 ps. Against a 0.2 ps reference every delay and slew of inv_1 at tt then agrees within
+       0.5 ps (doc/characterisation.rst).
+     - signoff arcs on every logic cell

@@ -1,0 +1,182 @@
+Characterisation
+================
+
+We characterise every logic cell on the netlist that ``signoff extract signoff/orcanary.toml <cell>`` writes
+(build/extracted/<cell>.spice), which is the netlist that signoff's ``arcs`` check simulates again. The models are
+the kit's combined library, ``sky130.lib.spice`` with the section of the corner's process, at the voltage and
+temperature of signoff/orcanary.limits.toml. Each cell and corner is one ngspice session in its own folder
+(build/char/<corner>/<cell>/) on one thread, so the models load once per table set. ``make lib`` runs
+``orcanary characterise``, which starts one worker per core, and then ``orcanary liberty``. ``make verilog``
+writes the Verilog models with their ``specify`` delays, and ``make views`` copies Liberty, LEF and Verilog over
+the committed views.
+
+Method
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - grid
+     - input slews 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads 0.5, 2, 6, 18 and 50 fF, 5 by 5
+   * - input edge
+     - a straight ramp over the full swing in slew / 0.6, so that its 20 % to 80 % time is the slew
+   * - delay
+     - input at 50 % to output at 50 %
+   * - slew
+     - output from 20 % to 80 %
+   * - pin capacitance
+     - charge drawn from the input source over the edge and its settling, divided by VDD, for both edges at the
+       middle grid point (0.15 ns, 6 fF), the greatest over side states
+   * - energy
+     - supply charge of VPWR and VPB times VDD over each half period, less the leakage of the new state over that
+       time, less C VDD^2 of the load on the edge where the output rises (internal_power, in pJ)
+   * - leakage
+     - VPWR and VPB current times VDD at the operating point of every input state, and their mean as
+       cell_leakage_power
+   * - side states
+     - every state of the other inputs that lets the arc switch; a non-unate arc gets one timing group per sense
+       with its ``when``, and where several states show one arc each point takes the slowest
+
+One point is one transient with a rising and a falling input edge. A half period is the ramp plus 3 ns plus
+200 ns per pF of load. The run fails when an output ends a half period more than 1 % of VDD away from its rail, when
+a measure fails, or when ngspice prints an error, so an unsettled or missing point never reaches the Liberty file.
+
+The ``specify`` delays of verilog/<cell>.v are the tt tables at their middle point (0.15 ns, 6 fF), with the
+polarity of the arc and its ``when`` as the condition.
+
+Time step
+---------
+
+ngspice limits its time step to the ``tran`` step. We set 2 ps after comparing inv_1 at tt against a reference run
+with a 0.2 ps limit and a relative tolerance of 1e-5. The comparison was run once from a scratch script and is not
+part of the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - largest delay or slew error
+     - largest energy error
+   * - 20 ps
+     - 42 % (fall slew at 0.04 ns and 0.5 fF)
+     - 0.52 fJ
+   * - 5 ps
+     - 7.7 % (the same point)
+     - 0.11 fJ
+   * - 2 ps
+     - under 0.5 ps at every point
+     - 0.04 fJ
+
+At 20 ps the fastest output edges held only one or two time points, and the linear interpolation of the measures
+missed them. signoff's ``arcs`` check reported the same point 41 % off before the change.
+
+Results
+-------
+
+Figures at the middle grid point (0.15 ns input slew, 6 fF load), from ``make lib`` at commit 20f4ade. Delay and
+slew are the slowest arc of each cell, energy is rise plus fall of the costliest arc, and leakage is the mean over
+input states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - rise / fall delay (ps)
+     - rise / fall slew (ps)
+     - input capacitance (fF)
+     - energy per cycle (fJ)
+     - leakage (nW)
+     - ngspice CPU (s)
+   * - inv_1
+     - tt
+     - 103.8 / 75.3
+     - 80.2 / 55.2
+     - A 2.62
+     - 6.25
+     - 0.256
+     - 13.8
+   * - inv_1
+     - ss
+     - 122.1 / 105.2
+     - 91.8 / 64.1
+     - A 2.58
+     - 5.19
+     - 1.359
+     - 14.1
+   * - dlyinv_2
+     - tt
+     - 181.4 / 117.7
+     - 94.0 / 55.8
+     - A 10.58
+     - 12.19
+     - 0.006
+     - 12.9
+   * - dlyinv_2
+     - ss
+     - 222.5 / 157.7
+     - 130.7 / 79.6
+     - A 10.41
+     - 10.90
+     - 0.009
+     - 14.7
+   * - xor2_1
+     - tt
+     - 181.7 / 181.6
+     - 148.8 / 79.1
+     - A 5.01, B 4.65
+     - 27.71
+     - 0.420
+     - 70.6
+   * - xor2_1
+     - ss
+     - 243.4 / 244.9
+     - 194.3 / 116.2
+     - A 4.94, B 4.60
+     - 22.86
+     - 2.629
+     - 72.5
+
+The signoff run on the same commit passed every ``liberty``, ``arcs`` and ``logic`` item of the three cells at tt
+and ss. xor2_1 costs five times as much as an inverter, because it has four arcs with ten transistors and two
+internal nodes. The three cells take 199 CPU seconds for both corners.
+
+Hand check
+----------
+
+signoff simulates our tables again, so a wrong setting in its bench and in ours could agree. One figure is
+therefore held against a hand calculation from a second simulation. ``orcanary/characterise/hand.py`` takes
+inv_1's pull-down current from a DC run of the same extracted netlist, with A at VDD and Y held at VDD and at
+VDD / 2, and estimates the fall delay into 50 fF as t = C (VDD / 2) / I, with C the load plus the extracted wiring
+on Y and I the mean of the two currents. tests/test_hand_check.py runs it on every CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C (fF)
+     - I (mA)
+     - estimate (ps)
+     - cell_fall at 0.01 ns, 50 fF (ps)
+     - ratio
+     - cell_rise at that point (ps)
+   * - tt
+     - 50.44
+     - 0.2796
+     - 162.4
+     - 173.9
+     - 1.07
+     - 294.1
+   * - ss
+     - 50.44
+     - 0.1632
+     - 247.3
+     - 263.4
+     - 1.07
+     - 375.0
+
+The estimate is 7 % short because it leaves out the drain junctions and the input ramp. The test allows 20 %.
+A swapped edge would give 1.81 at tt and 1.52 at ss, and a factor of 2 would give 2.14 or 0.53, so each of them
+fails the test, and the test holds that too.
