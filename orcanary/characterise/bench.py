@@ -37,6 +37,22 @@ def subckt_ports(netlist, cell):
     raise ValueError(f"{netlist}: no .subckt {cell}")
 
 
+def preamble(title, corner, netlist, cell, ports):
+    """Title, models, temperature, the cell as instance xdut, and its supplies."""
+    vdd = float(corner["vdd"])
+    lines = [
+        f"* {title}",
+        f'.lib "{Path(os.environ["PDK_ROOT"], MODELS)}" {corner["process"]}',
+        f".temp {corner['temp']}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"xdut {' '.join(port.lower() for port in ports)} {cell}",
+    ]
+    for port in ports:
+        if port in SUPPLIES:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {vdd if SUPPLIES[port] == 'vdd' else 0}")
+    return lines
+
+
 def half_period_ns(slew, load):
     return slew / SLEW_SHARE + SETTLE_NS + SETTLE_NS_PER_PF * load
 
@@ -75,18 +91,10 @@ class Plan:
     # DECK
     def deck(self):
         vdd = self.vdd
-        lines = [
-            f"* {self.cell} characterisation at {self.corner['name']}",
-            f'.lib "{Path(os.environ["PDK_ROOT"], MODELS)}" {self.corner["process"]}',
-            f".temp {self.corner['temp']}",
-            f'.include "{self.netlist.resolve()}"',
-            f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
-        ]
+        title = f"{self.cell} characterisation at {self.corner['name']}"
+        lines = preamble(title, self.corner, self.netlist, self.cell, self.ports)
         for port in self.ports:
-            if port in SUPPLIES:
-                level = vdd if SUPPLIES[port] == "vdd" else 0
-                lines.append(f"v{port.lower()} {port.lower()} 0 {level}")
-            elif port not in self.inputs + self.outputs:
+            if port not in SUPPLIES and port not in self.inputs + self.outputs:
                 raise ValueError(f"{self.netlist}: port {port} of {self.cell} is neither signal nor supply")
         for pin in self.inputs:
             lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1n 1n 1n 2n)")

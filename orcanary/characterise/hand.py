@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -22,16 +21,7 @@ def pull_down_current(cell, corner, netlist, folder, input_pin="A", output_pin="
     """The nfet's current at the output with the input high, at VDD and VDD/2 on the output, in mA."""
     ports = bench.subckt_ports(netlist, cell)
     vdd = float(corner["vdd"])
-    lines = [
-        f"* {cell} pull-down current at {corner['name']}",
-        f'.lib "{Path(os.environ["PDK_ROOT"], bench.MODELS)}" {corner["process"]}',
-        f".temp {corner['temp']}",
-        f'.include "{Path(netlist).resolve()}"',
-        f"xdut {' '.join(port.lower() for port in ports)} {cell}",
-    ]
-    for port in ports:
-        if port in bench.SUPPLIES:
-            lines.append(f"v{port.lower()} {port.lower()} 0 {vdd if bench.SUPPLIES[port] == 'vdd' else 0}")
+    lines = bench.preamble(f"{cell} pull-down current at {corner['name']}", corner, netlist, cell, ports)
     lines += [
         f"vin {input_pin.lower()} 0 {vdd}",
         f"vout {output_pin.lower()} 0 0",
