@@ -167,6 +167,9 @@ def write(root, corner_name, gds_folder, target, measured):
     data = {gds.stem: characterise.load(measured, corner_name, gds.stem) for gds in cells if gds.stem in FUNCTIONS}
     source = f"{Path(gds_folder).as_posix()}, {Path(measured).as_posix()} and {LIMITS}"
     lines = [GENERATED.format(source=source)] + header(library, corner)
+    grids = {(tuple(each["slews_ns"]), tuple(each["loads_pf"])) for each in data.values()}
+    if len(grids) > 1:
+        raise ValueError(f"characterisations in {measured} use {len(grids)} different grids; the templates need one")
     if data:
         lines += template_lines(next(iter(data.values())))
     for gds in cells:

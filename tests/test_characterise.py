@@ -269,6 +269,30 @@ def test_liberty_needs_the_characterisation(tmp_path, drawn):
         liberty.write(ROOT, "tt", gds, tmp_path / "x.lib", tmp_path / "char")
 
 
+def test_garbled_characterisation_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    path = tmp_path / "tt/inv_1.json"
+    path.write_text('{"cell": "inv_1", "corner": "tt", "arcs": [')
+    with pytest.raises(ValueError, match="not readable"):
+        characterise.load(tmp_path, "tt", "inv_1")
+    path.write_text('{"cell": "inv_1", "corner": "tt", "arcs": []}')
+    with pytest.raises(ValueError, match="lacks slews_ns"):
+        characterise.load(tmp_path, "tt", "inv_1")
+    path.write_text('{"cell": "xor2_1", "corner": "tt"}')
+    with pytest.raises(ValueError, match="does not hold inv_1 at tt"):
+        characterise.load(tmp_path, "tt", "inv_1")
+
+
+def test_cells_on_different_grids_fail(tmp_path, drawn):
+    target = inverter_liberty(tmp_path, drawn)
+    data = json.loads((tmp_path / "char/tt/inv_1.json").read_text())
+    data.update(cell="xor2_1", loads_pf=[0.001, 0.02])
+    (tmp_path / "char/tt/xor2_1.json").write_text(json.dumps(data))
+    shutil.copy(drawn["xor2_1"], tmp_path / "gds")
+    with pytest.raises(ValueError, match="2 different grids"):
+        liberty.write(ROOT, "tt", tmp_path / "gds", target, tmp_path / "char")
+
+
 def test_specify_comes_from_the_liberty_tables(tmp_path, drawn):
     target = inverter_liberty(tmp_path, drawn)
     (written,) = verilog.write_all([ROOT / "cells/inv/inv_1.v"], target, tmp_path / "verilog")

@@ -133,6 +133,9 @@ def load(folder, corner, cell):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not readable ({error})") from None
-    if data.get("cell") != cell or data.get("corner") != corner:
-        raise ValueError(f"{path}: holds {data.get('cell')} at {data.get('corner')}")
+    if not isinstance(data, dict) or data.get("cell") != cell or data.get("corner") != corner:
+        raise ValueError(f"{path}: does not hold {cell} at {corner}")
+    missing = [key for key in ("slews_ns", "loads_pf", "capacitance_pf", "leakage_nw", "arcs") if key not in data]
+    if missing:
+        raise ValueError(f"{path}: lacks {', '.join(missing)}")
     return data
