@@ -8,9 +8,11 @@ its budget is sped up before more work lands.
 Measured times
 --------------
 
-The figures below come from one run on 2026-12-20, on an 8-core machine of the kind CI uses, in a clean clone
-of commit 555ee4d (the inv_1, tap_1 and fill_1 cells), with an empty HOME. Each stage was run on its own, first
-on all cores and then under ``taskset -c 0,1``.
+The figures below come from runs on 2026-12-20, on an 8-core machine of the kind CI uses, each in a clean clone of
+commit b99618a (inv_1, dlyinv_2, xor2_1, tap_1 and fill_1, characterised at tt and ss) with an empty HOME. Each
+stage was run on its own with ``make`` or the command named, first on all cores and then under
+``taskset -c 0,1``. The characterisation stage is ``make lib verilog``, which also draws the cells again and runs
+``signoff extract``.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +25,22 @@ on all cores and then under ``taskset -c 0,1``.
      - wall, 2 cores
    * - install (venv, numpy, klayout, pytest)
      - 3
-     - 0.39
-     - 24 s
-     - 0.37
-     - 23 s
-   * - cells, LEF, Liberty, Magic views
+     - 0.43
+     - 26 s
+     - 0.45
+     - 27 s
+   * - cells, LEF, Magic views
      - 4
-     - 0.05
-     - 3 s
-     - 0.05
-     - 2 s
+     - 0.07
+     - 4 s
+     - 0.07
+     - 4 s
    * - characterisation, 2 corners
-     - 20
-     - not built yet
-     -
-     -
-     -
+     - 26
+     - 3.71
+     - 83 s
+     - 4.16
+     - 146 s
    * - routed block
      - 8
      - not built yet
@@ -53,22 +55,30 @@ on all cores and then under ``taskset -c 0,1``.
      -
    * - signoff run, cells
      - 40
-     - 0.44
-     - 12 s
-     - 0.44
-     - 14 s
+     - 0.71
+     - 13 s
+     - 0.78
+     - 26 s
    * - signoff run, monitor
-     - 12
+     - 10
      - not built yet
      -
      -
      -
    * - pytest
      - 3
-     - 0.02
-     - 1 s
-     - 0.02
-     - 1 s
+     - 0.46
+     - 27 s
+     - 0.51
+     - 31 s
 
-The whole of ``bash .ci/run`` took 42 s of wall time (0.98 CPU minutes) on all cores and 50 s (1.05 CPU
-minutes) on 2 cores, in the same clone.
+The whole of ``bash .ci/run`` took 163 s of wall time (5.76 CPU minutes) on all cores and 226 s (5.73 CPU
+minutes) on 2 cores, in clean clones of the same commit. Both ended with exit 0.
+
+Characterisation is one ngspice session for each cell and corner. xor2_1 costs about 71 CPU seconds a corner and
+each inverter about 14, most of that the 9 s model load (doc/characterisation.rst). On all cores the stage waits on
+the two xor2_1 sessions. The sequential cells come next and are budgeted within the same 26 CPU minutes. Their
+constraint searches are measured on dff_1 before errff_1's are added.
+
+pytest runs ngspice three times (the hand check at tt and ss and the VM sensitivities of the dlyinv_2 sizing),
+which is most of its time.
