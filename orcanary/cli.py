@@ -39,7 +39,7 @@ def build_liberty(args):
 def build_verilog(args):
     from orcanary import verilog
 
-    names = args.cells or sorted(name for module in layout.families(args.root).values() for name in module.CELLS)
+    names = args.cells or layout.cell_names(args.root)
     sources = []
     for name in names:
         source = layout.model(args.root, name)

@@ -134,6 +134,11 @@ def families(root):
     return modules
 
 
+def cell_names(root):
+    """Every cell that a layout generator draws, in name order."""
+    return sorted(name for module in families(root).values() for name in module.CELLS)
+
+
 def model(root, name):
     """The cell's Verilog model under cells/, or None for a cell that has none."""
     found = sorted(Path(root, "cells").glob(f"*/{name}.v"))

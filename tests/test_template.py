@@ -6,10 +6,10 @@ import pytest
 
 from conftest import ROOT
 from orcanary import template_check
-from orcanary.layout import LAYERS, families, nm
+from orcanary.layout import LAYERS, cell_names, nm
 
 CASES = tomllib.loads((ROOT / "tests/cases/template_limits.toml").read_text())["case"]
-CELLS = sorted(name for module in families(ROOT).values() for name in module.CELLS)
+CELLS = cell_names(ROOT)
 
 
 def layer_index(layout, name):

@@ -11,8 +11,7 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_
 
 def logic_cells(root):
     """Drawn cells that have a logic function, in name order."""
-    drawn = {name for module in layout.families(root).values() for name in module.CELLS}
-    return sorted(drawn & set(library.FUNCTIONS))
+    return [name for name in layout.cell_names(root) if name in library.FUNCTIONS]
 
 
 def plan(root, cell, corner, netlist):
