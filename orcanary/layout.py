@@ -181,14 +181,21 @@ class CellLayout:
         return path
 
     def merge_npc(self):
-        """Close gaps narrower than the npc spacing, so that neighbouring poly contacts share one cut."""
+        """npc as rectangles: cuts closer than the npc spacing join, and each joined group takes its bounding box."""
         shapes = self.cell.shapes(self.layer("npc"))
         if shapes.is_empty():
             return
         grow = nm(NPC_SPACE / 2)
-        merged = db.Region(shapes).sized(grow).sized(-grow)
+        merged = db.Region(shapes)
+        while True:
+            joined = merged.sized(grow).sized(-grow).merged()
+            boxes = db.Region([polygon.bbox() for polygon in joined.each()]).merged()
+            if (boxes ^ merged).is_empty():
+                break
+            merged = boxes
         shapes.clear()
-        shapes.insert(merged)
+        for polygon in merged.each():
+            shapes.insert(polygon.bbox())
 
 
 # DEVICE ROWS
@@ -260,7 +267,7 @@ class Devices:
         last = {row: (0, self.entry(self.columns[0], row)) for row in "np"}
         for index in range(1, len(self.columns)):
             column = self.columns[index]
-            x = xs[-1] + spacing.get(index, 0)
+            x = xs[-1]
             previous = self.columns[index - 1]
             if isinstance(column, Gate) and isinstance(previous, Gate):
                 x = max(x, xs[-1] + POLY_SPACE + (column.length + previous.length) / 2)
@@ -278,7 +285,7 @@ class Devices:
                                          "without diffusion on one side")
                     x = max(x, xs[at] + gap)
                 last[row] = (index, here)
-            xs.append(um(x))
+            xs.append(um(x + spacing.get(index, 0)))
         return [um(x) for x in xs]
 
     def split(self, row):
