@@ -52,7 +52,7 @@ def directions(verilog):
     """Port directions from the cell's own Verilog model."""
     text = Path(verilog).read_text()
     ports = {}
-    for direction, names in re.findall(r"\b(input|output|inout)\b\s*(?:wire\s+)?([\w\s,]+?)\s*[;,)]", text):
+    for direction, names in re.findall(r"\b(input|output|inout)\b\s*(?:wire\s+|reg\s+)?([\w\s,]+?)\s*[;,)]", text):
         for name in re.split(r"[\s,]+", names.strip()):
             if name:
                 ports[name] = direction.upper()

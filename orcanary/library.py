@@ -9,6 +9,22 @@ FUNCTIONS = {
     "dlyinv_2": {"Y": "!A"},
     "xor2_1": {"X": "(A^B)"},
 }
+
+# Storage of sequential cells as Liberty ff and latch groups, with output functions of the stored states.
+# In a static vector errff_1's delayed shadow clock equals CLK, so its shadow latch is open while CLK is low.
+SEQUENTIAL = {
+    "dff_1": {
+        "storage": [("ff", "IQ", "IQN", {"clocked_on": "CLK", "next_state": "D"})],
+        "functions": {"Q": "IQ"},
+    },
+    "errff_1": {
+        "storage": [
+            ("ff", "IQ", "IQN", {"clocked_on": "CLK", "next_state": "D"}),
+            ("latch", "IS", "ISN", {"enable": "!CLK", "data_in": "D"}),
+        ],
+        "functions": {"ERR": "(IQ^IS)", "Q": "IQ"},
+    },
+}
 PHYSICAL_ONLY = {"tap_1", "fill_1"}
 
 
