@@ -35,6 +35,13 @@ Drawn cells
      - 3.84 x 3.33
      - 12.7872
      - xor2_1, 8.7584
+   * - dff_1
+     - Q takes D at CLK rising
+     - 13 nfets, 11 of 0.42/0.15 and the output 0.65/0.15; 13 pfets, clock inverters 0.63/0.15, the output
+       1.00/0.15, the rest 0.42/0.15 (24 devices)
+     - 8.16 x 3.33
+     - 27.1728
+     - dfxtp_1, 20.0192
    * - tap_1
      - ties nwell to VPWR and substrate to VGND
      - none
@@ -50,7 +57,8 @@ Drawn cells
 
 The areas are those that ``signoff run signoff/orcanary.toml`` reported from LVS. The kit's figures are its LEF
 sizes. Our cells are taller than the kit's (3.33 um against 2.72 um), so a cell of the same width has 22 % more
-area. inv_1 and xor2_1 meet their locked area goals of 4.7952 um2 and 12.7872 um2 exactly. dlyinv_2 has no area
+area. inv_1, xor2_1 and dff_1 meet their locked area goals of 4.7952 um2, 12.7872 um2 and 27.1728 um2 exactly.
+dff_1 is 17 sites wide against the kit's 16 sites of 0.46 um for dfxtp_1, so it is 11 % wider and 36 % larger. dlyinv_2 has no area
 bound, because the mismatch sizing below sets its size.
 
 The architecture names clkinvlp_2 as the kit cell nearest to dlyinv_2 in area and clkdlyinv3sd1_1 in delay. The
@@ -64,6 +72,26 @@ not been set beside the kit's cells yet.
 
 xor2_1 is a NOR2 that drives an AOI21, so X = !(A B + !(A + B)) in ten transistors. It uses the widths of the
 kit's xor2_1, nfets of 0.65 um and pfets of 1.00 um, and like inv_1 it has standard-threshold pfets.
+
+dff_1 is a master-slave flip-flop with the topology of the kit's dfxtp_1, in our own sizes and layout. Two
+inverters make clkn and clkp from CLK. The master takes D through a clocked inverter while CLK is low and holds
+with a clocked inverter while CLK is high. The slave takes the master's output through a transmission gate while
+CLK is high and holds with a clocked inverter while CLK is low. An output inverter of inv_1's size drives Q, so
+the storage nodes never see the load. The pfets inside the latches are 0.42 um, against 0.63 um in the clock
+inverters, which leaves room in the channel for four rows of poly contacts.
+
+Drawing with the device-row helper
+----------------------------------
+
+``orcanary.layout.Devices`` places transistors along shared columns, nfets on the lower diffusion and pfets on the
+upper one. A cell lists its columns as ``contact(n, p)`` (the net in each row, or none) and ``gate(net)`` or
+``gate(n=..., p=...)`` for a gate split between two nets. The helper places each column as far left as the contact,
+poly and diffusion spacings allow, plus any room that the cell asks for, and draws the diffusions, poly, contacts
+and the straps of VGND and VPWR sources to the rails. It refuses a gate with no diffusion on one side and a gate
+in series with another of a different width. ``Devices.gate_contact`` adds a poly contact on a gate column at a
+given height, shifted sideways if asked, with the poly that joins it to the gate. The cell then draws its own li1,
+met1 and poly wires with ``CellLayout.wire``. inv_1 is drawn with the helper and its GDS is the same as before in
+every layer.
 
 Layout of inv_1
 ---------------
@@ -126,6 +154,42 @@ the bottom of the diffusion, so that this track passes above them.
 
 No met1 is used outside the rails, so every track point of the three pins is free for a via. The li1 spans 0.155 to
 3.525, which is 3.37 um and so wider than seven sites (3.36 um) in this arrangement of the gates.
+
+Layout of dff_1
+---------------
+
+The 24 columns run, from left to right, through the clock inverters, the master, the slave and the output
+inverter. Seven contact columns carry a net that both rows share (clkp, clkn, the master node, its inverse, the
+slave node, its inverse and Q), and an li1 strap joins their n and p contacts through the channel. The channel
+holds four rows of poly contacts and li1 runs, at y = 1.08, 1.50, 1.84 and 2.18. The lowest sits 0.19 um above
+the nfet diffusion and the highest 0.32 um below the pfet diffusion, more than the 0.235 um that Magic's deck asks.
+
+The four clocked gates are split between clkn and clkp. clkn and clkp run on two met1 lines, at y = 1.08 and
+2.18, and each split gate reaches them through a poly contact with an mcon on it. The master's input gate and its
+hold gate take the clocks in opposite rows, and so do the slave's transmission gate and its hold gate, and an
+output strap stands between each such pair. At each pair the two lines therefore change sides: a poly jog at
+y = 1.55 carries clkp under the output strap from one gate to the other, and clkn crosses over it on met1. The
+other wires are li1 runs in the channel. Poly contacts beside an output strap or a neighbour's gate are shifted
+sideways, and the columns take between 0.02 and 0.18 um of extra room there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - li1 shape (um)
+     - track point that its via uses
+   * - CLK
+     - 0.635 to 1.025 by 1.58 to 2.005
+     - (0.72, 1.665)
+   * - D
+     - 1.595 to 2.025 by 1.58 to 2.005
+     - (1.68, 1.665)
+   * - Q
+     - 7.695 to 8.005 by 0.36 to 3.005
+     - (7.92, 1.665)
+
+The met1 clock lines are internal wires, and the LEF lists them as obstructions. None lies within 0.225 um of a
+pin's track point, so every pin keeps a point where a via can land.
 
 Sizing of dlyinv_2
 ------------------

@@ -4,7 +4,9 @@ Design review
 Each row is a fault that was shown against the plan or the drawn cells, with the case that shows it. The
 "covered by" column names the test or sign-off item that must hold it, and says so where that part is not
 built yet. Rows R1 to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a
-second reading of the plan and the specification, and were not simulated. Rows T1 and T2 came from the first
+second reading of the plan and the specification, and were not simulated. Rows X1 to X5 came from a third review
+of the routed block, the side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on
+stand-in cells. Rows T1 and T2 came from the first
 sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, and row K1 from the first
 characterisation runs.
 
@@ -116,6 +118,46 @@ characterisation runs.
      - The cross-check bench runs on the schematic in cells/, with tolerances that allow for the
        layout's parasitics and still catch a factor of 2 or a swapped edge.
      - datasheet rows; the rule stands in their pending rows (not built yet)
+   * - X1
+     - A stand-in row (launch flop, inv_1 feedback, 12 dlyinv_2, 8 capture flops) through ORFS. With no buffer
+       in the library, floorplan repair_timing, timing-driven placement, the resize step and CTS all stop.
+       With a buffer, repair_timing swapped six ruler stages for inv_1 to "fix" taps that are late by design.
+     - high
+     - REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN=0, DONT_BUFFER_PORTS and SKIP_INCREMENTAL_REPAIR, with
+       PRE_RESIZE_TCL and PRE_CTS_TCL hooks in place of the repair and clock-tree steps, and a test that every
+       instance of 6_final keeps the master the netlist gave it.
+     - signoff routed, the master test and doc/ci.rst (block not built yet)
+   * - X2
+     - At tt the stated edges are -40 and 550 ps. With the shadow latch transparent while DCLK is high, the
+       close edge moves to the read time less the latch and XOR delays, and a search that stops 40 ps past the
+       stated edge prints that bound: the window reads 6.8 % wide (4.7 % at ss), inside the 10 % row.
+     - high
+     - The close edge is searched over the whole read slice, and the read time lies at least 100 ps past
+       t_close + t_DS + t_xor at each corner. The fault has two entries, one failing errff_window_stated and
+       one errff_close_outside.
+     - fault shadow_clock_inverted, both entries (errff_window bench not built yet)
+   * - X3
+     - A stand-in errff cost 0.24 CPU s a copy-cycle alone and 1.06 s among 30 copies, so a swept window
+       Monte Carlo on 100 copies takes 120 CPU minutes a corner. The constraints of dff_1 and errff_1 on 3 by 3
+       grids take about 26 CPU minutes for two corners, against a budget of 20.
+     - high
+     - Every copy has its own D source and bisects its edges in parallel, 30 samples per corner in 10-copy
+       netlists. Characterisation is budgeted at 26 CPU minutes and measured on dff_1 before errff_1's tables
+       are added.
+     - doc/ci.rst (sequential characterisation and the window study not built yet)
+   * - X4
+     - A deck that includes cells/inv/inv_1.spice, run by ``signoff sim``, still simulated the extracted cell,
+       because signoff replaces a deck's cell includes. W2's double count came back.
+     - medium
+     - The datasheet cross-check is a command bench whose own deck includes the schematic in place of
+       $SIGNOFF_NETLIST.
+     - datasheet rows and a test that the written deck names the schematic (not built yet)
+   * - X5
+     - The rising window is 15 % under its stated value and the falling one 5 % over. The larger signed error
+       is +5 %, so errff_window_stated passes.
+     - low
+     - window_error_pct is the error of larger magnitude, with its sign.
+     - a unit test of (-15, +5) in both orders (errff_window bench not built yet)
    * - T1
      - tap_1 with its swapped implants drawn up to y = 1.66, placed between logic cells. The neighbour's nsdm
        (below 1.66) and the tap's nsdm (above 1.66) meet corner to corner at the cell edge, and likewise

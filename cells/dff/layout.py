@@ -81,10 +81,15 @@ def landing(x, y):
 
 
 def draw(name):
-    sites = CELLS[name]
-    cell = CellLayout(name, sites)
+    cell = CellLayout(name, CELLS[name])
     cell.frame()
-    devices = Devices(cell, flop_columns(), x0=0.28, wn=WN, wp=WP, spacing=SPACING)
+    flop(cell)
+    return cell
+
+
+def flop(cell, extra=(), spacing=None):
+    """The flip-flop from the left edge, with `extra` columns after it; returns the devices."""
+    devices = Devices(cell, flop_columns() + list(extra), x0=0.28, wn=WN, wp=WP, spacing=SPACING | (spacing or {}))
     x = devices.x
     for index in (0, 4, 8, 13, 15, 20, 23):
         strap(cell, devices, index)
@@ -133,4 +138,4 @@ def draw(name):
     cell.wire("met1", (x[4], LEVEL_A), (x[8], LEVEL_A), (x[8], LEVEL_D), (x[14], LEVEL_D))
     cell.wire("met1", (x[9] - AWAY, LEVEL_A), (x[14], LEVEL_A))
     cell.wire("met1", (x[14], LEVEL_D), (x[15], LEVEL_D), (x[15], LEVEL_A), (x[16] - AWAY, LEVEL_A))
-    return cell
+    return devices
