@@ -23,24 +23,34 @@ SPACING = {1: 0.02, 3: 0.08, 4: 0.02, 8: 0.18, 9: 0.18, 12: 0.04, 13: 0.12, 14: 
 # Poly contacts move sideways off their gate, away from a series neighbour's poly
 AWAY = 0.06
 
-def flop_columns():
+def clock_columns(clock, n, p):
+    """Two inverters: n = !clock, p = !n."""
     return [
-        # CLOCK INVERTERS
-        contact("clkp", "clkp"),
-        gate("clkn", wp=CLOCK_WP),
+        contact(p, p),
+        gate(n, wp=CLOCK_WP),
         contact("VGND", "VPWR"),
-        gate("CLK", wp=CLOCK_WP),
-        contact("clkn", "clkn"),
-        # MASTER
+        gate(clock, wp=CLOCK_WP),
+        contact(n, n),
+    ]
+
+
+def latch_columns(data, n, p, node, inverse):
+    """A latch open while the gates that n drives are high: node = !data, held through inverse."""
+    return [
         contact("VGND", "VPWR"),
-        gate("D"),
-        gate(n="clkn", p="clkp"),
-        contact("m", "m"),
-        gate(n="clkp", p="clkn"),
-        gate("mb"),
+        gate(data),
+        gate(n=n, p=p),
+        contact(node, node),
+        gate(n=p, p=n),
+        gate(inverse),
         contact("VGND", "VPWR"),
-        gate("m"),
-        contact("mb", "mb"),
+        gate(node),
+        contact(inverse, inverse),
+    ]
+
+
+def flop_columns():
+    return clock_columns("CLK", "clkn", "clkp") + latch_columns("D", "clkn", "clkp", "m", "mb") + [
         # SLAVE
         gate(n="clkp", p="clkn"),
         contact("s", "s"),
@@ -91,31 +101,13 @@ def flop(cell, extra=(), spacing=None):
     """The flip-flop from the left edge, with `extra` columns after it; returns the devices."""
     devices = Devices(cell, flop_columns() + list(extra), x0=0.28, wn=WN, wp=WP, spacing=SPACING | (spacing or {}))
     x = devices.x
-    for index in (0, 4, 8, 13, 15, 20, 23):
-        strap(cell, devices, index)
-
-    # CLOCK INVERTERS
-    devices.gate_contact(1, LEVEL_A, dx=0.1, along="y")
-    cell.wire("li1", (x[1] + 0.1, LEVEL_A), (x[4], LEVEL_A))
-    devices.gate_contact(3, LEVEL_C, dx=-0.1, along="y")
-    pin(cell, "CLK", t.track_x(1), PIN_Y, landing(x[3] - 0.1, LEVEL_C))
-    via(cell, x[0], LEVEL_D)
-    via(cell, x[4], LEVEL_A)
-
-    # MASTER
-    devices.gate_contact(6, LEVEL_C, dx=-0.12, along="y")
-    pin(cell, "D", t.track_x(3), PIN_Y, landing(x[6] - 0.12, LEVEL_C))
-    clocks = [(7, AWAY, LEVEL_A), (7, AWAY, LEVEL_D), (9, -AWAY, LEVEL_A), (9, -AWAY, LEVEL_D)]
-    for index, dx, level in clocks:
-        devices.gate_contact(index, level, dx=dx, along="y")
-        via(cell, x[index] + dx, level)
-    cell.wire("poly", (x[7], LEVEL_D), (x[7], JOG), (x[9], JOG), (x[9], LEVEL_A), width=POLY)
-    devices.gate_contact(10, LEVEL_D, dx=AWAY)
-    devices.gate_contact(12, LEVEL_B, along="y")
-    cell.wire("li1", (x[8], LEVEL_B), (x[12], LEVEL_B))
-    cell.wire("li1", (x[10] + AWAY, LEVEL_D), (x[13], LEVEL_D))
+    clock, data = front(cell, devices, 0)
+    pin(cell, "CLK", t.track_x(1), PIN_Y, clock)
+    pin(cell, "D", t.track_x(3), PIN_Y, data)
 
     # SLAVE
+    for index in (15, 20, 23):
+        strap(cell, devices, index)
     for index, dx, level in ((14, 0, LEVEL_A), (14, 0, LEVEL_D), (16, -AWAY, LEVEL_A)):
         devices.gate_contact(index, level, dx=dx, along="y")
         via(cell, x[index] + dx, level)
@@ -124,18 +116,49 @@ def flop(cell, extra=(), spacing=None):
     devices.gate_contact(19, LEVEL_B, along="y")
     cell.wire("li1", (x[15], LEVEL_B), (x[19], LEVEL_B))
     cell.wire("li1", (x[17] + AWAY, LEVEL_D), (x[20], LEVEL_D))
+    cell.wire("met1", (x[9] - AWAY, LEVEL_D), (x[14], LEVEL_D))
+    cell.wire("met1", (x[9] - AWAY, LEVEL_A), (x[14], LEVEL_A))
+    cell.wire("met1", (x[14], LEVEL_D), (x[15], LEVEL_D), (x[15], LEVEL_A), (x[16] - AWAY, LEVEL_A))
 
     # OUTPUT
     devices.gate_contact(22, LEVEL_B, along="y")
     cell.wire("li1", (x[20], LEVEL_B), (x[22], LEVEL_B))
     n, p = devices.pad(23, "n"), devices.pad(23, "p")
     pin(cell, "Q", t.track_x(16), PIN_Y, (n[0], n[1], n[2], p[3]))
+    return devices
+
+
+def front(cell, devices, base):
+    """Wires of the clock inverters and the latch after them, from column `base` on.
+
+    Returns the li1 landings of the clock input and the data input.
+    """
+    x = devices.x[base:]
+    for index in (0, 4, 8, 13):
+        strap(cell, devices, base + index)
+
+    # CLOCK INVERTERS
+    devices.gate_contact(base + 1, LEVEL_A, dx=0.1, along="y")
+    cell.wire("li1", (x[1] + 0.1, LEVEL_A), (x[4], LEVEL_A))
+    devices.gate_contact(base + 3, LEVEL_C, dx=-0.1, along="y")
+    via(cell, x[0], LEVEL_D)
+    via(cell, x[4], LEVEL_A)
+
+    # LATCH
+    devices.gate_contact(base + 6, LEVEL_C, dx=-0.12, along="y")
+    clocks = [(7, AWAY, LEVEL_A), (7, AWAY, LEVEL_D), (9, -AWAY, LEVEL_A), (9, -AWAY, LEVEL_D)]
+    for index, dx, level in clocks:
+        devices.gate_contact(base + index, level, dx=dx, along="y")
+        via(cell, x[index] + dx, level)
+    cell.wire("poly", (x[7], LEVEL_D), (x[7], JOG), (x[9], JOG), (x[9], LEVEL_A), width=POLY)
+    devices.gate_contact(base + 10, LEVEL_D, dx=AWAY)
+    devices.gate_contact(base + 12, LEVEL_B, along="y")
+    cell.wire("li1", (x[8], LEVEL_B), (x[12], LEVEL_B))
+    cell.wire("li1", (x[10] + AWAY, LEVEL_D), (x[13], LEVEL_D))
 
     # CLOCK LINES
-    # clkn and clkp change sides twice: at each pair of opposite clocked gates the poly carries clkp
-    # under the output strap and met1 carries clkn over it.
+    # The two clocks change sides at each pair of opposite clocked gates: a poly jog carries the second clock
+    # under the output strap between them, and met1 carries the first over it.
     cell.wire("met1", (x[0], LEVEL_D), (x[7] + AWAY, LEVEL_D))
-    cell.wire("met1", (x[4], LEVEL_A), (x[8], LEVEL_A), (x[8], LEVEL_D), (x[14], LEVEL_D))
-    cell.wire("met1", (x[9] - AWAY, LEVEL_A), (x[14], LEVEL_A))
-    cell.wire("met1", (x[14], LEVEL_D), (x[15], LEVEL_D), (x[15], LEVEL_A), (x[16] - AWAY, LEVEL_A))
-    return devices
+    cell.wire("met1", (x[4], LEVEL_A), (x[8], LEVEL_A), (x[8], LEVEL_D), (x[9] - AWAY, LEVEL_D))
+    return landing(x[3] - 0.1, LEVEL_C), landing(x[6] - 0.12, LEVEL_C)
