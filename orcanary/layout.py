@@ -188,7 +188,8 @@ class CellLayout:
         grow = nm(NPC_SPACE / 2)
         merged = db.Region(shapes)
         while True:
-            joined = merged.sized(grow).sized(-grow).merged()
+            # Square corners, so that cuts closer than the spacing across a diagonal join too
+            joined = merged.sized(grow, grow, 0).sized(-grow, -grow, 0).merged()
             boxes = db.Region([polygon.bbox() for polygon in joined.each()]).merged()
             if (boxes ^ merged).is_empty():
                 break
@@ -412,15 +413,18 @@ class Devices:
         return um(low), um(high)
 
 
+def family(script):
+    """A family's layout.py, loaded as a module."""
+    script = Path(script)
+    spec = importlib.util.spec_from_file_location(f"orcanary_cells_{script.parent.name}", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def families(root):
     """Each cells/<family>/layout.py, loaded as a module, by family name."""
-    modules = {}
-    for script in sorted(Path(root, "cells").glob("*/layout.py")):
-        spec = importlib.util.spec_from_file_location(f"orcanary_cells_{script.parent.name}", script)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        modules[script.parent.name] = module
-    return modules
+    return {script.parent.name: family(script) for script in sorted(Path(root, "cells").glob("*/layout.py"))}
 
 
 def cell_names(root):

@@ -1,3 +1,5 @@
+import math
+
 from orcanary import template as t
 from orcanary.layout import CONTACT, LI_ENCLOSURE, CellLayout, Devices, contact, gate, um
 
@@ -76,13 +78,19 @@ def via(cell, x, y):
     cell.mcon(x, y, along="y")
 
 
-def pin(cell, name, x, y, reach):
-    """An li1 pin over the track point (x, y), widened to reach a box (x0, y0, x1, y1) of its net."""
+def pin(cell, name, x, y, reach, solid=True):
+    """An li1 pin over the track point (x, y) that reaches a box (x0, y0, x1, y1) of its net.
+
+    A solid pin fills the bounding box of the two; otherwise the square over the point is added to the box.
+    """
     half = CONTACT / 2
-    shape = (um(min(x - half, reach[0])), um(min(y - half, reach[1])),
-             um(max(x + half, reach[2])), um(max(y + half, reach[3])))
-    cell.box("li1", *shape)
-    cell.pin(name, "li1", *shape, at=(x, y))
+    square = (um(x - half), um(y - half), um(x + half), um(y + half))
+    if solid:
+        square = (min(square[0], reach[0]), min(square[1], reach[1]), max(square[2], reach[2]), max(square[3], reach[3]))
+    else:
+        cell.box("li1", *reach)
+    cell.box("li1", *square)
+    cell.pin(name, "li1", *square, at=(x, y))
 
 
 def landing(x, y):
@@ -124,14 +132,16 @@ def flop(cell, extra=(), spacing=None):
     devices.gate_contact(22, LEVEL_B, along="y")
     cell.wire("li1", (x[20], LEVEL_B), (x[22], LEVEL_B))
     n, p = devices.pad(23, "n"), devices.pad(23, "p")
-    pin(cell, "Q", t.track_x(16), PIN_Y, (n[0], n[1], n[2], p[3]))
+    track = math.ceil((x[23] - t.TRACK_X0) / t.TRACK_X_PITCH)
+    pin(cell, "Q", t.track_x(track), PIN_Y, (n[0], n[1], n[2], p[3]), solid=False)
     return devices
 
 
-def front(cell, devices, base):
+def front(cell, devices, base, onward=True):
     """Wires of the clock inverters and the latch after them, from column `base` on.
 
-    Returns the li1 landings of the clock input and the data input.
+    With `onward`, the second clock also leaves the latch's hold gate on met1 for a slave. Returns the li1
+    landings of the clock input and the data input.
     """
     x = devices.x[base:]
     for index in (0, 4, 8, 13):
@@ -149,7 +159,8 @@ def front(cell, devices, base):
     clocks = [(7, AWAY, LEVEL_A), (7, AWAY, LEVEL_D), (9, -AWAY, LEVEL_A), (9, -AWAY, LEVEL_D)]
     for index, dx, level in clocks:
         devices.gate_contact(base + index, level, dx=dx, along="y")
-        via(cell, x[index] + dx, level)
+        if onward or (index, level) != (9, LEVEL_A):
+            via(cell, x[index] + dx, level)
     cell.wire("poly", (x[7], LEVEL_D), (x[7], JOG), (x[9], JOG), (x[9], LEVEL_A), width=POLY)
     devices.gate_contact(base + 10, LEVEL_D, dx=AWAY)
     devices.gate_contact(base + 12, LEVEL_B, along="y")
