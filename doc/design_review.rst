@@ -32,14 +32,15 @@ characterisation runs.
      - high
      - ERR is read only in the slice from t_d + t_xor to the earlier of T/2 + t_d and T + t_cq, at a read
        time stated per corner. The default period puts the typical edge near tap 7.
-     - errff_window and monitor_reading benches (errff_1 not built yet)
+     - errff_window and monitor_reading benches (neither built yet)
    * - R3
      - CLK rises with D = 0, CLK falls, D rises and holds. The transistors give ERR high, while a model with
        both elements sampling on CLK rising gives ERR low, so the logic check fails.
      - high
      - The shadow is modelled as a latch transparent while CLK is low, ERR = Q xor S, in Liberty and Verilog,
        with D to ERR and CLK to ERR arcs.
-     - signoff logic, liberty and arcs on errff_1 (not built yet)
+     - signoff logic on errff_1, which passes at tt and ss with 8 ns vectors; liberty and arcs wait for the
+       sequential tables
    * - R4
      - tt_mm, 200 samples, n 0.42 / p 1.0 at L = 0.25, scaled by 1, 4 and 16. The VM slope is -0.76, outside
        -0.65 to -0.35, because the kit's geometry factor on the nfet mismatch falls with size.
@@ -67,7 +68,7 @@ characterisation runs.
      - high
      - A row holds the window to the value stated in the cell's datasheet within 10 %, with edges searched
        within 40 ps of the stated ones and the search bound printed when no edge is found.
-     - fault shadow_clock_inverted against errff_window_stated (errff_1 not built yet)
+     - fault shadow_clock_inverted against errff_window_stated (errff_window bench not built yet)
    * - R8
      - A fault run that ends in an error, such as the study exiting non-zero or a failing build, counts as no
        catch.
