@@ -1,7 +1,7 @@
 * dlyinv_2 chain of four stages, each output loaded as a ruler tap
-* Load per tap: two dfxtp_1 D pins (main flop and shadow latch, 1.678 fF each in the kit's tt Liberty)
-* and 5 um each of met2 (0.0779 fF/um) and met3 (0.0857 fF/um) from the kit's nom.tlef.
-.param ctap=4.17f
+* Load per tap: the D pin of an errff_1 with CLK low, where its two data gates are both open, and 5 um each of
+* met2 (0.0779 fF/um) and met3 (0.0857 fF/um) from the kit's nom.tlef.
+.param cwire=0.82f
 
 vpwr vpwr 0 {vdd}
 vin in 0 pulse(0 {vdd} 200p 100p 100p 1.8n 4n)
@@ -10,10 +10,14 @@ x1 in 0 0 vpwr vpwr tap1 dlyinv_2
 x2 tap1 0 0 vpwr vpwr tap2 dlyinv_2
 x3 tap2 0 0 vpwr vpwr tap3 dlyinv_2
 x4 tap3 0 0 vpwr vpwr tap4 dlyinv_2
-c1 tap1 0 {ctap}
-c2 tap2 0 {ctap}
-c3 tap3 0 {ctap}
-c4 tap4 0 {ctap}
+c1 tap1 0 {cwire}
+c2 tap2 0 {cwire}
+c3 tap3 0 {cwire}
+c4 tap4 0 {cwire}
+xload1 0 tap1 0 0 vpwr vpwr err1 q1 errff_1
+xload2 0 tap2 0 0 vpwr vpwr err2 q2 errff_1
+xload3 0 tap3 0 0 vpwr vpwr err3 q3 errff_1
+xload4 0 tap4 0 0 vpwr vpwr err4 q4 errff_1
 
 .tran 1p 4.2n
 

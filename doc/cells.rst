@@ -385,12 +385,17 @@ Tap delay
 ~~~~~~~~~
 
 ``benches/dlyinv_chain.sp`` is a chain of four dlyinv_2 on the extracted netlist, driven by a 100 ps ramp. Each
-stage output carries the load of a ruler tap, 4.17 fF:
+stage output carries the load of a ruler tap:
 
-- an errff_1 D input, taken as two dfxtp_1 D pins (the main flop and the shadow latch), 2 x 1.678 fF from the
-  kit's sky130_fd_sc_hd tt Liberty (the ss Liberty gives 1.578 fF, and we keep the tt load at both corners).
+- the D pin of an extracted errff_1 with CLK held low, where both of its data gates are open. A scratch run of
+  charge over swing at tt gave 6.2 fF with CLK low and 5.9 fF with CLK high, of which its 14 um met1 run of D
+  (doc/errff.rst) is a large part.
 - 5 um of met2 and 5 um of met3 at minimum width, 0.0779 fF/um and 0.0857 fF/um from the area and edge
-  capacitances of the kit's sky130_fd_sc_hd__nom.tlef, 0.82 fF together.
+  capacitances of the kit's sky130_fd_sc_hd__nom.tlef, 0.82 fF together, as a capacitor.
+
+Before errff_1 was drawn the bench stood two dfxtp_1 D pins in its place (2 x 1.678 fF from the kit's tt
+Liberty), 4.17 fF with the wire, and gave 220.1 ps at tt and 326.9 ps at ss. The real cell loads each tap about
+2.9 fF more.
 
 The delays of stages 2 and 3 are measured at 50 % of VDD on both edges. Rise and fall are each the mean of the
 two stages.
@@ -403,18 +408,18 @@ two stages.
      - fall (ps)
      - mean (ps)
    * - tt
-     - 267.7
-     - 172.5
-     - 220.1
+     - 305.6
+     - 199.3
+     - 252.4
    * - ss
-     - 383.3
-     - 270.5
-     - 326.9
+     - 435.5
+     - 311.6
+     - 373.5
 
-Stages 2 and 3 agree within 4.3 ps at tt and 5.6 ps at ss. The ss corner is 1.49 times as slow as tt. The deck
+Stages 2 and 3 agree within 6.3 ps at tt and 8.3 ps at ss. The ss corner is 1.48 times as slow as tt. The deck
 is a ``[[bench]]`` of signoff/orcanary.toml, and no limit uses it yet, so ``signoff run`` skips it. The figures
 above come from ``signoff sim signoff/orcanary.toml dlyinv_chain --corner tt`` (and ``ss``), run on the commit
-that added the bench to the configuration, and they equal those of the first runs at commit c484c2c.
+that loads the taps with errff_1.
 
 The prediction figures above come from three runs at the same commit:
 

@@ -7,8 +7,8 @@ built yet. Rows R1 to R12 came from the review of the plan before any design wor
 second reading of the plan and the specification, and were not simulated. Rows X1 to X5 came from a third review
 of the routed block, the side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on
 stand-in cells. Rows T1 and T2 came from the first
-sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, and row K1 from the first
-characterisation runs.
+sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, row D4 from drawing errff_1, and row
+K1 from the first characterisation runs.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +195,16 @@ characterisation runs.
      - low
      - clkinvlp_2 stands for area. A delay counterpart is chosen when the side-by-side is built.
      - the side-by-side with sky130_fd_sc_hd (not built yet)
+   * - D4
+     - The tap load of D2 stood two dfxtp_1 D pins (3.36 fF) for errff_1's D input. The drawn errff_1 takes
+       6.2 fF at its D pin with CLK low, much of it the 14 um met1 run that carries D to the shadow latch, and
+       the taps slow to 252 ps at tt and 374 ps at ss. errff_1's window then closes 7.35 tap delays after CLK
+       at tt, against the seven that the timing budget's second condition asks for.
+     - medium
+     - The dlyinv_chain bench loads each tap with an extracted errff_1. The window still covers seven taps at
+       both corners. A shorter D run, with the shadow latch beside the master, would give back margin and is
+       not drawn yet.
+     - dlyinv_chain bench at tt and ss; errff_transient bench (doc/errff.rst)
    * - K1
      - With a 20 ps time-step limit the characteriser gave inv_1 a fall slew of 18.8 ps at 0.04 ns and 0.5 fF,
        where signoff's arcs check found 13.4 ps (41 % off), because the fastest output edges held one or two
