@@ -9,9 +9,10 @@ Measured times
 --------------
 
 The figures below come from runs on 2026-12-20, on an 8-core machine of the kind CI uses, each in a clean clone of
-commit b99618a (inv_1, dlyinv_2, xor2_1, tap_1 and fill_1, characterised at tt and ss) with an empty HOME. Each
-stage was run on its own with ``make`` or the command named, first on all cores and then under
-``taskset -c 0,1``. The characterisation stage is ``make lib verilog``, which also draws the cells again and runs
+commit 7a0d539 (inv_1, dlyinv_2, xor2_1, dff_1, errff_1, tap_1 and fill_1; the three logic cells characterised at
+tt and ss, the two flops drawn and extracted but not yet characterised) with an empty HOME. Helpers' ngspice runs
+shared the machine during both, on up to four of its cores. Each stage was run on its own with ``make`` or the
+command named, first on all cores and then under ``taskset -c 0,1``. The characterisation stage is ``make lib verilog``, which also draws the cells again and runs
 ``signoff extract``.
 
 .. list-table::
@@ -25,22 +26,22 @@ stage was run on its own with ``make`` or the command named, first on all cores 
      - wall, 2 cores
    * - install (venv, numpy, klayout, pytest)
      - 3
-     - 0.43
-     - 26 s
-     - 0.45
-     - 27 s
+     - 0.53
+     - 33 s
+     - 0.47
+     - 29 s
    * - cells, LEF, Magic views
      - 4
-     - 0.07
-     - 4 s
-     - 0.07
-     - 4 s
+     - 0.11
+     - 6 s
+     - 0.11
+     - 6 s
    * - characterisation, 2 corners
      - 26
-     - 3.71
-     - 83 s
-     - 4.16
-     - 146 s
+     - 4.41
+     - 107 s
+     - 4.34
+     - 147 s
    * - routed block
      - 8
      - not built yet
@@ -55,10 +56,10 @@ stage was run on its own with ``make`` or the command named, first on all cores 
      -
    * - signoff run, cells
      - 40
-     - 0.71
-     - 13 s
-     - 0.78
-     - 26 s
+     - 1.39
+     - 25 s
+     - 1.26
+     - 40 s
    * - signoff run, monitor
      - 10
      - not built yet
@@ -67,10 +68,10 @@ stage was run on its own with ``make`` or the command named, first on all cores 
      -
    * - pytest
      - 3
-     - 0.46
-     - 27 s
-     - 0.51
-     - 31 s
+     - 0.64
+     - 39 s
+     - 0.49
+     - 29 s
 
 The whole of ``bash .ci/run`` took 163 s of wall time (5.76 CPU minutes) on all cores and 226 s (5.73 CPU
 minutes) on 2 cores, in clean clones of the same commit. Both ended with exit 0.

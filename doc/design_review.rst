@@ -1,14 +1,13 @@
 Design review
 =============
 
-Each row is a fault that was shown against the plan or the drawn cells, with the case that shows it. The
-"covered by" column names the test or sign-off item that must hold it, and says so where that part is not
-built yet. Rows R1 to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a
-second reading of the plan and the specification, and were not simulated. Rows X1 to X5 came from a third review
-of the routed block, the side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on
-stand-in cells. Rows T1 and T2 came from the first
-sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, row D4 from drawing errff_1, and row
-K1 from the first characterisation runs.
+Each row is a fault that was shown against the plan or the drawn cells, with the case that shows it. The "covered
+by" column names the test or sign-off item that must hold it, and says so where that part is not built yet. Rows R1
+to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a second reading of the
+plan and the specification, and were not simulated. Rows X1 to X5 came from a third review of the routed block, the
+side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on stand-in cells. Rows T1 and T2
+came from the first sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
+from drawing errff_1, and rows K1 and K2 from characterisation runs.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +212,25 @@ K1 from the first characterisation runs.
      - The step limit is 2 ps. Against a 0.2 ps reference every delay and slew of inv_1 at tt then agrees within
        0.5 ps (doc/characterisation.rst).
      - signoff arcs on every logic cell
+   * - E1
+     - errff_1 on its extracted netlist at ss, 8 ns period: the delayed clock rises 3220 ps after CLK but falls
+       3029 ps after it, so the shadow latch reopens 191 ps earlier than the plan's read slice, which ends at
+       T/2 + t_d (118 ps earlier at tt).
+     - medium
+     - The read slice ends at T/2 plus the falling delay of the delayed clock. The errff_window bench and the
+       timing budget use that end.
+     - errff_window bench and monitor_reading bench (neither built yet); figures in doc/errff.rst
+   * - E2
+     - errff_1 at ss: t_d is 3246 ps after the first clock edge, 3220 ps after an 8 ns period and 3157 ps after a
+       6 ns one, because the long gates of the delayed clock do not settle in half a short period.
+     - medium
+     - The stated window is measured at the period that the monitor runs at, not from a first edge.
+     - errff_window bench (not built yet)
+   * - K2
+     - signoff runs ngspice with the kit's init file (ngbehavior=hsa). Without it, errff_1's window edges at ss
+       came out 12 to 15 ps earlier in a scratch run; at tt they were the same. Our characteriser does not load
+       that file.
+     - medium
+     - None yet: the combinational arcs pass within signoff's 5 % or 2 ps. The sequential characterisation must
+       read the kit's init file, or show that its constraints agree without it.
+     - signoff arcs on dff_1 and errff_1 (sequential tables not built yet)

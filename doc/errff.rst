@@ -20,7 +20,7 @@ Circuit
      - Q takes D at CLK rising
    * - delayed clock
      - three inverters, nfet 0.42/1.1 and pfet 1.00/1.1, from the flop's clkn
-     - ``delayed`` follows CLK about 1.8 ns later at tt
+     - ``delayed`` follows CLK, 2.1 ns later at tt and 3.2 ns at ss
    * - shadow clock inverters
      - nfet 0.42/0.15, pfet 0.63/0.15, twice
      - dclkn = !delayed and dclkp = delayed, which is DCLK
@@ -44,14 +44,15 @@ Sizing the delayed clock
 ------------------------
 
 The timing budget's second condition asks that every late tap of the ruler still falls inside the window. The
-issue that drew this cell set the bar at t_close of at least seven dlyinv_2 tap delays at tt and at ss, which is
-1541 ps at tt and 2288 ps at ss with the tap delays of doc/cells.rst (220.1 ps and 326.9 ps). The corner ratio
-matters as much as the delay: the ruler slows by 1.485 from tt to ss, so the delayed clock must slow by at least
-as much.
+issue that drew this cell set the bar at t_close of at least seven dlyinv_2 tap delays at tt and at ss. With the
+tap delays that doc/cells.rst gave then (220.1 ps and 326.9 ps, for a stand-in load of two dfxtp_1 D pins) that
+is 1541 ps at tt and 2288 ps at ss. With errff_1 itself as the tap load the taps take 252.4 ps and 373.5 ps, and
+seven of them 1767 ps and 2615 ps. The corner ratio matters as much as the delay: the ruler slows by 1.48 from tt
+to ss, so the delayed clock must slow by at least as much.
 
 Long-channel inverters slow by more than short ones from tt to ss, because their drive depends more on the gate
-overdrive. A probe of three-stage chains on the schematic, loaded as in the cell, gave the CLK-to-DCLK delay
-below (rising edge, tt then ss):
+overdrive. A scratch probe of three-stage chains, each stage loaded with 0.5 fF and the chain with a pair of
+short inverters, gave the CLK-to-DCLK delay below (rising edge):
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,119 @@ below (rising edge, tt then ss):
      - 1.53
 
 The delay grows with the square of L, as the current falls and the gate capacitance grows with it, so L sets the
-delay more compactly than extra stages do. We chose three stages at L = 1.1 um. These figures came from a scratch
-deck that was not kept; the figures that the cell is held to are those of the extracted netlist below.
+delay more compactly than extra stages do. We chose three stages at L = 1.1 um. The probe's deck was not kept, and
+its loads were estimates. In the cell the delay is longer: the errff_transient bench (below) measures t_d of
+1608 ps at tt and 2464 ps at ss on the schematic, and 2079 ps and 3220 ps on the extracted netlist, 29 % and 31 %
+more, mostly the overlap and wiring capacitance of the long gates.
+
+Window edges on the extracted netlist
+-------------------------------------
+
+Two scratch searches on the extracted netlist at commit 7a0d539 found the edges of the window, each with many
+copies of errff_1 in one transient and a D source of its own per copy. One swept D in 20 to 25 ps steps and then in
+5 to 10 ps steps with an 8 ns period, the other bisected the close edge in four rounds of four copies with a 10 ns
+period. Neither deck was kept. The errff_window bench of the next issue measures the edges by bisection, in both D
+directions, and the datasheet will state them. Times are from CLK at 50 % to D at 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, D
+     - t_setup (ps), sweep
+     - t_close (ps), sweep
+     - t_close (ps), bisection
+     - t_close in tap delays
+   * - tt, rising
+     - 0 to 10
+     - 1880 to 1885
+     - 1878 to 1883
+     - 7.45
+   * - tt, falling
+     - 40 to 50
+     - 1855 to 1860
+     - 1855 to 1861
+     - 7.35
+   * - ss, rising
+     - 30 to 40
+     - 2890 to 2895
+     - 2886 to 2891
+     - 7.73
+   * - ss, falling
+     - 50 to 60
+     - 2890 to 2895
+     - 2880 to 2886
+     - 7.71
+
+The tap delays are the dlyinv_chain bench's 252.4 ps and 373.5 ps. The window closes after at least 7.35 tap
+delays at both corners, so the second condition holds with 88 ps to spare at tt and 265 ps at ss. The schematic
+alone would not meet it: the sweep found t_close of 1460 to 1510 ps at tt and 2260 to 2290 ps at ss there, so the
+bar is held on the extracted netlist, as every figure of this cell is. The two searches agree within 9 ps.
+
+The sweep also took the delays that the read slice needs, from the bench's inside copies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_DS rise / fall (ps)
+     - t_xor rise / fall (ps)
+     - CLK falling to DCLK falling (ps)
+     - t_cq (ps)
+   * - tt
+     - 177 / 244
+     - 124 / 86
+     - 1961
+     - 376
+   * - ss
+     - 275 / 376
+     - 206 / 130
+     - 3029
+     - 597
+
+Two things follow for the monitor's timing budget, which doc/design_review.rst keeps as rows E1 and E2:
+
+- The read slice ends when DCLK falls, T/2 plus the falling delay of the delayed clock, which is 118 ps (tt) and
+  191 ps (ss) earlier than the T/2 + t_d of the plan.
+- t_d depends on the period, because the long gates do not settle in half a short period: at ss it was 3246 ps
+  after the first edge, 3220 ps after an 8 ns period and 3157 ps after a 6 ns one. The stated window must be
+  measured at the period the monitor runs at.
+
+First transient
+---------------
+
+``benches/errff_transient.sp`` runs four copies of errff_1 in one transient on the extracted netlist: rising and
+falling D 200 ps after the capture edge, inside the window, and rising and falling D after the window closes,
+2.2 ns after the edge at tt and 3.2 ns at ss. CLK has an 8 ns period and 80 ps ramps. ERR is read 2.7 ns after the
+capture edge at tt and 3.9 ns at ss, at least 100 ps past t_close + t_DS + t_xor and inside the read slice. A deck is
+not told its corner, so the deck picks its times from vdd. The figures below are those that
+``signoff sim signoff/orcanary.toml errff_transient --corner tt`` (and ``ss``) printed at commit c5f6642:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_d (ps)
+     - ERR / VDD, rising D inside
+     - rising D after
+     - falling D inside
+     - falling D after
+   * - tt
+     - 2079.4
+     - 0.99995
+     - 0.0000001
+     - 1.00000
+     - 0.00002
+   * - ss
+     - 3219.9
+     - 0.99994
+     - 0.000002
+     - 1.00000
+     - 0.00004
+
+No limit uses the bench, so ``signoff run`` does not run it. The same bench on the schematic
+(``signoff sim ... --schematic``) gives the same levels. The static case of design review R3 (CLK rises with
+D = 0, CLK falls, D rises and holds) gave Q = 0, S = VDD and ERR = VDD on both netlists at both corners, in a
+scratch run.
 
 How ERR is modelled
 -------------------
