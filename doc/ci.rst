@@ -73,8 +73,13 @@ command named, first on all cores and then under ``taskset -c 0,1``. The charact
      - 0.49
      - 29 s
 
-The whole of ``bash .ci/run`` took 163 s of wall time (5.76 CPU minutes) on all cores and 226 s (5.73 CPU
-minutes) on 2 cores, in clean clones of the same commit. Both ended with exit 0.
+The whole of ``bash .ci/run`` took 222 s of wall time (7.23 CPU minutes) on all cores and 266 s (6.97 CPU
+minutes) on 2 cores, in clean clones of commit dbe6a0f, which adds only documents to the commit above. Both ended
+with exit 0. At b99618a, before the flops, it took 163 s (5.76 CPU minutes) and 226 s (5.73 CPU minutes).
+
+The flops add little outside the sign-off stage, which nearly doubled: the abutment check pairs seven row cells
+instead of five, the drc check runs on two more cells, and the logic check drives errff_1 with 8 ns vectors
+(doc/errff.rst). Characterisation grew only by the extraction of the two flops, which are not characterised yet.
 
 Characterisation is one ngspice session for each cell and corner. xor2_1 costs about 71 CPU seconds a corner and
 each inverter about 14, most of that the 9 s model load (doc/characterisation.rst). On all cores the stage waits on
