@@ -388,8 +388,8 @@ Tap delay
 stage output carries the load of a ruler tap:
 
 - the D pin of an extracted errff_1 with CLK held low, where both of its data gates are open. A scratch run of
-  charge over swing at tt gave 6.2 fF with CLK low and 5.9 fF with CLK high, of which its 14 um met1 run of D
-  (doc/errff.rst) is a large part.
+  charge over swing at tt gave 6.2 fF with CLK low and 5.9 fF with CLK high. The extracted netlist gives D 4.0 fF
+  of wiring capacitance, most of it along the 14 um met1 run of D (doc/errff.rst).
 - 5 um of met2 and 5 um of met3 at minimum width, 0.0779 fF/um and 0.0857 fF/um from the area and edge
   capacitances of the kit's sky130_fd_sc_hd__nom.tlef, 0.82 fF together, as a capacitor.
 

@@ -196,7 +196,7 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - the side-by-side with sky130_fd_sc_hd (not built yet)
    * - D4
      - The tap load of D2 stood two dfxtp_1 D pins (3.36 fF) for errff_1's D input. The drawn errff_1 takes
-       6.2 fF at its D pin with CLK low, much of it the 14 um met1 run that carries D to the shadow latch, and
+       6.2 fF at its D pin with CLK low, 4.0 fF of it wiring, most along the 14 um met1 run to the shadow latch, and
        the taps slow to 252 ps at tt and 374 ps at ss. errff_1's window then closes 7.35 tap delays after CLK
        at tt, against the seven that the timing budget's second condition asks for.
      - medium
