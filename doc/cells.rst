@@ -90,18 +90,20 @@ CLK is high and holds with a clocked inverter while CLK is low. An output invert
 the storage nodes never see the load. The pfets inside the latches are 0.42 um, against 0.63 um in the clock
 inverters, which leaves room in the channel for four rows of poly contacts.
 
-Drawing with the device-row helper
-----------------------------------
+Drawing device rows
+-------------------
 
 ``orcanary.layout.Devices`` places transistors along shared columns, nfets on the lower diffusion and pfets on the
 upper one. A cell lists its columns as ``contact(n, p)`` (the net in each row, or none) and ``gate(net)`` or
-``gate(n=..., p=...)`` for a gate split between two nets. The helper places each column as far left as the contact,
-poly and diffusion spacings allow, plus any room that the cell asks for, and draws the diffusions, poly, contacts
-and the straps of VGND and VPWR sources to the rails. It refuses a gate with no diffusion on one side and a gate
-in series with another of a different width. ``Devices.gate_contact`` adds a poly contact on a gate column at a
-given height, shifted sideways if asked, with the poly that joins it to the gate. The cell then draws its own li1,
-met1 and poly wires with ``CellLayout.wire``. inv_1 is drawn with the helper and its GDS is the same as before in
-every layer.
+``gate(n=..., p=...)`` for a gate split between two nets. ``Devices`` places each column as far left as the
+contact, poly and diffusion spacings allow, plus any room that the cell asks for, and draws the diffusions, poly,
+contacts and the straps of VGND and VPWR sources to the rails. It refuses a gate with no diffusion on one side and
+a gate in series with another of a different width. ``Devices.gate_contact`` adds a poly contact on a gate column
+at a given height, shifted sideways if asked, with the poly that joins it to the gate. The cell then draws its own
+li1, met1 and poly wires with ``CellLayout.wire``. inv_1, dff_1 and errff_1 are drawn this way, and inv_1's GDS is
+the same as before in every layer. The design rules that the drawing uses (contact, poly, diffusion and wire
+widths, spacings and enclosures) are kept once, in ``orcanary/layout.py``, and xor2_1 and dlyinv_2 take theirs
+from there too.
 
 Layout of inv_1
 ---------------

@@ -30,7 +30,6 @@ LAYERS = {
 }
 
 DBU = 0.001
-MIN_POLY = 0.15
 
 # CONTACT RULES
 CONTACT = 0.17
@@ -46,7 +45,6 @@ MCON_ENCLOSURE = (0.03, 0.06)  # met1 around an mcon, across and along
 # DEVICE RULES
 POLY_SPACE = 0.21
 POLY_ENDCAP = 0.13
-POLY_TO_DIFF = 0.075
 DIFF_SPACE = 0.27
 POLY_CONTACT_TO_NDIFF = 0.19
 POLY_CONTACT_TO_PDIFF = 0.235  # licon.9 with psdm.5a, as Magic's deck reads them
@@ -56,7 +54,6 @@ NPC_SPACE = 0.27
 LI_WIDTH = 0.17
 LI_SPACE = 0.17
 MET1_WIDTH = 0.14
-MET1_SPACE = 0.14
 
 
 def nm(value):
@@ -142,7 +139,7 @@ class CellLayout:
     # WIRES AND CONTACTS
     def wire(self, layer, *points, width=None):
         """A Manhattan path through `points`, each end squared off by half the width."""
-        width = width or {"li1": LI_WIDTH, "met1": MET1_WIDTH, "poly": MIN_POLY}[layer]
+        width = width or {"li1": LI_WIDTH, "met1": MET1_WIDTH, "poly": t.MIN_L}[layer]
         half = width / 2
         if len(points) < 2:
             raise ValueError(f"{self.name}: a {layer} wire needs two points")
@@ -210,7 +207,7 @@ class Contact:
 class Gate:
     n: str | None = None
     p: str | None = None
-    length: float = 0.15
+    length: float = t.MIN_L
     wn: float | None = None
     wp: float | None = None
 
@@ -220,7 +217,7 @@ def contact(n=None, p=None):
     return Contact(n, p)
 
 
-def gate(net=None, *, n=None, p=None, length=0.15, wn=None, wp=None):
+def gate(net=None, *, n=None, p=None, length=t.MIN_L, wn=None, wp=None):
     """A poly column: one net over both rows, or separate nets `n` and `p` on a poly split between them."""
     if net is not None:
         n = p = net
@@ -373,15 +370,13 @@ class Devices:
     def draw_gate(self, index, column):
         """The poly of a gate column over its rows, split in the channel when the two nets differ."""
         x0, x1 = um(self.x[index] - column.length / 2), um(self.x[index] + column.length / 2)
-        n_top = self.span(index, "n")[1] + POLY_ENDCAP if column.n else None
-        p_bottom = self.span(index, "p")[0] - POLY_ENDCAP if column.p else None
-        if column.n and column.p and column.n == column.p:
+        if column.n == column.p:
             self.cell.box("poly", x0, t.NDIFF_Y[0] - POLY_ENDCAP, x1, t.PDIFF_Y[1] + POLY_ENDCAP)
             return
         if column.n:
-            self.cell.box("poly", x0, t.NDIFF_Y[0] - POLY_ENDCAP, x1, um(n_top))
+            self.cell.box("poly", x0, t.NDIFF_Y[0] - POLY_ENDCAP, x1, um(self.span(index, "n")[1] + POLY_ENDCAP))
         if column.p:
-            self.cell.box("poly", x0, um(p_bottom), x1, t.PDIFF_Y[1] + POLY_ENDCAP)
+            self.cell.box("poly", x0, um(self.span(index, "p")[0] - POLY_ENDCAP), x1, t.PDIFF_Y[1] + POLY_ENDCAP)
 
     # ROUTING AIDS
     def pad(self, index, row):
@@ -405,12 +400,6 @@ class Devices:
         if dx:
             self.cell.box("poly", um(min(x0, x + dx)), um(y - along_pad), um(max(x1, x + dx)), um(y + along_pad))
         self.cell.gate_contact(um(x + dx), y, along)
-
-    def channel(self):
-        """Lowest and highest centre of a poly contact between the two rows at their set widths."""
-        low = t.NDIFF_Y[0] + self.widths["n"] + POLY_CONTACT_TO_NDIFF + CONTACT / 2
-        high = t.PDIFF_Y[1] - self.widths["p"] - POLY_CONTACT_TO_PDIFF - CONTACT / 2
-        return um(low), um(high)
 
 
 def family(script):

@@ -16,7 +16,6 @@ OUTPUT_WN, OUTPUT_WP = 0.65, 1.00
 # under an output strap
 LEVEL_A, LEVEL_B, LEVEL_C, LEVEL_D = 1.08, 1.50, 1.84, 2.18
 JOG = 1.55
-POLY = 0.15
 PIN_Y = t.track_y(4)
 
 # Extra room before a column, where a poly contact or its li1 must clear an output strap or a neighbour's poly
@@ -86,7 +85,8 @@ def pin(cell, name, x, y, reach, solid=True):
     half = CONTACT / 2
     square = (um(x - half), um(y - half), um(x + half), um(y + half))
     if solid:
-        square = (min(square[0], reach[0]), min(square[1], reach[1]), max(square[2], reach[2]), max(square[3], reach[3]))
+        square = (min(square[0], reach[0]), min(square[1], reach[1]),
+                  max(square[2], reach[2]), max(square[3], reach[3]))
     else:
         cell.box("li1", *reach)
     cell.box("li1", *square)
@@ -95,7 +95,8 @@ def pin(cell, name, x, y, reach, solid=True):
 
 def landing(x, y):
     """The li1 of a poly contact drawn along y."""
-    return (um(x - CONTACT / 2), um(y - CONTACT / 2 - LI_ENCLOSURE), um(x + CONTACT / 2), um(y + CONTACT / 2 + LI_ENCLOSURE))
+    half = CONTACT / 2
+    return um(x - half), um(y - half - LI_ENCLOSURE), um(x + half), um(y + half + LI_ENCLOSURE)
 
 
 def draw(name):
@@ -119,7 +120,7 @@ def flop(cell, extra=(), spacing=None):
     for index, dx, level in ((14, 0, LEVEL_A), (14, 0, LEVEL_D), (16, -AWAY, LEVEL_A)):
         devices.gate_contact(index, level, dx=dx, along="y")
         via(cell, x[index] + dx, level)
-    cell.wire("poly", (x[14], LEVEL_A), (x[14], JOG), (x[16], JOG), (x[16], t.PDIFF_Y[1]), width=POLY)
+    cell.wire("poly", (x[14], LEVEL_A), (x[14], JOG), (x[16], JOG), (x[16], t.PDIFF_Y[1]), width=t.MIN_L)
     devices.gate_contact(17, LEVEL_D, dx=AWAY)
     devices.gate_contact(19, LEVEL_B, along="y")
     cell.wire("li1", (x[15], LEVEL_B), (x[19], LEVEL_B))
@@ -161,7 +162,7 @@ def front(cell, devices, base, onward=True):
         devices.gate_contact(base + index, level, dx=dx, along="y")
         if onward or (index, level) != (9, LEVEL_A):
             via(cell, x[index] + dx, level)
-    cell.wire("poly", (x[7], LEVEL_D), (x[7], JOG), (x[9], JOG), (x[9], LEVEL_A), width=POLY)
+    cell.wire("poly", (x[7], LEVEL_D), (x[7], JOG), (x[9], JOG), (x[9], LEVEL_A), width=t.MIN_L)
     devices.gate_contact(base + 10, LEVEL_D, dx=AWAY)
     devices.gate_contact(base + 12, LEVEL_B, along="y")
     cell.wire("li1", (x[8], LEVEL_B), (x[12], LEVEL_B))

@@ -1,5 +1,6 @@
 from orcanary import template as t
-from orcanary.layout import CONTACT, DIFF_ENCLOSURE, LI_ENCLOSURE, LICON_TO_GATE, CellLayout
+from orcanary.layout import (CONTACT, DIFF_ENCLOSURE, LI_ENCLOSURE, LI_SPACE, LICON_TO_GATE, NPC_ENCLOSURE,
+                              POLY_ENCLOSURE, POLY_ENDCAP, CellLayout)
 
 CELLS = {
     # name: (sites, nfet W, pfet finger W, L)
@@ -7,15 +8,11 @@ CELLS = {
 }
 
 DRAIN_X = 1.20  # on a track, so that the Y strip is its own pin
-POLY_ENDCAP = 0.13
 POLY_TO_DIFF = 0.10
 INPUT_CONTACT_X = 0.40
 # The input contact sits 0.245 um below the pfet diffusion, because Magic's licon.9 with psdm.5a asks 0.235 um
 # between a poly contact and p diffusion.
 INPUT_CONTACT_Y = 1.51
-POLY_ENCLOSURE = (0.05, 0.08)  # licon on poly, across and along the pad
-NPC_ENCLOSURE = 0.10
-LI_SPACE = 0.17
 A_PIN_BOTTOM = 0.48
 
 

@@ -74,8 +74,9 @@ def drop(cell, x, top):
 def draw(name):
     cell = CellLayout(name, CELLS[name])
     cell.frame()
-    devices = dff.flop(cell, extra=chain_columns() + dff.clock_columns("delayed", "dclkn", "dclkp")
-                       + dff.latch_columns("D", "dclkn", "dclkp", "shadow", "shadow_s") + xor_columns(), spacing=SPACING)
+    shadow = (dff.clock_columns("delayed", "dclkn", "dclkp")
+              + dff.latch_columns("D", "dclkn", "dclkp", "shadow", "shadow_s"))
+    devices = dff.flop(cell, extra=chain_columns() + shadow + xor_columns(), spacing=SPACING)
     x = devices.x
 
     # D TO THE SHADOW LATCH
@@ -132,7 +133,8 @@ def draw(name):
     cell.box("poly", um(x[5] - 0.075), um(C - 0.165), um(x[7] - 0.1 + 0.135), um(C + 0.165))
     cell.gate_contact(um(x[7] - 0.1), C, along="y")
     p7 = devices.pad(XOR + 7, "p")
-    cell.box("li1", um(x[7] - 0.185), um(C - 0.165), p7[2], p7[1] + 0.01)
+    nor_landing = dff.landing(um(x[7] - 0.1), C)
+    cell.box("li1", nor_landing[0], nor_landing[1], p7[2], p7[1] + 0.01)
     # Q
     dff.via(cell, devices.x[23], HIGH)
     devices.gate_contact(XOR + 1, A, dx=-0.12, along="y")

@@ -1,23 +1,16 @@
 import math
 
 from orcanary import template as t
-from orcanary.layout import CONTACT, DIFF_ENCLOSURE, LI_ENCLOSURE, LICON_TO_GATE, CellLayout
+from orcanary.layout import (CONTACT, DIFF_END, DIFF_ENCLOSURE, LI_ENCLOSURE, LI_SPACE, LI_WIDTH, LICON_TO_GATE,
+                              NPC_ENCLOSURE, POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF, POLY_ENCLOSURE,
+                              POLY_ENDCAP, CellLayout)
 
 CELLS = {
     # name: (sites, nfet W, pfet W)
     "xor2_1": (8, 0.65, 1.00),
 }
 
-L = 0.15
-POLY_ENDCAP = 0.13
-POLY_ENCLOSURE = 0.05  # of a poly contact across the column
-POLY_ENCLOSURE_END = 0.08  # and along it
-POLY_CONTACT_TO_NDIFF = 0.19
-POLY_CONTACT_TO_PDIFF = 0.235  # licon.9 with psdm.5a, as Magic's deck reads them
-NPC_ENCLOSURE = 0.10
-LI_WIDTH = 0.17
-LI_SPACE = 0.17
-DIFF_END = 0.04  # diffusion past a contact along the column
+L = t.MIN_L
 
 # Gate columns, left to right. The AOI21 takes the first three and the NOR2 the last two, and the two pfet
 # diffusions break between the A columns.
@@ -55,7 +48,8 @@ def gate_contact(cell, x, bottom):
     x0, x1 = centred(x, CONTACT / 2)
     top = round(bottom + CONTACT, 3)
     cell.box("licon1", x0, bottom, x1, top)
-    cell.box("poly", x0 - POLY_ENCLOSURE, bottom - POLY_ENCLOSURE_END, x1 + POLY_ENCLOSURE, top + POLY_ENCLOSURE_END)
+    across, along = POLY_ENCLOSURE
+    cell.box("poly", x0 - across, bottom - along, x1 + across, top + along)
     return x0, x1
 
 
@@ -117,7 +111,8 @@ def draw(name):
     nor_pad = gate_contact(cell, NOR_GATE, gate_low)
     b_pads = [gate_contact(cell, x, gate_high) for x in (B_AOI, B_NOR)]
     gate_contact(cell, A_CONTACT_X, gate_low)
-    cell.box("poly", A_AOI - L / 2, gate_low - POLY_ENCLOSURE_END, A_NOR + L / 2, gate_low + CONTACT + POLY_ENCLOSURE_END)
+    cell.box("poly", A_AOI - L / 2, gate_low - POLY_ENCLOSURE[1], A_NOR + L / 2,
+             gate_low + CONTACT + POLY_ENCLOSURE[1])
     cell.box("npc", nor_pad[0] - NPC_ENCLOSURE, gate_low - NPC_ENCLOSURE,
              b_pads[1][1] + NPC_ENCLOSURE, gate_high + CONTACT + NPC_ENCLOSURE)
 
