@@ -8,9 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet views test signoff check clean
 
-all: cells mag lef lib verilog
+all: cells mag lef lib verilog datasheet
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -51,16 +51,22 @@ lib: char
 	rm -rf build/lib
 	$(ORCANARY) liberty --gds build/gds --measured build/char --out build/lib
 
+# errff_1's detection window at each corner, which the errff_window bench holds the cell to.
+datasheet: extract
+	rm -rf build/datasheets build/window
+	$(ORCANARY) datasheet --netlist build/extracted/errff_1.spice --work build/window --out build/datasheets/errff_1.csv --jobs $(JOBS)
+
 # Specify delays come from the typical corner's tables.
 verilog: lib
 	rm -rf build/verilog
 	$(ORCANARY) verilog --liberty build/lib/orcanary__tt.lib --out build/verilog
 
 # Copies the rebuilt views over the committed ones after a change to a cell.
-views: lef lib verilog
+views: lef lib verilog datasheet
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	mkdir -p verilog && cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets && cp build/datasheets/*.csv doc/datasheets/
 
 # CHECKS
 test: all

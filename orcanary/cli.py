@@ -67,6 +67,50 @@ def run_characterise(args):
             print(f"{cell} at {corner}: {Path(args.out, corner, cell + '.json')}, ngspice {data['ngspice_cpu_s']} CPU s")
 
 
+def build_datasheet(args):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from orcanary import library
+    from orcanary.characterise import window
+
+    corners = [library.corner(args.root, name) for name in args.corners]
+    if not Path(args.netlist).is_file():
+        raise FileNotFoundError(f"no netlist at {args.netlist}; run make extract")
+    jobs = max(1, args.jobs // len(corners))
+
+    def one(corner):
+        return window.state(corner, args.netlist, Path(args.work, corner["name"]), jobs)
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        rows = [row for each in pool.map(one, corners) for row in each]
+    print(f"{window.CELL}: {window.write(args.out, rows)}")
+
+
+def run_window_bench(args):
+    from orcanary.characterise import window
+
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise KeyError(f"{', '.join(missing)} not set; signoff runs this bench (signoff sim signoff/orcanary.toml "
+                       "errff_window)")
+    corner = os.environ["SIGNOFF_CORNER"]
+    stated = window.read(args.datasheet, corner)
+    row = stated["rise"]
+    # signoff names the ngspice initialisation of its own simulations in SPICE_USERINIT_DIR, and the bench keeps it
+    setup = window.Setup(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
+                         f"{window.CELL} window bench at {corner}", row["period_ps"], row["ramp_ps"], jobs=args.jobs)
+    result = window.measure(setup, stated, row["read_ps"], os.environ["SIGNOFF_DIR"])
+    for direction, each in result.items():
+        for name in ("open", "close", "window"):
+            print(f"{name}_{direction}_ps = {each[name + '_ps']:.6g}")
+        print(f"window_error_{direction}_pct = {each['window_error_pct']:.6g}")
+        for name in window.LEVELS:
+            print(f"{name}_{direction} = {each[name]:.6g}")
+    for name, value in window.worse(result["rise"], result["fall"]).items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orcanary")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -107,6 +151,20 @@ def main(argv=None):
     char.add_argument("--out", default="build/char")
     char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     char.set_defaults(run=run_characterise)
+
+    sheet = commands.add_parser("datasheet", help="find errff_1's detection window and write its datasheet")
+    sheet.add_argument("--root", default=".")
+    sheet.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    sheet.add_argument("--netlist", default="build/extracted/errff_1.spice", help="what signoff extract wrote")
+    sheet.add_argument("--work", default="build/window", help="one folder per ngspice session")
+    sheet.add_argument("--out", default="build/datasheets/errff_1.csv")
+    sheet.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    sheet.set_defaults(run=build_datasheet)
+
+    errff_window = commands.add_parser("errff-window", help="the errff_window bench, as signoff runs it")
+    errff_window.add_argument("--datasheet", default="doc/datasheets/errff_1.csv")
+    errff_window.add_argument("--jobs", type=int, default=4)
+    errff_window.set_defaults(run=run_window_bench)
 
     args = parser.parse_args(argv)
     try:

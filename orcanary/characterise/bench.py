@@ -184,12 +184,17 @@ class Plan:
             raise ValueError(f"{self.cell}: unreadable ngspice line {line.strip()!r}") from None
 
 
-def run(deck, folder, name="deck"):
-    """Runs one ngspice session in its own folder, on one thread, and returns what it printed."""
+def run(deck, folder, name="deck", init=None):
+    """Runs one ngspice session in its own folder, on one thread, and returns what it printed.
+
+    `init` is a folder whose .spiceinit ngspice reads at start-up in place of the one the environment names.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if init is not None:
+        environment["SPICE_USERINIT_DIR"] = str(Path(init).resolve())
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)

@@ -1,0 +1,221 @@
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from orcanary.characterise import window
+
+STANDIN = ROOT / "tests/cases/errff_standin.spice"
+STANDIN_OPEN, STANDIN_CLOSE, STANDIN_READ = -50, 400, 1000
+VDD = 1.8
+
+
+def direction(err_open_inside=1.0, err_open_outside=0.0, err_close_inside=1.0, err_close_outside=0.0,
+              window_ps=1000.0, window_error_pct=0.0):
+    return locals()
+
+
+# BISECTION
+def probes(search, inside_of):
+    """What ngspice prints for a search, with ERR high wherever inside_of(arrival) holds."""
+    low, high = search.low, search.high
+    found = []
+    for _ in range(search.steps):
+        mid = round((low + high) / 2, 2)
+        inside = inside_of(mid)
+        found.append((mid, VDD if inside else 0.0))
+        if (search.edge == "open") == inside:
+            high = mid
+        else:
+            low = mid
+    return found
+
+
+@pytest.mark.parametrize("edge, low, high, true", [("open", -40, 40, -12.3), ("close", 40, 2600, 1833.3)])
+def test_bisection_finds_the_edge_to_one_ps(edge, low, high, true):
+    search = window.Search(edge, "rise", low, high)
+    inside = (lambda t: t > true) if edge == "open" else (lambda t: t < true)
+    assert abs(search.result(probes(search, inside), VDD) - true) <= window.RESOLUTION_PS
+
+
+@pytest.mark.parametrize("edge, inside, bound", [("open", True, "low"), ("open", False, "high"),
+                                                 ("close", True, "high"), ("close", False, "low")])
+def test_a_bracket_without_an_edge_gives_its_bound(edge, inside, bound):
+    search = window.Search(edge, "fall", 100, 180)
+    assert search.result(probes(search, lambda t: inside), VDD) == getattr(search, bound)
+
+
+def test_a_probe_off_the_bisection_fails():
+    search = window.Search("open", "rise", -40, 40)
+    found = probes(search, lambda t: t > 0)
+    found[3] = (found[3][0] + 1, found[3][1])
+    with pytest.raises(ValueError, match="bisection stands at"):
+        search.result(found, VDD)
+
+
+def test_missing_steps_fail():
+    search = window.Search("close", "rise", 40, 2000)
+    with pytest.raises(ValueError, match="bisection steps"):
+        search.result(probes(search, lambda t: t < 900)[:-1], VDD)
+
+
+def test_an_empty_range_fails():
+    with pytest.raises(ValueError, match="empty search range"):
+        window.Search("open", "rise", 10, 10)
+
+
+# WORSE OF TWO DIRECTIONS
+@pytest.mark.parametrize("name, low, high, pick", [
+    ("err_open_inside", 0.91, 0.99, "low"), ("err_close_inside", 0.5, 0.95, "low"),
+    ("err_open_outside", 0.01, 0.09, "high"), ("err_close_outside", 0.0, 0.2, "high"),
+    ("window_ps", 1800.0, 1850.0, "low")])
+def test_the_worse_direction_is_taken_in_either_order(name, low, high, pick):
+    expected = low if pick == "low" else high
+    assert window.worse(direction(**{name: low}), direction(**{name: high}))[name] == expected
+    assert window.worse(direction(**{name: high}), direction(**{name: low}))[name] == expected
+
+
+def test_the_larger_error_keeps_its_sign():
+    # design review X5: the rising window 15 % under its stated value, the falling one 5 % over
+    for rise, fall in ((-15.0, 5.0), (5.0, -15.0)):
+        figures = window.worse(direction(window_error_pct=rise), direction(window_error_pct=fall))
+        assert figures["window_error_pct"] == -15.0
+    assert window.worse(direction(window_error_pct=3.0), direction(window_error_pct=12.0))["window_error_pct"] == 12.0
+
+
+# READ TIME
+def test_read_time_margin():
+    assert window.read_time(1800, 200, 100, 400) == 2200  # the 100 ps floor
+    assert window.read_time(1800, 200, 100, 1000) == 2300  # a fifth of the window
+    assert window.read_time(1800, 200, 100, 1001) == 2310  # rounded up to 10 ps
+
+
+@pytest.mark.parametrize("read, good", [(2100, True), (2099, False), (3800, True), (3801, False)])
+def test_read_time_must_lie_in_the_slice_less_its_guard(read, good):
+    if good:
+        window.check_read(read, 2100, 3900, "x")
+    else:
+        with pytest.raises(ValueError, match="leaves the read slice"):
+            window.check_read(read, 2100, 3900, "x")
+
+
+# NGSPICE OUTPUT
+def search_output(search, inside_of, drop=None, edge=None):
+    lines = [f"probe {search.name} {step} {mid} {level}" for step, (mid, level) in enumerate(probes(search, inside_of))]
+    lines.append(f"edge {search.name} {edge if edge is not None else search.result(probes(search, inside_of), VDD)}")
+    lines += [f"level {search.name}_inside 1.79", f"level {search.name}_outside 0.001", "done"]
+    if drop is not None:
+        del lines[drop]
+    return "\n".join(lines) + "\n"
+
+
+def test_search_output_is_read():
+    search = window.Search("open", "rise", -40, 40)
+    found = window.read_search(search_output(search, lambda t: t > -12), search, VDD)
+    assert abs(found["edge_ps"] + 12) <= 1 and found["inside"] == pytest.approx(1.79 / VDD)
+
+
+@pytest.mark.parametrize("drop, message", [(-1, "before the session finished"), (-2, "no level"),
+                                           (0, "probe 1 out of order")])
+def test_truncated_search_output_fails(drop, message):
+    search = window.Search("open", "rise", -40, 40)
+    with pytest.raises(ValueError, match=message):
+        window.read_search(search_output(search, lambda t: t > -12, drop=drop), search, VDD)
+
+
+def test_garbled_search_output_fails():
+    search = window.Search("open", "rise", -40, 40)
+    text = search_output(search, lambda t: t > -12).replace("probe open_rise 2 ", "probe open_rise 2 x")
+    with pytest.raises(ValueError, match="unreadable ngspice line"):
+        window.read_search(text, search, VDD)
+
+
+def test_an_edge_that_disagrees_with_its_probes_fails():
+    search = window.Search("open", "rise", -40, 40)
+    with pytest.raises(ValueError, match="ngspice put the edge"):
+        window.read_search(search_output(search, lambda t: t > -12, edge=5.0), search, VDD)
+
+
+# INPUTS
+def test_a_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    with pytest.raises(FileNotFoundError, match="no netlist of errff_1"):
+        window.Setup(header, tmp_path / "errff_1.spice", VDD, "t")
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    (tmp_path / "other.spice").write_text(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(ValueError, match="no .subckt errff_1"):
+        window.Setup(header, tmp_path / "other.spice", VDD, "t")
+
+
+def test_an_unknown_process_has_no_model_section(tmp_path):
+    with pytest.raises(ValueError, match="no section nokit"):
+        window.header_file({"name": "nokit", "process": "nokit", "temp": 25}, tmp_path)
+
+
+def test_the_committed_datasheet_is_read():
+    for corner in ("tt", "ss"):
+        stated = window.read(ROOT / "doc/datasheets/errff_1.csv", corner)
+        assert set(stated) == {"rise", "fall"}
+
+
+def test_a_missing_datasheet_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no datasheet"):
+        window.read(tmp_path / "errff_1.csv", "tt")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.split("\n", 1)[1], "generator's note"),
+    (lambda text: text.replace("read_ps", "read"), "lacks the columns"),
+    (lambda text: text.replace(",fall,", ",sideways,", 1), "unexpected direction"),
+    (lambda text: "\n".join(line for line in text.splitlines() if ",fall," not in line), "no rising and falling"),
+    (lambda text: text.replace(",rise,4000,80,", ",rise,4000,80,x", 1), "unreadable row"),
+])
+def test_a_damaged_datasheet_fails(tmp_path, damage, message):
+    path = tmp_path / "errff_1.csv"
+    path.write_text(damage((ROOT / "doc/datasheets/errff_1.csv").read_text()))
+    with pytest.raises(ValueError, match=message):
+        window.read(path, "tt")
+
+
+def test_the_committed_read_times_follow_the_rule():
+    text = (ROOT / "doc/datasheets/errff_1.csv").read_text().splitlines()
+    rows = [dict(zip(text[1].split(","), line.split(","))) for line in text[2:]]
+    for corner in ("tt", "ss"):
+        both = [row for row in rows if row["corner"] == corner]
+        value = lambda key: max(float(row[key]) for row in both)  # noqa: E731
+        read = window.read_time(value("close_ps"), value("t_ds_ps"), value("t_xor_ps"), value("window_ps"))
+        assert abs(read - float(both[0]["read_ps"])) <= 10, corner
+        window.check_read(float(both[0]["read_ps"]), value("slice_start_ps"), value("slice_end_ps"), corner)
+
+
+# THE SEARCH IN NGSPICE, ON A STAND-IN WITH A KNOWN WINDOW
+@pytest.fixture
+def standin(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    return window.Setup(header, STANDIN, VDD, "stand-in", period=400)
+
+
+@pytest.mark.parametrize("edge, low, high, true", [("open", -90, -10, STANDIN_OPEN), ("close", 300, 900, STANDIN_CLOSE)])
+def test_ngspice_bisects_the_standin(standin, tmp_path, edge, low, high, true):
+    found = window.run_search(standin, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)
+    assert abs(found["edge_ps"] - true) <= window.RESOLUTION_PS
+    assert found["inside"] > 0.6 and found["outside"] < 0.4
+
+
+@pytest.mark.parametrize("edge, low, high, bound", [("open", 0, 80, 0), ("close", 500, 900, 500)])
+def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, high, bound):
+    assert window.run_search(standin, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)["edge_ps"] == bound
+
+
+def test_a_failing_ngspice_run_fails(standin, tmp_path):
+    standin.netlist = tmp_path / "gone.spice"
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        window.run_search(standin, window.Search("open", "rise", -90, -10), STANDIN_READ, tmp_path)

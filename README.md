@@ -17,11 +17,11 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib) and Verilog models (build/verilog) |
+| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog) and errff_1's window datasheet (build/datasheets) |
 | `make check` | runs `make`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog over the committed copies in lef/, lib/ and verilog/ after
-a cell changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
+`make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed copies in lef/, lib/,
+verilog/ and doc/datasheets/ after a cell changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
 CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
 
 ## Tools
