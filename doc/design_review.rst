@@ -7,7 +7,8 @@ to R12 came from the review of the plan before any design work. Rows W1 and W2 c
 plan and the specification, and were not simulated. Rows X1 to X5 came from a third review of the routed block, the
 side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on stand-in cells. Rows T1 and T2
 came from the first sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
-from drawing errff_1, and rows K1 and K2 from characterisation runs.
+from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K4 from characterisation and bench
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,8 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - high
      - ERR is read only in the slice from t_d + t_xor to the earlier of T/2 + t_d and T + t_cq, at a read
        time stated per corner. The default period puts the typical edge near tap 7.
-     - errff_window and monitor_reading benches (neither built yet)
+     - errff_window bench, which reads at the read time of doc/datasheets/errff_1.csv inside the slice; the
+       monitor_reading bench (not built yet)
    * - R3
      - CLK rises with D = 0, CLK falls, D rises and holds. The transistors give ERR high, while a model with
        both elements sampling on CLK rising gives ERR low, so the logic check fails.
@@ -67,14 +69,16 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - high
      - A row holds the window to the value stated in the cell's datasheet within 10 %, with edges searched
        within 40 ps of the stated ones and the search bound printed when no edge is found.
-     - fault shadow_clock_inverted against errff_window_stated (errff_window bench not built yet)
+     - fault shadow_clock_inverted against errff_window_stated, caught at 24.1 % (tt) and 23.9 % (ss) at commit
+       521b5ce
    * - R8
      - A fault run that ends in an error, such as the study exiting non-zero or a failing build, counts as no
        catch.
      - medium
      - The mismatch and length-matching faults are command entries with ``says``, and the benches print
        failing figures instead of erroring.
-     - signoff faults (faults not added yet)
+     - the errff_window bench prints a search's bound as the edge (tests/test_window.py); the mismatch and
+       length-matching faults are not added yet
    * - R9
      - Characterising errff_1 alone took 27 minutes and a 200-sample window Monte Carlo 200 CPU minutes, so
        CI on 2 cores came to about 150 minutes.
@@ -109,7 +113,8 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - high
      - The errff_window bench and the study's window run both D directions. The datasheet states the edges
        per direction, and each row takes the worse of the two.
-     - errff_window rows and mismatch_worst_window; the rule stands in their pending rows (not built yet)
+     - the six errff_window rows, each the worse of both directions (tests/test_window.py); mismatch_worst_window
+       (not built yet)
    * - W2
      - An output parasitic counted twice in inv_4's extracted netlist shifts the datasheet figure and its
        cross-check alike, because both run on signoff's extracted netlist. The difference row reads zero and
@@ -135,7 +140,8 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - The close edge is searched over the whole read slice, and the read time lies at least 100 ps past
        t_close + t_DS + t_xor at each corner. The fault has two entries, one failing errff_window_stated and
        one errff_close_outside.
-     - fault shadow_clock_inverted, both entries (errff_window bench not built yet)
+     - fault entries shadow_clock_inverted and shadow_clock_inverted_close, both caught at tt and ss; the read
+       time lies a fifth of the window past t_close + t_DS + t_xor (doc/errff.rst)
    * - X3
      - A stand-in errff cost 0.24 CPU s a copy-cycle alone and 1.06 s among 30 copies, so a swept window
        Monte Carlo on 100 copies takes 120 CPU minutes a corner. The constraints of dff_1 and errff_1 on 3 by 3
@@ -157,7 +163,7 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
        is +5 %, so errff_window_stated passes.
      - low
      - window_error_pct is the error of larger magnitude, with its sign.
-     - a unit test of (-15, +5) in both orders (errff_window bench not built yet)
+     - tests/test_window.py, (-15, +5) in both orders
    * - T1
      - tap_1 with its swapped implants drawn up to y = 1.66, placed between logic cells. The neighbour's nsdm
        (below 1.66) and the tap's nsdm (above 1.66) meet corner to corner at the cell edge, and likewise
@@ -219,18 +225,61 @@ from drawing errff_1, and rows K1 and K2 from characterisation runs.
      - medium
      - The read slice ends at T/2 plus the falling delay of the delayed clock. The errff_window bench and the
        timing budget use that end.
-     - errff_window bench and monitor_reading bench (neither built yet); figures in doc/errff.rst
+     - the datasheet's read slice and the errff_window bench; the monitor_reading bench (not built yet)
    * - E2
      - errff_1 at ss: t_d is 3246 ps after the first clock edge, 3220 ps after an 8 ns period and 3157 ps after a
        6 ns one, because the long gates of the delayed clock do not settle in half a short period.
      - medium
-     - The stated window is measured at the period that the monitor runs at, not from a first edge.
-     - errff_window bench (not built yet)
+     - The stated window is measured after a full period, at 4 ns for now, and is stated again at the
+       monitor's period (E3).
+     - errff_window bench at 4 ns
    * - K2
      - signoff runs ngspice with the kit's init file (ngbehavior=hsa). Without it, errff_1's window edges at ss
        came out 12 to 15 ps earlier in a scratch run; at tt they were the same. Our characteriser does not load
        that file.
      - medium
-     - None yet: the combinational arcs pass within signoff's 5 % or 2 ps. The sequential characterisation must
-       read the kit's init file, or show that its constraints agree without it.
-     - signoff arcs on dff_1 and errff_1 (sequential tables not built yet)
+     - The window datasheet loads the kit's init file, and the stated edges then agree with the bench under
+       signoff within 0.5 ps at both corners; without it the ss close edge was 10 ps early. The Liberty
+       characteriser does not load it yet: the combinational arcs pass within signoff's 5 % or 2 ps, and the
+       sequential characterisation must load it.
+     - errff_window_stated at ss; signoff arcs on dff_1 and errff_1 (sequential tables not built yet)
+
+   * - E3
+     - At the datasheet's 4 ns period errff_1's window closes 48 ps (tt) and 215 ps (ss) earlier than at 8 ns.
+       The falling-D close edge comes 7.17 tap delays after CLK at tt and 7.14 at ss, 44 ps and 50 ps over the
+       seven that the timing budget's second condition asks for.
+     - medium
+     - None yet. The monitor's period comes from its timing budget, and the window is stated again at that
+       period then. A shorter D run (D4) or a longer delayed clock would add margin.
+     - errff_window bench at 4 ns; monitor_reading bench (not built yet)
+   * - E4
+     - errff_1 at ss with a 4 ns period: DCLK stays high from the previous cycle until 742 ps after the capture
+       edge, so a D at +200 ps waits for the shadow latch. t_DS read from it was 687 and 830 ps, not 276 and
+       376, and the read time came out 440 ps late.
+     - low
+     - t_DS and t_xor are timed with D a quarter of the window before the close edge, where the latch is open.
+     - orcanary datasheet; tests/test_window.py checks the committed read times against the rule
+   * - K3
+     - An ngspice session that loads a corner with ``.lib`` on the kit's sky130.lib.spice took 12.1 s for one
+       extracted errff_1 and a 7 ns transient, against 1.6 s when the same section's files are included
+       directly: the ``.lib`` form costs about 11 s a session, which is the "model load" of R9.
+     - medium
+     - The window sessions include the section's files, read from the kit at run time. The Liberty
+       characteriser still uses ``.lib``, about 11 s of each of its ten sessions.
+     - doc/ci.rst; the sequential characterisation issue, which must speed the method up
+   * - K4
+     - ngspice's cost per copy grows with the copies in one netlist. For 1, 2, 4 and 8 extracted errff_1 at tt
+       the set-up took 0.9, 1.5, 2.9 and 8.9 s and a 7 ns transient 0.54, 1.32, 2.85 and 8.26 s, with nearly the
+       same number of time points.
+     - medium
+     - Each window search runs one copy in its own session, four sessions at once. The mismatch study's
+       10-copy window netlists (X3) are to be measured against one-copy sessions before they are built.
+     - doc/errff.rst, doc/ci.rst; the mismatch study (not built yet)
+   * - K5
+     - A stand-in errff_1 built on ideal transmission lines, bisected in one ngspice-45 session: 19 of 20 test
+       runs ended in SIGSEGV or SIGABRT at a later transient, a heap corruption whose timing depended on the
+       length of the run folder's path.
+     - low
+     - None in ngspice. The window tests use a stand-in of ideal sample-and-hold stages, and the decks no longer
+       destroy plots between runs. The transmission-line case stays in as a listed miss.
+     - tests/test_window.py, test_ngspice_bisects_the_transmission_line_standin (expected to fail)

@@ -84,14 +84,14 @@ its loads were estimates. In the cell the delay is longer: the errff_transient b
 1608 ps at tt and 2464 ps at ss on the schematic, and 2079 ps and 3220 ps on the extracted netlist, 29 % and 31 %
 more, mostly the overlap and wiring capacitance of the long gates.
 
-Window edges on the extracted netlist
--------------------------------------
+First window searches
+---------------------
 
 Two scratch searches on the extracted netlist at commit 7a0d539 found the edges of the window, each with many
 copies of errff_1 in one transient and a D source of its own per copy. One swept D in 20 to 25 ps steps and then in
 5 to 10 ps steps with an 8 ns period, the other bisected the close edge in four rounds of four copies with a 10 ns
-period. Neither deck was kept. The errff_window bench of the next issue measures the edges by bisection, in both D
-directions, and the datasheet will state them. Times are from CLK at 50 % to D at 50 %.
+period. Neither deck was kept, and neither loaded the kit's ngspice initialisation. The stated window below
+replaces these figures, at a 4 ns period. Times are from CLK at 50 % to D at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +122,9 @@ directions, and the datasheet will state them. Times are from CLK at 50 % to D a
      - 2880 to 2886
      - 7.71
 
-The tap delays are the dlyinv_chain bench's 252.4 ps and 373.5 ps. The window closes after at least 7.35 tap
-delays at both corners, so the second condition holds with 88 ps to spare at tt and 265 ps at ss. The schematic
-alone would not meet it: the sweep found t_close of 1460 to 1510 ps at tt and 2260 to 2290 ps at ss there, so the
+The tap delays are the dlyinv_chain bench's 252.4 ps and 373.5 ps. At these long periods the window closes after
+at least 7.35 tap delays at both corners, 88 ps over seven at tt and 265 ps at ss. At the 4 ns period of the
+datasheet the margin is smaller (below). The schematic alone would not meet it: the sweep found t_close of 1460 to 1510 ps at tt and 2260 to 2290 ps at ss there, so the
 bar is held on the extracted netlist, as every figure of this cell is. The two searches agree within 9 ps.
 
 The sweep also took the delays that the read slice needs, from the bench's inside copies:
@@ -206,8 +206,8 @@ follows a change only after the delayed clock. With that, all 26 steps agree for
 tt and ss. A probe of the check with two wrong models on a stand-in cell showed that it judges ERR: a shadow that
 samples on CLK rising differed in 5 of 23 steps, and a latch open while CLK is high in 16 of 46.
 
-The window itself is not judged by the Liberty. Its bench, errff_window, comes with the next issue, and the
-sequential timing tables with the arcs issue.
+The window itself is not judged by the Liberty but by the errff_window bench (below). The sequential timing
+tables come with the arcs issue.
 
 Layout
 ------
@@ -241,3 +241,176 @@ crosses under the ERR strap on poly to a contact beside its pfet drain.
      - (20.40, 0.555)
 
 ERR's point lies on the lowest pin row, because the met1 hop of S passes over its strap at y = 1.50.
+
+Stated window
+-------------
+
+``orcanary datasheet`` (``make datasheet``) finds the window of the extracted errff_1 and writes
+``doc/datasheets/errff_1.csv``, one row per corner and D direction. Each corner runs as follows, at a 4 ns period
+with 80 ps ramps on CLK and D, the launch edge one period before the capture edge:
+
+1. A D that arrives 1 ns before the capture edge gives t_d (CLK rising to DCLK rising), the falling delay of DCLK
+   and t_cq. The read slice ends at the earlier of T/2 plus DCLK's falling delay (design review E1) and T + t_cq.
+2. A first search bisects the open edge between -300 and 300 ps and the close edge from 300 ps to 100 ps before the
+   end of the slice, with ERR read there.
+3. A D a quarter of the window before the close edge gives t_DS (D to S) and t_xor (S to ERR). The slice starts at
+   t_d + t_xor.
+4. The read time is the later close edge plus the slower t_DS and t_xor, plus a fifth of the wider window (at least
+   100 ps), rounded up to 10 ps. It must lie in the slice and 100 ps before its end, or the command fails.
+5. The bench's own procedure, below, runs at that read time from the first search's edges, and its edges are the
+   ones stated.
+
+A shadow latch on an inverted clock passes D until the read time less t_DS and t_xor, so its window reads at least
+a fifth too wide, twice the 10 % that errff_window_stated allows (design review X2). The step 3 timing matters at ss:
+with a 4 ns period DCLK stays high from the previous cycle until 742 ps after the capture edge, so a D at +200 ps
+waits for the latch, and t_DS read from it was 687 and 830 ps instead of 276 and 376 (design review E4).
+
+The command wrote the file below at commit 521b5ce in 25 s of wall time and 2.5 CPU minutes (``make datasheet``
+with 8 jobs). Times in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, D
+     - open
+     - close
+     - window
+     - t_d
+     - DCLK fall
+     - t_cq
+     - t_DS
+     - t_xor
+     - read slice
+     - read time
+   * - tt, rising
+     - -10.0
+     - 1833.3
+     - 1843.3
+     - 2016.8
+     - 1940.4
+     - 376.2
+     - 177.1
+     - 124.5
+     - 2141 to 3940
+     - 2580
+   * - tt, falling
+     - -40.4
+     - 1810.4
+     - 1850.8
+     - 2016.8
+     - 1940.4
+     - 405.7
+     - 243.8
+     - 85.7
+     - 2141 to 3940
+     - 2580
+   * - ss, rising
+     - -35.1
+     - 2680.7
+     - 2715.9
+     - 2982.9
+     - 2743.8
+     - 598.1
+     - 275.7
+     - 206.4
+     - 3189 to 4598
+     - 3810
+   * - ss, falling
+     - -50.4
+     - 2665.0
+     - 2715.4
+     - 2982.9
+     - 2743.8
+     - 640.6
+     - 375.6
+     - 129.5
+     - 3189 to 4598
+     - 3810
+
+The window closes earlier than at the long periods of the first searches, by about 48 ps at tt and 215 ps at ss,
+because the delayed clock's long gates do not settle in a 2 ns half period (design review E2). Against the tap
+delays of 252.4 and 373.5 ps, the earlier close edge (falling D) comes 7.17 tap delays after CLK at tt, 44 ps over
+seven, and 7.14 at ss, 50 ps over. The monitor's period comes from its
+timing budget, and the window is stated again at that period when the monitor is built (design review E3).
+
+The errff_window bench
+----------------------
+
+``benches/`` holds no deck for this bench: it is the command ``orcanary errff-window``, which signoff runs at each
+corner on its own extracted netlist and model header. It reads the stated open edges and read time from the
+datasheet and runs four searches at once, one ngspice session each with one copy of errff_1:
+
+- the open edge of each D direction, bisected within 40 ps of its stated value to 1 ps (7 steps);
+- the close edge of each direction, bisected from the top of that bracket to the read time, the whole of the read
+  slice that a D arrival can reach, to 1 ps (12 steps).
+
+ERR is read at the stated read time and counts as high above VDD/2. A search whose probes all fall on one side
+prints its bound as the edge, which fails the rows. After the bisection the same session reads ERR / VDD with D
+10 ps inside and 10 ps outside the edge it found. Python replays every probe that ngspice printed, and fails on a
+missing, garbled or out-of-order line or on an edge that disagrees with its probes. The six figures of the locked
+rows are each the worse of the two directions: the lower ERR inside an edge, the higher outside, the narrower
+window, and the window error of larger magnitude with its sign (design review X5).
+
+One copy per session is the cheapest way to run the searches, because ngspice's cost per copy grows with the
+copies in a netlist (design review K4). The sessions include the model files of the kit's section directly, which
+loads in under a second where ``.lib`` took about 11 s (design review K3). In a scratch run at tt a step limit of 10 ps gave
+the same edges as 2 ps, to 0.01 ps.
+
+``signoff run signoff/orcanary.toml`` at commit 521b5ce printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - open, rising / falling (ps)
+     - close, rising / falling (ps)
+     - window_ps
+     - window_error_pct
+     - ERR inside, least
+     - ERR outside, greatest
+   * - tt
+     - -9.7 / -40.7
+     - 1833.9 / 1809.9
+     - 1843.5
+     - -0.013
+     - 0.99954
+     - 0.00012
+   * - ss
+     - -35.4 / -50.7
+     - 2680.8 / 2665.1
+     - 2715.8
+     - 0.016
+     - 0.99941
+     - 0.00030
+
+All six errff_window rows pass at both corners. The bench took about 35 CPU seconds a corner and 13 s of wall time
+under ``signoff sim``.
+
+The inverted shadow clock
+-------------------------
+
+``tests/faults/shadow_clock_inverted.patch`` chains the two shadow clock inverters the other way round in the
+layout generator and swaps dclkp and dclkn on the latch's four clocked gates in the schematic, so that LVS still
+passes and the latch is transparent while DCLK is high. Two fault entries apply it, with only the cells rebuilt, so
+the bench holds the faulty cell to the committed datasheet. In the same run both were caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - close, rising / falling (ps)
+     - window_error_pct
+     - ERR 10 ps inside / outside the close edge
+   * - tt
+     - 2278.4 / 2252.1
+     - 24.1
+     - 0.625 / 0.370
+   * - ss
+     - 3328.3 / 3309.6
+     - 23.9
+     - 0.588 / 0.409
+
+The close edge moves to about 300 ps before the read time at tt, and ERR no longer has full levels either side of
+it, because nothing regenerates at that edge: D simply races the read time through the latch and the XOR. So the
+fault fails errff_window_stated and errff_close_outside (and errff_close_inside) at both corners. The open edge is
+the main flop's and does not move.

@@ -6,7 +6,8 @@ from conftest import ROOT
 from orcanary.characterise import window
 
 STANDIN = ROOT / "tests/cases/errff_standin.spice"
-STANDIN_OPEN, STANDIN_CLOSE, STANDIN_READ = -50, 400, 1000
+STANDIN_TLINE = ROOT / "tests/cases/errff_standin_tline.spice"
+STANDIN_OPEN, STANDIN_CLOSE, STANDIN_READ = 0, 400, 1000
 VDD = 1.8
 
 
@@ -203,14 +204,14 @@ def standin(tmp_path):
     return window.Setup(header, STANDIN, VDD, "stand-in", period=400)
 
 
-@pytest.mark.parametrize("edge, low, high, true", [("open", -90, -10, STANDIN_OPEN), ("close", 300, 900, STANDIN_CLOSE)])
+@pytest.mark.parametrize("edge, low, high, true", [("open", -40, 40, STANDIN_OPEN), ("close", 40, 900, STANDIN_CLOSE)])
 def test_ngspice_bisects_the_standin(standin, tmp_path, edge, low, high, true):
     found = window.run_search(standin, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)
     assert abs(found["edge_ps"] - true) <= window.RESOLUTION_PS
     assert found["inside"] > 0.6 and found["outside"] < 0.4
 
 
-@pytest.mark.parametrize("edge, low, high, bound", [("open", 0, 80, 0), ("close", 500, 900, 500)])
+@pytest.mark.parametrize("edge, low, high, bound", [("open", 50, 130, 50), ("close", 500, 900, 500)])
 def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, high, bound):
     assert window.run_search(standin, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)["edge_ps"] == bound
 
@@ -218,4 +219,18 @@ def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, h
 def test_a_failing_ngspice_run_fails(standin, tmp_path):
     standin.netlist = tmp_path / "gone.spice"
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        window.run_search(standin, window.Search("open", "rise", -90, -10), STANDIN_READ, tmp_path)
+        window.run_search(standin, window.Search("open", "rise", -40, 40), STANDIN_READ, tmp_path)
+
+
+# LISTED MISS
+# The first stand-in delayed D on ideal transmission lines. ngspice-45 corrupted its heap re-running a transient
+# of it in one session, with SIGSEGV or SIGABRT in 19 of 20 runs of the first version of these tests, depending
+# on the length of the folder's path. It stays as a listed miss, and the sample-and-hold stand-in took its place.
+@pytest.mark.xfail(reason="ngspice-45 crashes re-running transients of ideal transmission lines", strict=False)
+def test_ngspice_bisects_the_transmission_line_standin(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    setup = window.Setup(header, STANDIN_TLINE, VDD, "stand-in on delay lines", period=400)
+    for edge, low, high, true in (("open", -90, -10, -50), ("close", 300, 900, 400)):
+        found = window.run_search(setup, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)
+        assert abs(found["edge_ps"] - true) <= window.RESOLUTION_PS

@@ -191,7 +191,6 @@ def search_deck(deck, search, read):
             f"set {outside} = $mid",
             "set outside = 1",
             "end",
-            "destroy all",
         ]
     control += [
         "let edge = ($low + $high) / 2",
@@ -210,7 +209,7 @@ def search_deck(deck, search, read):
         label = "inside" if side else "outside"
         control += [f"let arrival = $edge + {search.offset(side)}"] + deck.move(name, search.direction, "arrival")
         control += [deck.tran(deck.capture + read + 20), f"meas tran err_at_read find v(err_{name}) at={at}",
-                    f'echo "level {name}_{label} $&err_at_read"', "destroy all"]
+                    f'echo "level {name}_{label} $&err_at_read"']
     return deck.text(control)
 
 
