@@ -265,8 +265,8 @@ a fifth too wide, twice the 10 % that errff_window_stated allows (design review 
 with a 4 ns period DCLK stays high from the previous cycle until 742 ps after the capture edge, so a D at +200 ps
 waits for the latch, and t_DS read from it was 687 and 830 ps instead of 276 and 376 (design review E4).
 
-The command wrote the file below at commit 521b5ce in 25 s of wall time and 2.5 CPU minutes (``make datasheet``
-with 8 jobs). Times in ps:
+The command wrote the file below at commit 521b5ce in 25 s of wall time and 2.5 CPU minutes (8 jobs), and wrote
+it again unchanged in the clean-clone CI run of commit 2144111. Times in ps:
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +356,8 @@ copies in a netlist (design review K4). The sessions include the model files of 
 loads in under a second where ``.lib`` took about 11 s (design review K3). In a scratch run at tt a step limit of 10 ps gave
 the same edges as 2 ps, to 0.01 ps.
 
-``signoff run signoff/orcanary.toml`` at commit 521b5ce printed:
+``signoff run signoff/orcanary.toml`` at commit 521b5ce printed the figures below, and ``bash .ci/run`` in a clean
+clone of commit 2144111 printed the same to the last digit:
 
 .. list-table::
    :header-rows: 1

@@ -234,3 +234,34 @@ def test_ngspice_bisects_the_transmission_line_standin(tmp_path):
     for edge, low, high, true in (("open", -90, -10, -50), ("close", 300, 900, 400)):
         found = window.run_search(setup, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)
         assert abs(found["edge_ps"] - true) <= window.RESOLUTION_PS
+
+
+# COMMANDS
+def test_the_bench_outside_signoff_fails(monkeypatch, capsys):
+    from orcanary import cli
+
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["errff-window"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_the_bench_without_its_netlist_fails(monkeypatch, capsys, tmp_path):
+    from orcanary import cli
+
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["errff-window", "--datasheet", str(ROOT / "doc/datasheets/errff_1.csv")]) == 1
+    assert "no netlist of errff_1" in capsys.readouterr().err
+
+
+def test_the_datasheet_without_its_netlist_fails(capsys, tmp_path):
+    from orcanary import cli
+
+    assert cli.main(["datasheet", "--netlist", str(tmp_path / "errff_1.spice"), "--work", str(tmp_path)]) == 1
+    assert "no netlist at" in capsys.readouterr().err
