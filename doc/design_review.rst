@@ -239,7 +239,7 @@ runs.
        that file.
      - medium
      - The window datasheet loads the kit's init file, and the stated edges then agree with the bench under
-       signoff within 0.5 ps at both corners; without it the ss close edge was 10 ps early. The Liberty
+       signoff within 0.6 ps at both corners; without it the ss close edge was 10 ps early. The Liberty
        characteriser does not load it yet: the combinational arcs pass within signoff's 5 % or 2 ps, and the
        sequential characterisation must load it.
      - errff_window_stated at ss; signoff arcs on dff_1 and errff_1 (sequential tables not built yet)
