@@ -74,8 +74,6 @@ def build_datasheet(args):
     from orcanary.characterise import window
 
     corners = [library.corner(args.root, name) for name in args.corners]
-    if not Path(args.netlist).is_file():
-        raise FileNotFoundError(f"no netlist at {args.netlist}; run make extract")
     jobs = max(1, args.jobs // len(corners))
 
     def one(corner):

@@ -226,7 +226,9 @@ def test_a_failing_ngspice_run_fails(standin, tmp_path):
 # The first stand-in delayed D on ideal transmission lines. ngspice-45 corrupted its heap re-running a transient
 # of it in one session, with SIGSEGV or SIGABRT in 19 of 20 runs of the first version of these tests, depending
 # on the length of the folder's path. It stays as a listed miss, and the sample-and-hold stand-in took its place.
-@pytest.mark.xfail(reason="ngspice-45 crashes re-running transients of ideal transmission lines", strict=False)
+# Only the crash is expected: a missing ngspice (FileNotFoundError) or a wrong edge still fails.
+@pytest.mark.xfail(reason="ngspice-45 crashes re-running transients of ideal transmission lines",
+                   raises=RuntimeError, strict=False)
 def test_ngspice_bisects_the_transmission_line_standin(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
@@ -264,4 +266,4 @@ def test_the_datasheet_without_its_netlist_fails(capsys, tmp_path):
     from orcanary import cli
 
     assert cli.main(["datasheet", "--netlist", str(tmp_path / "errff_1.spice"), "--work", str(tmp_path)]) == 1
-    assert "no netlist at" in capsys.readouterr().err
+    assert "no netlist of errff_1" in capsys.readouterr().err

@@ -339,11 +339,22 @@ def searches(stated, read, open_range=OPEN_RANGE_PS):
     return found
 
 
-def measure(setup, stated, read, folder):
-    """The bench at one corner: both edges in both D directions, per direction, against the stated window."""
-    plan = searches(stated, read)
-    found = dict(zip((search.name for search in plan),
-                     parallel(run_search, [(setup, search, read, folder) for search in plan], setup.jobs)))
+def search_all(setup, plan, read, folder):
+    """Every search of the plan, at once, by name."""
+    calls = [(setup, search, read, folder) for search in plan]
+    return dict(zip((search.name for search in plan), parallel(run_search, calls, setup.jobs)))
+
+
+def require_edges(plan, found, title):
+    """The characteriser states no edge that is only a search's bound."""
+    for search in plan:
+        if found[search.name]["edge_ps"] in (search.low, search.high):
+            raise ValueError(f"{title}: no {search.edge} edge for {search.direction} D between "
+                             f"{search.low:g} and {search.high:g} ps")
+
+
+def compare(found, stated):
+    """Per D direction, the edges found, the window and its error against the stated one, and the ERR levels."""
     result = {}
     for direction in DIRECTIONS:
         opening, closing = found[f"open_{direction}"], found[f"close_{direction}"]
@@ -360,6 +371,11 @@ def measure(setup, stated, read, folder):
             "err_close_outside": closing["outside"],
         }
     return result
+
+
+def measure(setup, stated, read, folder):
+    """The bench at one corner: both edges in both D directions, against the stated window."""
+    return compare(search_all(setup, searches(stated, read), read, folder), stated)
 
 
 # DATASHEET
@@ -379,9 +395,10 @@ def state(corner, netlist, folder, jobs):
     """The characteriser's window of errff_1 at one corner, as datasheet rows per D direction."""
     title = f"{CELL} window at {corner['name']}"
     setup = Setup(header_file(corner, folder), netlist, corner["vdd"], title, init=kit_init(folder), jobs=jobs)
-    delays = dict(zip(DIRECTIONS, parallel(run_delays, [(setup, d, EARLY_PS, folder) for d in DIRECTIONS], jobs)))
+    calls = [(setup, d, EARLY_PS, folder) for d in DIRECTIONS]
+    delays = dict(zip(DIRECTIONS, parallel(run_delays, calls, setup.jobs)))
     t_d, t_d_fall = delays["rise"]["t_d"], delays["rise"]["t_d_fall"]
-    slice_end = min(PERIOD_PS / 2 + t_d_fall, PERIOD_PS + min(delays[d]["t_cq"] for d in DIRECTIONS))
+    slice_end = min(setup.period / 2 + t_d_fall, setup.period + min(delays[d]["t_cq"] for d in DIRECTIONS))
 
     # FIRST SEARCH
     provisional = slice_end - SLICE_GUARD_PS
@@ -389,12 +406,8 @@ def state(corner, netlist, folder, jobs):
     for direction in DIRECTIONS:
         plan.append(Search("open", direction, *WIDE_OPEN_PS))
         plan.append(Search("close", direction, WIDE_OPEN_PS[1], provisional))
-    calls = [(setup, search, provisional, Path(folder, "first")) for search in plan]
-    first = dict(zip((search.name for search in plan), parallel(run_search, calls, jobs)))
-    for search in plan:
-        if first[search.name]["edge_ps"] in (search.low, search.high):
-            raise ValueError(f"{title}: no {search.edge} edge for {search.direction} D between "
-                             f"{search.low:g} and {search.high:g} ps")
+    first = search_all(setup, plan, provisional, Path(folder, "first"))
+    require_edges(plan, first, title)
     stated = {d: {"open_ps": first[f"open_{d}"]["edge_ps"], "close_ps": first[f"close_{d}"]["edge_ps"]}
               for d in DIRECTIONS}
 
@@ -403,7 +416,7 @@ def state(corner, netlist, folder, jobs):
     # quarter of the window before it closes, where the latch is open.
     calls = [(setup, d, stated[d]["close_ps"] - QUARTER * (stated[d]["close_ps"] - stated[d]["open_ps"]), folder)
              for d in DIRECTIONS]
-    for direction, found in zip(DIRECTIONS, parallel(run_delays, calls, jobs)):
+    for direction, found in zip(DIRECTIONS, parallel(run_delays, calls, setup.jobs)):
         delays[direction].update(found)
     slice_start = t_d + max(delays[d]["t_xor"] for d in DIRECTIONS)
 
@@ -414,15 +427,15 @@ def state(corner, netlist, folder, jobs):
     check_read(read, slice_start, slice_end, title)
 
     # THE BENCH AT THE STATED READ TIME
-    final = measure(setup, stated, read, folder)
-    for search in searches(stated, read):
-        if final[search.direction][f"{search.edge}_ps"] in (search.low, search.high):
-            raise ValueError(f"{title}: the {search.edge} edge for {search.direction} D sits on its search bound")
+    plan = searches(stated, read)
+    found = search_all(setup, plan, read, folder)
+    require_edges(plan, found, title)
+    final = compare(found, stated)
     rows = []
     for direction in DIRECTIONS:
         edge, delay = final[direction], delays[direction]
         rows.append({
-            "corner": corner["name"], "direction": direction, "period_ps": PERIOD_PS, "ramp_ps": RAMP_PS,
+            "corner": corner["name"], "direction": direction, "period_ps": setup.period, "ramp_ps": setup.ramp,
             "open_ps": round(edge["open_ps"], 1), "close_ps": round(edge["close_ps"], 1),
             "window_ps": round(edge["close_ps"] - edge["open_ps"], 1),
             "t_d_ps": round(t_d, 1), "t_d_fall_ps": round(t_d_fall, 1), "t_cq_ps": round(delay["t_cq"], 1),
