@@ -213,7 +213,8 @@ def test_ngspice_bisects_the_standin(standin, tmp_path, edge, low, high, true):
 
 @pytest.mark.parametrize("edge, low, high, bound", [("open", 50, 130, 50), ("close", 500, 900, 500)])
 def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, high, bound):
-    assert window.run_search(standin, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)["edge_ps"] == bound
+    found = window.run_search(standin, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)
+    assert found["edge_ps"] == bound
 
 
 def test_a_failing_ngspice_run_fails(standin, tmp_path):
