@@ -23,7 +23,7 @@ def make_plan(tmp_path, netlist=INVERTER, cell="inv_1", directions=None, functio
 
 def output(plan, final_share=0.0, drop=None):
     """What ngspice would print for the plan: 40 ps delays, 30 ps slews, settled outputs."""
-    lines = [f"leak {n} 1e-10" for n in range(len(plan.states))]
+    lines = [f"leak {n} 1e-10 1.01e-10" for n in range(len(plan.states))]
     for number, (arc, _) in enumerate(plan.runs):
         positive = arc["sense"] == "positive_unate"
         for i in range(len(plan.slews)):
@@ -141,6 +141,39 @@ def test_garbled_number_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="signoff extract"):
         bench.subckt_ports(tmp_path / "inv_1.spice", "inv_1")
+
+
+# LEAKAGE
+def test_leakage_is_solved_at_a_small_gmin_and_the_arcs_at_the_default(tmp_path):
+    lines = make_plan(tmp_path).deck().splitlines()
+    first_op, first_tran = lines.index("op"), next(n for n, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[first_op - 1] == "option gmin=1e-15 abstol=1e-15"
+    assert "option gmin=1e-17 abstol=1e-17" in lines[first_op:first_tran]
+    assert [line for line in lines[:first_tran] if line.startswith("option")][-1] == "option gmin=1e-12 abstol=1e-12"
+
+
+def test_a_leak_carried_by_gmin_fails(tmp_path):
+    # inv_1's nfet-off state at tt: 3.445 pW at ngspice's default gmin, 0.205 pW at 1e-17 S
+    plan = make_plan(tmp_path)
+    with pytest.raises(ValueError, match="leakage of input state 0 moves .* so gmin carries it"):
+        plan.read(output(plan).replace("leak 0 1e-10 1.01e-10", "leak 0 3.445e-12 2.05e-13"))
+
+
+@pytest.mark.parametrize("value, good", [(1.099e-10, True), (1.101e-10, False), (0.901e-10, True), (0.899e-10, False)])
+def test_leakage_may_move_a_tenth_between_the_two_gmins(tmp_path, value, good):
+    plan = make_plan(tmp_path)
+    text = output(plan).replace("leak 1 1e-10 1.01e-10", f"leak 1 {value} 1e-10")
+    if good:
+        assert plan.read(text)[0][1] == value
+    else:
+        with pytest.raises(ValueError, match="gmin carries it"):
+            plan.read(text)
+
+
+def test_a_leakage_line_without_its_check_fails(tmp_path):
+    plan = make_plan(tmp_path)
+    with pytest.raises(ValueError, match="unreadable ngspice line"):
+        plan.read(output(plan).replace("leak 1 1e-10 1.01e-10", "leak 1 1e-10"))
 
 
 def test_netlist_of_another_cell_fails(tmp_path):
@@ -305,3 +338,9 @@ def test_specify_of_a_cell_missing_from_the_liberty_fails(tmp_path):
     parsed = liberty_reader.parse('library (x) { cell (b) { area : 1; } }')
     with pytest.raises(ValueError, match="inv_1 is not in the Liberty"):
         verilog.model(ROOT / "cells/inv/inv_1.v", parsed, "x.lib")
+
+
+@pytest.mark.parametrize("value, text", [(0.000187032, "0.000187032"), (504.412, "504.412"), (1.35618067, "1.35618"),
+                                         (0.0, "0.0")])
+def test_leakage_is_written_to_six_significant_digits(value, text):
+    assert liberty.significant(value) == text

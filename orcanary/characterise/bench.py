@@ -6,6 +6,7 @@ from pathlib import Path
 from orcanary.characterise import function
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_INIT = "sky130A/libs.tech/ngspice/spinit"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SUPPLY_SOURCES = ("vvpwr", "vvpb")
 
@@ -20,6 +21,14 @@ SETTLE_NS = 3.0
 SETTLE_NS_PER_PF = 200.0
 STEP_PS = 2  # a 0.2 ps reference agreed within 0.5 ps on every delay and slew of inv_1
 SETTLED = 0.01  # share of VDD the output may still be from its rail at the end of a half period
+
+# LEAKAGE
+# ngspice's default gmin of 1e-12 S conducts 1.8 pA at 1.8 V, ten times an off nfet of inv_1. Each state is solved
+# at 1e-15 S and again at 1e-17 S, and a state that moves between the two is still carried by gmin.
+LEAK_GMIN = 1e-15
+LEAK_CHECK_GMIN = 1e-17
+LEAK_MOVE = 0.1  # largest share by which a state's leakage may move between the two
+DEFAULT_GMIN = 1e-12  # ngspice's default gmin and abstol, under which signoff's arcs check runs its transients
 
 FIELDS = ("delay", "slew", "supply", "body", "charge", "final")
 
@@ -106,7 +115,11 @@ class Plan:
         # LEAKAGE
         for number, state in enumerate(self.states):
             lines += [self.level(pin, state[pin]) for pin in self.inputs]
-            lines += ["op", f"let leak = -(i(vvpwr) + i(vvpb)) * {vdd}", f'echo "leak {number} $&leak"']
+            for name, gmin in (("leak", LEAK_GMIN), ("check", LEAK_CHECK_GMIN)):
+                lines += [f"option gmin={gmin} abstol={gmin}", "op", f"let power = -(i(vvpwr) + i(vvpb)) * {vdd}",
+                          f"set {name} = $&power"]
+            lines.append(f'echo "leak {number} $leak $check"')
+        lines.append(f"option gmin={DEFAULT_GMIN} abstol={DEFAULT_GMIN}")
 
         # ARCS
         for number, (arc, side) in enumerate(self.runs):
@@ -162,7 +175,13 @@ class Plan:
             if not words:
                 continue
             if words[0] == "leak":
-                leak[int(self.number(words, 1, line))] = self.number(words, 2, line)
+                if len(words) != 4:
+                    raise ValueError(f"{self.cell}: unreadable ngspice line {line.strip()!r}")
+                number, value, check = (self.number(words, k, line) for k in (1, 2, 3))
+                if abs(value - check) > LEAK_MOVE * abs(check):
+                    raise ValueError(f"{self.cell}: leakage of input state {int(number)} moves from {check:.4g} W at "
+                                     f"gmin {LEAK_CHECK_GMIN:g} to {value:.4g} W at {LEAK_GMIN:g}, so gmin carries it")
+                leak[int(number)] = value
             elif words[0] == "arc":
                 if len(words) != 4 + 2 * len(FIELDS):
                     raise ValueError(f"{self.cell}: unreadable ngspice line {line.strip()!r}; a measure failed")
@@ -182,6 +201,17 @@ class Plan:
             return float(words[index])
         except (IndexError, ValueError):
             raise ValueError(f"{self.cell}: unreadable ngspice line {line.strip()!r}") from None
+
+
+def kit_init(folder):
+    """A start-up folder holding the kit's ngspice initialisation, which signoff's simulations also load."""
+    source = Path(os.environ["PDK_ROOT"], KIT_INIT)
+    if not source.is_file():
+        raise FileNotFoundError(f"no ngspice initialisation at {source}")
+    path = Path(folder, "init")
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(source.read_text())
+    return path
 
 
 def run(deck, folder, name="deck", init=None):
