@@ -1,11 +1,15 @@
+import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
-from orcanary.characterise import window
+from orcanary import library
+from orcanary.characterise import bench, window
 
 STANDIN = ROOT / "tests/cases/errff_standin.spice"
+STANDIN_CLOCKED = ROOT / "tests/cases/errff_standin_clocked.spice"
 STANDIN_TLINE = ROOT / "tests/cases/errff_standin_tline.spice"
 STANDIN_OPEN, STANDIN_CLOSE, STANDIN_READ = 0, 400, 1000
 VDD = 1.8
@@ -100,6 +104,139 @@ def test_read_time_must_lie_in_the_slice_less_its_guard(read, good):
             window.check_read(read, 2100, 3900, "x")
 
 
+
+# DECKS
+@pytest.fixture
+def deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    return window.Deck(window.Setup(header, STANDIN, VDD, "stand-in"), "t")
+
+
+def pulse(text, source):
+    """The numbers of one pulse source in a deck, in ps where they are times."""
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    numbers = [float(word) for word in re.search(r"pulse\((.*)\)", line).group(1).split()]
+    return numbers[:2] + [value * 1e12 for value in numbers[2:]]
+
+
+def test_each_direction_moves_d_the_right_way(deck):
+    assert deck.levels("rise") == (0, VDD)
+    assert deck.levels("fall") == (VDD, 0)
+
+
+def test_the_clock_crosses_half_vdd_at_the_launch_edge(deck):
+    low, high, delay, rise, fall, width, period = pulse(deck.text([]), "vclk")
+    assert (low, high) == (0, VDD)
+    assert delay + rise / 2 == pytest.approx(window.FIRST_PS)
+    assert period == pytest.approx(window.PERIOD_PS)
+    assert deck.capture == window.FIRST_PS + window.PERIOD_PS
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_d_crosses_half_vdd_at_its_arrival(deck, direction):
+    text, _ = window.delays_deck(deck, direction, 150)
+    old, new, start, rise, _, _, _ = pulse(text, "vd_dut")
+    assert (old, new) == deck.levels(direction)
+    assert start + rise / 2 == pytest.approx(deck.capture + 150)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_the_clock_delays_take_an_early_d(deck, direction):
+    text, names = window.delays_deck(deck, direction, window.EARLY_PS)
+    assert window.EARLY_PS < -window.WIDE_OPEN_PS[1]
+    assert names == ["t_d", "t_d_fall", "t_cq"]
+    assert f"targ v(q_dut) val={VDD / 2} {direction}=1" in text
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_the_latch_delays_follow_d(deck, direction):
+    text, names = window.delays_deck(deck, direction, 400)
+    assert names == ["t_ds", "t_xor"]
+    assert f"trig v(d_dut) val={VDD / 2} {direction}=1 targ v(x_dut.shadow_s) val={VDD / 2} {direction}=1" in text
+
+
+def test_every_include_of_the_model_header_exists(tmp_path):
+    lines = window.header_file(library.corner(ROOT, "tt"), tmp_path).read_text().splitlines()
+    includes = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert includes and all(Path(path).is_file() for path in includes)
+    assert lines[-1] == ".temp 25"
+
+
+# FIGURES OF ONE CORNER
+def test_compare_gives_the_window_and_its_error():
+    found = {f"{edge}_{d}": {"edge_ps": value, "inside": 1.0, "outside": 0.0}
+             for d in window.DIRECTIONS for edge, value in (("open", -10.0), ("close", 1833.3))}
+    stated = {d: {"open_ps": 0.0, "close_ps": 1800.0} for d in window.DIRECTIONS}
+    result = window.compare(found, stated)["fall"]
+    assert result["window_ps"] == pytest.approx(1843.3)
+    assert result["window_error_pct"] == pytest.approx(43.3 / 18)
+
+
+# Delays and edges of errff_1 at tt, given to two places so that the datasheet's rounding shows.
+CANNED_DELAYS = {"rise": {"t_d": 2016.84, "t_d_fall": 1940.42, "t_cq": 376.21, "t_ds": 177.13, "t_xor": 124.52},
+                 "fall": {"t_d": 2016.84, "t_d_fall": 1940.42, "t_cq": 405.66, "t_ds": 243.77, "t_xor": 85.68}}
+CANNED_EDGES = {"open_rise": -10.04, "close_rise": 1833.27, "open_fall": -40.36, "close_fall": 1810.44}
+
+
+@pytest.fixture
+def canned(monkeypatch, tmp_path):
+    """window.state() with ngspice replaced by the canned figures; returns what each search and delay run was given."""
+    calls = {"searches": [], "delays": []}
+
+    def run_delays(setup, direction, arrival, folder):
+        calls["delays"].append((direction, arrival))
+        names = ("t_d", "t_d_fall", "t_cq") if arrival < 0 else ("t_ds", "t_xor")
+        return {name: CANNED_DELAYS[direction][name] for name in names}
+
+    def run_search(setup, search, read, folder):
+        calls["searches"].append((search.name, search.low, search.high, read))
+        edge = CANNED_EDGES[search.name]
+        if not search.low < edge < search.high:
+            edge = search.bound(search.edge == "close")
+        return {"edge_ps": edge, "inside": 1.0, "outside": 0.0}
+
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    monkeypatch.setattr(window, "run_delays", run_delays)
+    monkeypatch.setattr(window, "run_search", run_search)
+    monkeypatch.setattr(window, "header_file", lambda corner, folder: header)
+    monkeypatch.setattr(bench, "kit_init", lambda folder: None)
+    return calls
+
+
+def test_state_on_canned_figures(canned, tmp_path):
+    rows = window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
+    # slice end: the 2000 ps half period plus DCLK's fall of 1940.42 ps, ahead of 4000 + 376.21 ps.
+    # read: (1833.27 + 243.77 + 124.52 + a fifth of 1850.80) ps = 2571.72 ps, up to 2580 ps.
+    shared = {"corner": "tt", "period_ps": 4000, "ramp_ps": 80, "t_d_ps": 2016.8, "t_d_fall_ps": 1940.4,
+              "slice_start_ps": 2141.4, "slice_end_ps": 3940.4, "read_ps": 2580}
+    assert rows == [
+        {**shared, "direction": "rise", "open_ps": -10.0, "close_ps": 1833.3, "window_ps": 1843.3, "t_cq_ps": 376.2,
+         "t_ds_ps": 177.1, "t_xor_ps": 124.5},
+        {**shared, "direction": "fall", "open_ps": -40.4, "close_ps": 1810.4, "window_ps": 1850.8, "t_cq_ps": 405.7,
+         "t_ds_ps": 243.8, "t_xor_ps": 85.7},
+    ]
+
+
+def test_state_searches_where_the_method_says(canned, tmp_path):
+    window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
+    searches = [(name, round(low, 6), round(high, 6), read) for name, low, high, read in canned["searches"]]
+    first, final = searches[:4], searches[4:]
+    assert first == [("open_rise", -300, 300, 3840.42), ("close_rise", 300, 3840.42, 3840.42),
+                     ("open_fall", -300, 300, 3840.42), ("close_fall", 300, 3840.42, 3840.42)]
+    assert final == [("open_rise", -50.04, 29.96, 2580), ("close_rise", 29.96, 2580, 2580),
+                     ("open_fall", -80.36, -0.36, 2580), ("close_fall", -0.36, 2580, 2580)]
+    # latch delays a quarter of each window before its close edge
+    assert canned["delays"] == [("rise", window.EARLY_PS), ("fall", window.EARLY_PS),
+                                ("rise", pytest.approx(1372.4425)), ("fall", pytest.approx(1347.74))]
+
+
+def test_state_refuses_an_edge_at_a_bound(canned, monkeypatch, tmp_path):
+    monkeypatch.setitem(CANNED_EDGES, "close_fall", 5000.0)
+    with pytest.raises(ValueError, match="no close edge for fall D between 300 and 3840.42 ps"):
+        window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
+
 # NGSPICE OUTPUT
 def search_output(search, inside_of, drop=None, edge=None):
     lines = [f"probe {search.name} {step} {mid} {level}" for step, (mid, level) in enumerate(probes(search, inside_of))]
@@ -183,6 +320,12 @@ def test_a_damaged_datasheet_fails(tmp_path, damage, message):
         window.read(path, "tt")
 
 
+def test_the_committed_datasheet_has_the_default_stimulus():
+    for corner in ("tt", "ss"):
+        for each in window.read(ROOT / "doc/datasheets/errff_1.csv", corner).values():
+            assert (each["period_ps"], each["ramp_ps"]) == (window.PERIOD_PS, window.RAMP_PS)
+
+
 def test_the_committed_read_times_follow_the_rule():
     text = (ROOT / "doc/datasheets/errff_1.csv").read_text().splitlines()
     rows = [dict(zip(text[1].split(","), line.split(","))) for line in text[2:]]
@@ -215,6 +358,18 @@ def test_ngspice_bisects_the_standin(standin, tmp_path, edge, low, high, true):
 def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, high, bound):
     found = window.run_search(standin, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)
     assert found["edge_ps"] == bound
+
+
+# The clocked stand-in's switches act at ngspice's time points rather than at a breakpoint, about 1 ps late.
+@pytest.mark.parametrize("edge, low, high, rise, fall", [("open", -40, 40, STANDIN_OPEN, 40),
+                                                         ("close", 40, 900, 200, 40)])
+def test_ngspice_finds_the_clocked_standin_window_for_rising_d_only(tmp_path, edge, low, high, rise, fall):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    setup = window.Setup(header, STANDIN_CLOCKED, VDD, "clocked stand-in", period=400)
+    found = window.run_search(setup, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)
+    assert abs(found["edge_ps"] - rise) <= 2 * window.RESOLUTION_PS
+    assert window.run_search(setup, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)["edge_ps"] == fall
 
 
 def test_a_failing_ngspice_run_fails(standin, tmp_path):
