@@ -58,6 +58,12 @@ def test_a_probe_off_the_bisection_fails():
         search.result(found, VDD)
 
 
+def test_the_bench_bisects_to_one_ps():
+    # design review R7's brackets: 40 ps either side of the open edge, from there to the read time
+    assert window.Search("open", "rise", -40, 40).steps == 7
+    assert window.Search("close", "rise", 40, 2580).steps == 12
+
+
 def test_missing_steps_fail():
     search = window.Search("close", "rise", 40, 2000)
     with pytest.raises(ValueError, match="bisection steps"):
@@ -154,6 +160,22 @@ def test_the_latch_delays_follow_d(deck, direction):
     text, names = window.delays_deck(deck, direction, 400)
     assert names == ["t_ds", "t_xor"]
     assert f"trig v(d_dut) val={VDD / 2} {direction}=1 targ v(x_dut.shadow_s) val={VDD / 2} {direction}=1" in text
+
+
+@pytest.mark.parametrize("arrival", [400, 1400])
+def test_the_latch_delays_run_past_the_arrival(deck, arrival):
+    text, _ = window.delays_deck(deck, "rise", arrival)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2]) * 1e12
+    assert stop >= deck.capture + arrival + 1000
+
+
+def test_delays_are_read_in_ps(monkeypatch, tmp_path):
+    printed = "delay t_d 2.0168e-09\ndelay t_d_fall 1.9404e-09\ndelay t_cq 3.762e-10\ndone\n"
+    monkeypatch.setattr(bench, "run", lambda text, folder, name, init: printed)
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    found = window.run_delays(window.Setup(header, STANDIN, VDD, "stand-in"), "rise", window.EARLY_PS, tmp_path)
+    assert found == pytest.approx({"t_d": 2016.8, "t_d_fall": 1940.4, "t_cq": 376.2})
 
 
 def test_every_include_of_the_model_header_exists(tmp_path):
