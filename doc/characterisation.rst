@@ -2,13 +2,21 @@ Characterisation
 ================
 
 We characterise every logic cell on the netlist that ``signoff extract signoff/orcanary.toml <cell>`` writes
-(build/extracted/<cell>.spice), which is the netlist that signoff's ``arcs`` check simulates again. The models are
-the kit's combined library, ``sky130.lib.spice`` with the section of the corner's process, at the voltage and
-temperature of signoff/orcanary.limits.toml. Each cell and corner is one ngspice session in its own folder
-(build/char/<corner>/<cell>/) on one thread, so the models load once per table set. ``make lib`` runs
-``orcanary characterise``, which starts one worker per core, and then ``orcanary liberty``. ``make verilog``
-writes the Verilog models with their ``specify`` delays, and ``make views`` copies Liberty, LEF and Verilog over
-the committed views.
+(build/extracted/<cell>.spice), which is the netlist that signoff's ``arcs`` check simulates again. Each cell and
+corner is one ngspice session in its own folder (build/char/<corner>/<cell>/) on one thread, so the models load once
+per table set. ``make lib`` runs ``orcanary characterise``, which starts one worker per core, and then ``orcanary
+liberty``. ``make verilog`` writes the Verilog models with their ``specify`` delays, and ``make views`` copies
+Liberty, LEF and Verilog over the committed views.
+
+Models
+------
+
+Every figure of the library, in Liberty, in doc/datasheets/ and in these notes, is simulated on the kit's combined
+models, ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, with the section of the corner's process, at the
+voltage and temperature of signoff/orcanary.limits.toml. This is the set that signoff loads, and the first line of
+each Liberty file and datasheet names it. The micro-binned models under ``libs.tech/ngspice`` are fitted at fixed
+sizes and differ elsewhere, by up to 168 ps on errff_1's close edge at ss (design review M1), so a figure taken on
+them cannot be set beside ours.
 
 Method
 ------
@@ -33,8 +41,8 @@ Method
      - supply charge of VPWR and VPB times VDD over each half period, less the leakage of the new state over that
        time, less C VDD^2 of the load on the edge where the output rises (internal_power, in pJ)
    * - leakage
-     - VPWR and VPB current times VDD at the operating point of every input state, and their mean as
-       cell_leakage_power
+     - VPWR and VPB current times VDD at the operating point of every input state, with gmin and abstol at
+       1e-15, and their mean as cell_leakage_power (see Leakage)
    * - side states
      - every state of the other inputs that lets the arc switch; a non-unate arc gets one timing group per sense
        with its ``when``, and where several states show one arc each point takes the slowest
@@ -45,6 +53,21 @@ a measure fails, or when ngspice prints an error, so an unsettled or missing poi
 
 The ``specify`` delays of verilog/<cell>.v are the tt tables at their middle point (0.15 ns, 6 fF), with the
 polarity of the arc and its ``when`` as the condition.
+
+Leakage
+-------
+
+An off device of a small cell leaks less than ngspice's default gmin conducts. At the default of 1e-12 S, gmin
+passes 1.8 pA at 1.8 V, and inv_1's nfet-off state read 3.445 pW at tt, nearly all of it gmin (design review K6). We
+solve each state at gmin = abstol = 1e-15 S and again at 1e-17 S. A state whose leakage moves by more than a tenth
+between the two is still carried by gmin, and the run fails. The transients that follow return to ngspice's
+defaults. Leakage is written to six significant digits, as ngspice prints it.
+
+In a scratch run of the extracted inv_1 at tt, the nfet-off state gave 3.445 pW at 1e-12 S, 0.2082 pW at 1e-15 S
+and 0.2050 pW at 1e-17 S, and the pfet-off state 507.6, 504.4 and 504.4 pW. The pfet_01v8 off current dominates the
+mean of inv_1 and xor2_1, whose cell_leakage_power fell by 1.3 % and 3.1 % at tt. dlyinv_2's two states fell from
+3.42 and 8.58 pW to 0.187 and 2.10 pW at tt, and its mean by a factor of 5. For inv_1's nfet-off state at tt,
+signoff's ``arcs`` item printed 3.445 pW at its configured gmin and 0.2082 pW at 1e-15 S, and passed.
 
 Time step
 ---------
@@ -75,9 +98,9 @@ missed them. signoff's ``arcs`` check reported the same point 41 % off before th
 Results
 -------
 
-Figures at the middle grid point (0.15 ns input slew, 6 fF load), from ``make lib`` at commit 20f4ade. Delay and
-slew are the slowest arc of each cell, energy is rise plus fall of the costliest arc, and leakage is the mean over
-input states.
+Figures at the middle grid point (0.15 ns input slew, 6 fF load), from ``make lib`` in the clean-clone CI run of
+commit 23e1dcf. Delay and slew are the slowest arc of each cell, energy is rise plus fall of the costliest arc, and
+leakage is the mean over input states.
 
 .. list-table::
    :header-rows: 1
@@ -96,52 +119,52 @@ input states.
      - 80.2 / 55.2
      - A 2.62
      - 6.25
-     - 0.256
-     - 13.8
+     - 0.2523
+     - 7.7
    * - inv_1
      - ss
      - 122.1 / 105.2
      - 91.8 / 64.1
      - A 2.58
      - 5.19
-     - 1.359
-     - 14.1
+     - 1.356
+     - 7.4
    * - dlyinv_2
      - tt
      - 181.4 / 117.7
      - 94.0 / 55.8
      - A 10.58
      - 12.19
-     - 0.006
-     - 12.9
+     - 0.001145
+     - 8.6
    * - dlyinv_2
      - ss
      - 222.5 / 157.7
      - 130.7 / 79.6
      - A 10.41
      - 10.90
-     - 0.009
-     - 14.7
+     - 0.004909
+     - 8.1
    * - xor2_1
      - tt
      - 181.7 / 181.6
      - 148.8 / 79.1
-     - A 5.01, B 4.65
+     - A 5.02, B 4.68
      - 27.71
-     - 0.420
-     - 70.6
+     - 0.4068
+     - 43.0
    * - xor2_1
      - ss
      - 243.4 / 244.9
      - 194.3 / 116.2
-     - A 4.94, B 4.60
+     - A 4.95, B 4.64
      - 22.86
-     - 2.629
-     - 72.5
+     - 2.619
+     - 44.6
 
 The signoff run on the same commit passed every ``liberty``, ``arcs`` and ``logic`` item of the three cells at tt
 and ss. xor2_1 costs five times as much as an inverter, because it has four arcs with ten transistors and two
-internal nodes. The three cells take 199 CPU seconds for both corners.
+internal nodes. The three cells took 119 CPU seconds for both corners, with eight sessions sharing eight cores.
 
 Hand check
 ----------

@@ -7,8 +7,10 @@ to R12 came from the review of the plan before any design work. Rows W1 and W2 c
 plan and the specification, and were not simulated. Rows X1 to X5 came from a third review of the routed block, the
 side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on stand-in cells. Rows T1 and T2
 came from the first sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
-from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K4 from characterisation and bench
-runs.
+from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 from characterisation and bench
+runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
+ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
+sets.
 
 .. list-table::
    :header-rows: 1
@@ -281,5 +283,38 @@ runs.
        length of the run folder's path.
      - low
      - None in ngspice. The window tests use a stand-in of ideal sample-and-hold stages, and the decks no longer
-       destroy plots between runs. The transmission-line case stays in as a listed miss.
+       destroy plots between runs. Since then the case has passed (20 of 20 runs with run folders of 20 path
+       lengths), but valgrind still reports an invalid read inside ngspice on its close-edge deck and none on the
+       sample-and-hold deck, so it stays in as a listed miss. It has no row in signoff/pending, because signoff's
+       lock check refuses a pending row that the locked list lacks.
      - tests/test_window.py, test_ngspice_bisects_the_transmission_line_standin (expected to fail)
+   * - E5
+     - A draw of 40 single-site mutations of orcanary/characterise/window.py, run against tests/test_window.py
+       alone: 15 changed a stated or judged figure and no test failed. Among them were the period, the early D,
+       CLK and D moved by half a ramp, the D directions swapped, the Q edge, the window as close plus open, the
+       read slice's end, the first close search's bounds, the read time from the earlier close edge, three
+       roundings and the model header's include paths.
+     - medium
+     - Tests of the deck stimulus, compare(), state() on canned figures, the header's includes, and a stand-in
+       whose gates follow CLK and whose ERR sees rising D only. All 15 are caught, and a fresh draw of 40 is
+       caught but for five mutants that cannot change a stated figure.
+     - tests/test_window.py; the mutant runs in doc/errff.rst (scratch scripts, not in CI)
+   * - K6
+     - The characteriser's leakage deck left ngspice's gmin at 1e-12 S. inv_1's nfet-off state read 3.445 pW at
+       tt, within 1 % of what gmin alone conducts at 1.8 V, against 0.2082 pW at gmin = abstol = 1e-15. dlyinv_2's
+       two states read 3.42 and 8.58 pW against 0.187 and 2.10 pW.
+     - medium
+     - Each state is solved at 1e-15 S and again at 1e-17 S, and a state that moves by more than a tenth fails
+       the run. Leakage is written to six significant digits.
+     - tests/test_characterise.py (a gmin-carried state, and moves just under and over a tenth both ways);
+       signoff arcs, whose leakage items for inv_1's nfet-off state at tt print 0.2082 pW at 1e-15 S
+   * - M1
+     - A second deck, written apart from the project's code, found all eight stated edges of
+       doc/datasheets/errff_1.csv within 1.3 ps on the kit's combined models, which signoff loads. On the
+       micro-binned models of libs.tech/ngspice the ss close edges came 138 to 168 ps later and the tt edges moved
+       11 to 30 ps, mostly through the L = 1.1 um delayed clock. Nothing in the project said which model set its
+       figures use, and the only second simulation of the window (errff_transient) did not run in CI.
+     - medium
+     - The combined models are named in doc/characterisation.rst and in the first line of each Liberty file and
+       datasheet. A second simulation of the stated window, from a deck of its own, runs in CI at tt.
+     - tests/test_views.py (the first lines of lib/*.lib and doc/datasheets/errff_1.csv); tests/test_levels.py

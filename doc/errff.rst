@@ -415,3 +415,112 @@ The close edge moves to about 300 ps before the read time at tt, and ERR no long
 it, because nothing regenerates at that edge: D simply races the read time through the latch and the XOR. So the
 fault fails errff_window_stated and errff_close_outside (and errff_close_inside) at both corners. The open edge is
 the main flop's and does not move.
+
+Second simulation of the stated window
+--------------------------------------
+
+The datasheet and the errff_window bench share orcanary/characterise/window.py, so a wrong stimulus there would move
+the stated window and the bench's figures alike. ``orcanary/characterise/levels.py`` simulates the stated window
+again from a deck of its own, which shares only the model preamble and the ngspice runner with the characteriser.
+It loads the extracted errff_1 at tt on the kit's combined models through ``.lib``, drives CLK and D with the
+datasheet's period and ramp, and reads ERR at the stated read time with D 10 ps inside and 10 ps outside each stated
+edge, for both D directions. Each of the eight levels must meet the locked errff_window row of its edge and side.
+
+tests/test_levels.py runs it in every CI run, on build/extracted/errff_1.spice and the committed datasheet, together
+with three mistakes planted in a copy of the stated edges. All of them share one ngspice session of about 20 CPU
+seconds. The tests hold the committed rows to no probe out of bounds and each planted mistake to at least one. A
+scratch run of levels.py as committed in 23e1dcf printed these counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stated edges
+     - probes out of bounds (of 8)
+   * - committed tt rows
+     - 0 (ERR at least 0.9996 VDD inside, at most 0.0001 VDD outside)
+   * - rising and falling D rows exchanged
+     - 4
+   * - open and close edges exchanged
+     - 8
+   * - close edge moved out to twice the window
+     - 2
+
+The exchange of directions is caught because the two directions' edges lie 30.4 ps (open) and 22.9 ps (close)
+apart at tt, more than the 10 ps offset of the probes. At ss they lie 15.3 and 15.7 ps apart, and the test runs at
+tt only.
+
+We also planted the exchange once as a patch applied to a copy of the repository, which swapped the direction
+column of the two tt rows in doc/datasheets/errff_1.csv. ``test_err_is_where_the_datasheet_says_at_tt`` then failed
+with four probes out of bounds, the first being falling D 10 ps outside the open edge, at -20 ps, with ERR at
+1.000 VDD. A patch that swapped the D levels in window.py instead never reached a datasheet, because ``orcanary
+datasheet`` failed at tt when its clock-to-Q measure waited for a Q edge in the direction it meant to drive.
+
+Tests of the window code
+------------------------
+
+A review drew 40 single-site mutations of window.py (seed 20261221) and ran each against tests/test_window.py
+alone. It found that 22 were caught, 3 could not change a result, and 15 changed a stated or judged figure with
+no test failing. The draw itself was not kept, so we applied those 15 again as the review describes them, with a
+scratch script that copies the repository, changes one site and runs tests/test_window.py. The 22 mutants that
+the review caught were not drawn again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mutation of window.py
+     - tests of commit bf74ced
+     - tests of commit 1fc8b15, failing tests
+   * - PERIOD_PS 4000 to 8000
+     - survived
+     - state() on canned figures, the committed datasheet's stimulus
+   * - EARLY_PS -1000 to +1000
+     - survived
+     - the clock delays' early D, state() on canned figures
+   * - CLK delayed by half a ramp more
+     - survived
+     - the clock's launch edge, the clocked stand-in in ngspice
+   * - D levels swapped, or their condition negated (two mutants)
+     - survived
+     - the D levels, the clocked stand-in in ngspice
+   * - D start in copy() by half a ramp more
+     - survived
+     - D's arrival in a delays deck
+   * - Q edge condition negated
+     - survived
+     - the clock delays' Q edge
+   * - compare() adds the edges
+     - survived
+     - compare()
+   * - read slice ending at T/2 less DCLK's fall
+     - survived
+     - state() on canned figures
+   * - first close search from -300 ps
+     - survived
+     - state()'s searches
+   * - read time from the earlier close edge
+     - survived
+     - state() on canned figures
+   * - close_ps, window_ps and slice_end_ps rounded to 0.01 ps (three mutants)
+     - survived
+     - state() on canned figures
+   * - model header includes ".include" in place of the path
+     - survived
+     - the model header's includes
+
+All 15 are caught by the tests of commit 1fc8b15. The review's three that cannot change a result (the level probes'
+transient stopping 1 ps sooner, 1e12 + 1 in place of 1e12, and the last row's columns read in place of the first's)
+survive, as expected.
+
+Because the review's draw could not be replayed, we drew 40 single-site mutations afresh with a scratch generator,
+also with seed 20261221, from 244 sites (arithmetic operators, comparisons, numbers, min and max, ``and`` and
+``or``, unary minus and ``not``, and the words rise, fall, open and close). The tests of commit 1fc8b15 caught 31.
+Four of the nine survivors would change a stated figure or stop the datasheet run: a bisection resolution of 2 ps, delays divided by 1e12 where they are
+multiplied, and the latch delays' transient ending before D moves (two mutants). The tests of commit 41e2901 catch
+these, 35 of 40 in all. The other five cannot change a stated figure. Two take t_d and DCLK's fall from the
+falling-D clock run, which has the same CLK and an early D. Two lengthen a transient, and one changes the default
+number of parallel sessions.
+
+The clocked stand-in (tests/cases/errff_standin_clocked.spice) samples D at CLK's rising edge and again at its
+falling edge half a period later, and its ERR sees a rising D only. ngspice puts its rising-D edges 0.9 ps early,
+because its switches act at the simulator's time points, so that test allows 2 ps. The falling-D searches must
+return their bounds.

@@ -403,7 +403,8 @@ def test_a_failing_ngspice_run_fails(standin, tmp_path):
 # LISTED MISS
 # The first stand-in delayed D on ideal transmission lines. ngspice-45 corrupted its heap re-running a transient
 # of it in one session, with SIGSEGV or SIGABRT in 19 of 20 runs of the first version of these tests, depending
-# on the length of the folder's path. It stays as a listed miss, and the sample-and-hold stand-in took its place.
+# on the length of the folder's path. It passes now, but valgrind still finds ngspice reading freed memory on its
+# decks, so it stays as a listed miss, and the sample-and-hold stand-in took its place.
 # Only the crash is expected: a missing ngspice (FileNotFoundError) or a wrong edge still fails.
 @pytest.mark.xfail(reason="ngspice-45 crashes re-running transients of ideal transmission lines",
                    raises=RuntimeError, strict=False)
