@@ -23,12 +23,12 @@ STEP_PS = 2  # a 0.2 ps reference agreed within 0.5 ps on every delay and slew o
 SETTLED = 0.01  # share of VDD the output may still be from its rail at the end of a half period
 
 # LEAKAGE
-# ngspice's default gmin of 1e-12 S conducts 1.8 pA at 1.8 V, ten times an off nfet of inv_1. Each state is solved
-# at 1e-15 S and again at 1e-17 S, and a state that moves between the two is still carried by gmin.
+# ngspice's default gmin of 1e-12 S conducts 1.8 pA at 1.8 V, sixteen times inv_1's off nfet at tt. Each state
+# is solved at 1e-15 S and again at 1e-17 S, and a state that moves between the two is still carried by gmin.
 LEAK_GMIN = 1e-15
 LEAK_CHECK_GMIN = 1e-17
 LEAK_MOVE = 0.1  # largest share by which a state's leakage may move between the two
-DEFAULT_GMIN = 1e-12  # ngspice's default gmin and abstol, under which signoff's arcs check runs its transients
+DEFAULT_GMIN = 1e-12  # ngspice's default gmin and abstol, restored for the transients
 
 FIELDS = ("delay", "slew", "supply", "body", "charge", "final")
 

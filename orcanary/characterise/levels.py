@@ -6,7 +6,7 @@ from pathlib import Path
 from orcanary.characterise import bench
 
 CELL = "errff_1"
-NODES = {"CLK": "clk", "D": "d", "ERR": "err", "Q": "q", "VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
+PORTS = {"CLK", "D", "ERR", "Q", "VPWR", "VPB", "VGND", "VNB"}  # bench.preamble names each node as its port
 OFFSET_PS = 10  # the errff_window rows stand this far from each edge
 LAUNCH_PS = 500
 MAX_STEP_PS = 5
@@ -61,7 +61,7 @@ def deck(corner, netlist, timing, points):
     """One errff_1 under a clock, and one transient per (direction, arrival) with ERR found at the read time."""
     vdd = float(corner["vdd"])
     ports = bench.subckt_ports(netlist, CELL)
-    unknown = [port for port in ports if port not in NODES]
+    unknown = [port for port in ports if port not in PORTS]
     if unknown:
         raise ValueError(f"{netlist}: port {', '.join(unknown)} of {CELL} has no node in the level check")
     period, ramp, read = (timing[key] * 1e-12 for key in TIMING)
