@@ -20,6 +20,13 @@ def direction(err_open_inside=1.0, err_open_outside=0.0, err_close_inside=1.0, e
     return locals()
 
 
+def no_models(folder):
+    """A model header for stand-ins, which need none."""
+    header = folder / "header.spice"
+    header.write_text("* no models\n")
+    return header
+
+
 # BISECTION
 def probes(search, inside_of):
     """What ngspice prints for a search, with ERR high wherever inside_of(arrival) holds."""
@@ -110,12 +117,10 @@ def test_read_time_must_lie_in_the_slice_less_its_guard(read, good):
             window.check_read(read, 2100, 3900, "x")
 
 
-
 # DECKS
 @pytest.fixture
 def deck(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     return window.Deck(window.Setup(header, STANDIN, VDD, "stand-in"), "t")
 
 
@@ -172,8 +177,7 @@ def test_the_latch_delays_run_past_the_arrival(deck, arrival):
 def test_delays_are_read_in_ps(monkeypatch, tmp_path):
     printed = "delay t_d 2.0168e-09\ndelay t_d_fall 1.9404e-09\ndelay t_cq 3.762e-10\ndone\n"
     monkeypatch.setattr(bench, "run", lambda text, folder, name, init: printed)
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     found = window.run_delays(window.Setup(header, STANDIN, VDD, "stand-in"), "rise", window.EARLY_PS, tmp_path)
     assert found == pytest.approx({"t_d": 2016.8, "t_d_fall": 1940.4, "t_cq": 376.2})
 
@@ -218,8 +222,7 @@ def canned(monkeypatch, tmp_path):
             edge = search.bound(search.edge == "close")
         return {"edge_ps": edge, "inside": 1.0, "outside": 0.0}
 
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     monkeypatch.setattr(window, "run_delays", run_delays)
     monkeypatch.setattr(window, "run_search", run_search)
     monkeypatch.setattr(window, "header_file", lambda corner, folder: header)
@@ -258,6 +261,7 @@ def test_state_refuses_an_edge_at_a_bound(canned, monkeypatch, tmp_path):
     monkeypatch.setitem(CANNED_EDGES, "close_fall", 5000.0)
     with pytest.raises(ValueError, match="no close edge for fall D between 300 and 3840.42 ps"):
         window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
+
 
 # NGSPICE OUTPUT
 def search_output(search, inside_of, drop=None, edge=None):
@@ -298,15 +302,13 @@ def test_an_edge_that_disagrees_with_its_probes_fails():
 
 # INPUTS
 def test_a_missing_netlist_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* empty\n")
+    header = no_models(tmp_path)
     with pytest.raises(FileNotFoundError, match="no netlist of errff_1"):
         window.Setup(header, tmp_path / "errff_1.spice", VDD, "t")
 
 
 def test_a_netlist_without_the_cell_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* empty\n")
+    header = no_models(tmp_path)
     (tmp_path / "other.spice").write_text(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
     with pytest.raises(ValueError, match="no .subckt errff_1"):
         window.Setup(header, tmp_path / "other.spice", VDD, "t")
@@ -364,8 +366,7 @@ def test_the_committed_read_times_follow_the_rule():
 def standin(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     return window.Setup(header, STANDIN, VDD, "stand-in", period=400)
 
 
@@ -386,8 +387,7 @@ def test_ngspice_gives_the_bound_without_an_edge(standin, tmp_path, edge, low, h
 @pytest.mark.parametrize("edge, low, high, rise, fall", [("open", -40, 40, STANDIN_OPEN, 40),
                                                          ("close", 40, 900, 200, 40)])
 def test_ngspice_finds_the_clocked_standin_window_for_rising_d_only(tmp_path, edge, low, high, rise, fall):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     setup = window.Setup(header, STANDIN_CLOCKED, VDD, "clocked stand-in", period=400)
     found = window.run_search(setup, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)
     assert abs(found["edge_ps"] - rise) <= 2 * window.RESOLUTION_PS
@@ -403,14 +403,13 @@ def test_a_failing_ngspice_run_fails(standin, tmp_path):
 # LISTED MISS
 # The first stand-in delayed D on ideal transmission lines. ngspice-45 corrupted its heap re-running a transient
 # of it in one session, with SIGSEGV or SIGABRT in 19 of 20 runs of the first version of these tests, depending
-# on the length of the folder's path. It passes now, but valgrind still finds ngspice reading freed memory on its
-# decks, so it stays as a listed miss, and the sample-and-hold stand-in took its place.
+# on the length of the folder's path. It passes now, but valgrind still reports an invalid read inside ngspice on
+# its close-edge deck, so it stays as a listed miss, and the sample-and-hold stand-in took its place.
 # Only the crash is expected: a missing ngspice (FileNotFoundError) or a wrong edge still fails.
 @pytest.mark.xfail(reason="ngspice-45 crashes re-running transients of ideal transmission lines",
                    raises=RuntimeError, strict=False)
 def test_ngspice_bisects_the_transmission_line_standin(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header = no_models(tmp_path)
     setup = window.Setup(header, STANDIN_TLINE, VDD, "stand-in on delay lines", period=400)
     for edge, low, high, true in (("open", -90, -10, -50), ("close", 300, 900, 400)):
         found = window.run_search(setup, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)
@@ -430,8 +429,7 @@ def test_the_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_the_bench_without_its_netlist_fails(monkeypatch, capsys, tmp_path):
     from orcanary import cli
 
-    header = tmp_path / "header.spice"
-    header.write_text("* empty\n")
+    header = no_models(tmp_path)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
