@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog datasheet views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet platform block views test signoff check clean
 
 all: cells mag lef lib verilog datasheet
 
@@ -61,6 +61,30 @@ verilog: lib
 	rm -rf build/verilog
 	$(ORCANARY) verilog --liberty build/lib/orcanary__tt.lib --out build/verilog
 
+# ROUTED BLOCK
+# One monitor row through OpenROAD-flow-scripts, run in place with its work folder under build/block.
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/orcanary/monitor_row/base
+ORFS_ENV := WORK_HOME=$(CURDIR)/$(BLOCK) PLATFORM_DIR=$(CURDIR)/build/platform \
+  ORCANARY_ROOT=$(CURDIR) ORCANARY_BLOCK=$(CURDIR)/$(BLOCK)
+# The flow's sky130 extraction rules, read in place, are for the metal stack of the kit's technology LEF.
+RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+
+platform: lef lib
+	$(ORCANARY) platform --out build/platform
+
+block: platform
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	$(ORCANARY) row flow/design/row.toml --out $(BLOCK)/monitor_row.v
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/design/config.mk $(ORFS_ENV) finish \
+	  > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	$(ORCANARY) row flow/design/row.toml --placed $(BLOCK_RESULTS)/6_final.def
+	BLOCK=$(CURDIR)/$(BLOCK) BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) PLATFORM_DIR=$(CURDIR)/build/platform \
+	  RCX_RULES=$(RCX_RULES) openroad -exit -no_init flow/design/report.tcl > $(BLOCK)/report.txt 2>&1 \
+	  || { cat $(BLOCK)/report.txt; exit 1; }
+	grep " = " $(BLOCK)/report.txt
+
 # Copies the rebuilt views over the committed ones after a change to a cell.
 views: lef lib verilog datasheet
 	cp build/lef/*.lef lef/
@@ -72,10 +96,10 @@ views: lef lib verilog datasheet
 test: all
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all block
 	signoff run signoff/orcanary.toml
 
-check: all
+check: all block
 	status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run signoff/orcanary.toml || status=1; \

@@ -95,6 +95,8 @@ Checks
 ------
 
 ``orcanary/template_check.py`` holds each built GDS to this template: layers, boundary and width, rails and
-their mcons, wells and implants, device regions and sizes, power labels, pin track points and pin access.
-tests/test_template.py runs it on every cell and on the cases of tests/cases/template_limits.toml, each of which
-moves one edge just past a limit. DRC, LVS, abutment and the LEF are judged by ``signoff``, not by this check.
+their mcons, li1 and met1 kept within the cell's sides, wells and implants, device regions and sizes, power
+labels, pin track points and pin access. tests/test_template.py runs it on every cell and on the cases of
+tests/cases/template_limits.toml, each of which moves one edge just past a limit or adds one shape. A rail that ran
+past a cell's side went unflagged until three such moves (21 nm on inv_1's VGND met1, 30 nm on fill_1's VPWR met1
+and 6 nm on fill_1's VGND li1) joined the cases. DRC, LVS, abutment and the LEF are judged by ``signoff``, not by this check.

@@ -109,6 +109,31 @@ def run_window_bench(args):
         print(f"{name} = {value:.6g}")
 
 
+def build_row(args):
+    from orcanary.monitor import row
+
+    description = row.load(args.description)
+    if args.placed is None:
+        print(f"{description.name}: {description.write(args.root, args.out, args.description)}")
+        return
+    description.check(args.root)
+    findings = description.placed_findings(row.placed_masters(args.placed))
+    for finding in findings:
+        print(f"{args.placed}: {finding}", file=sys.stderr)
+    if findings:
+        raise ValueError(f"{len(findings)} instances of {args.placed} differ from {args.description}")
+    print(f"{description.name}: every instance of {args.placed} keeps the master that the netlist gave it")
+
+
+def build_platform(args):
+    from orcanary import platform
+
+    pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KeyError("PDK_ROOT is not set and --pdk-root is not given")
+    print(f"platform: {platform.assemble(args.root, pdk_root, args.lef, args.lib, args.gds, args.out)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orcanary")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,6 +188,22 @@ def main(argv=None):
     errff_window.add_argument("--datasheet", default="doc/datasheets/errff_1.csv")
     errff_window.add_argument("--jobs", type=int, default=4)
     errff_window.set_defaults(run=run_window_bench)
+
+    row = commands.add_parser("row", help="write one monitor row as structural Verilog")
+    row.add_argument("description", nargs="?", default="flow/design/row.toml")
+    row.add_argument("--root", default=".")
+    row.add_argument("--out", default="build/block/monitor_row.v")
+    row.add_argument("--placed", metavar="DEF", help="check a placed block's masters instead of writing the row")
+    row.set_defaults(run=build_row)
+
+    flow = commands.add_parser("platform", help="assemble the OpenROAD-flow-scripts platform of the built views")
+    flow.add_argument("--root", default=".")
+    flow.add_argument("--pdk-root", help="default: $PDK_ROOT")
+    flow.add_argument("--lef", default="build/lef")
+    flow.add_argument("--lib", default="build/lib")
+    flow.add_argument("--gds", default="build/gds")
+    flow.add_argument("--out", default="build/platform")
+    flow.set_defaults(run=build_platform)
 
     args = parser.parse_args(argv)
     try:

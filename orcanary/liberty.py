@@ -103,6 +103,7 @@ def header(library, corner):
         "    default_inout_pin_cap : 0.0;",
         "    default_input_pin_cap : 0.0;",
         "    default_output_pin_cap : 0.0;",
+        f"    default_max_transition : {max(bench.SLEWS_NS):.6f};",
         "    default_leakage_power_density : 0.0;",
         f'    operating_conditions ("{condition}") {{',
         "        process : 1.0;",

@@ -42,3 +42,12 @@ def corner(root, name):
     if name not in found:
         raise KeyError(f"corner {name} is not in {LIMITS} ({', '.join(found)})")
     return found[name]
+
+
+def cells(root):
+    """The library's cell list, as the locked limits give it."""
+    path = Path(root, LIMITS)
+    names = tomllib.loads(path.read_text()).get("library", {}).get("cells")
+    if not names:
+        raise ValueError(f"{path}: no [library] cells")
+    return list(names)

@@ -42,6 +42,7 @@ MIN_L = 0.15
 # TAPS
 TAP_CELL = "tap_1"
 TAP_DISTANCE = 15.0
+TAP_FLOW_DISTANCE = 14.0  # tapcell -distance, a tap every 28 um in a row and staggered by 14 um row to row
 
 POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 

@@ -79,11 +79,32 @@ def check(gds):
             for sliver in (box(0, y + half, right, y + half + 0.001), box(0, y - half - 0.001, right, y - half)):
                 if (db.Region(sliver) - drawn).is_empty():
                     findings.add(f"{key} rail", f"{net} is wider than {rail_width} um on y = {y}")
+            # Any shape on the layer within the band counts, not only the rail box.
+            span = drawn.bbox() + outline
+            reach = (drawn & db.Region(db.Box(span.left, nm(y - half), span.right, nm(y + half)))).bbox()
+            if not reach.empty():
+                for side, past in (("left", -reach.left), ("right", reach.right - outline.right)):
+                    if past > 0:
+                        findings.add(f"{key} rail",
+                                     f"{net} {key} on y = {y} runs {past * DBU:.3f} um past the {side} side")
         mcon = layer("mcon")
         for k in range(sites):
             x = t.RAIL_MCON_X0 + k * t.SITE_WIDTH
             if not covers(mcon, x, y):
                 findings.add("rail mcon", f"{net} has no mcon at x = {x:.2f}")
+
+    # SIDES
+    # Rows abut at the cell sides, so li1 and met1 away from the rails stay inside them too.
+    for key in ("li1", "met1"):
+        drawn = layer(key)
+        for y in (t.VGND_Y, t.VPWR_Y):
+            half = (t.RAIL_MET1_WIDTH if key == "met1" else t.RAIL_LI1_WIDTH) / 2
+            drawn -= db.Region(box(-10, y - half, right + 10, y + half))
+        reach = drawn.bbox()
+        if not reach.empty():
+            for side, past in (("left", -reach.left), ("right", reach.right - outline.right)):
+                if past > 0:
+                    findings.add(f"{key} side", f"{key} runs {past * DBU:.3f} um past the {side} side")
 
     # WELLS AND IMPLANTS
     exactly(findings, "nwell", layer("nwell"),

@@ -26,16 +26,18 @@ def apply(layout, cell, edit):
         shapes.insert(db.Text(edit["text"], db.Trans(nm(x), nm(y))))
     elif edit["op"] == "move":
         at, by, edge = nm(edit["at"]), nm(edit["by"]), edit["edge"]
+        through = db.Point(*[nm(v) for v in edit["through"]]) if "through" in edit else None
         moved = 0
         for shape in list(shapes.each()):
             if not shape.is_box():
                 continue
             box = shape.box
-            if getattr(box, edge) == at:
+            if getattr(box, edge) == at and (through is None or box.contains(through)):
                 setattr(box, edge, at + by)
                 shape.box = box
                 moved += 1
         assert moved, f"no {edit['layer']} box has its {edge} at {edit['at']}"
+        assert through is None or moved == 1, f"{moved} {edit['layer']} boxes hold {edit['through']}"
     elif edit["op"] in ("unlabel", "relabel"):
         texts = [s for s in shapes.each() if s.is_text() and s.text_string == edit["text"]]
         assert texts, f"no label {edit['text']} on {edit['layer']}"

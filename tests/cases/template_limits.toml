@@ -1,5 +1,6 @@
 # Each case edits a copy of a freshly drawn cell just past one limit of the row template.
-# Edits: move (every box on a layer with the given edge at `at`, by `by` um), add (a box), text, unlabel, relabel.
+# Edits: move (every box on a layer with the given edge at `at`, by `by` um; with `through`, only the one box
+# holding that point), add (a box), text, unlabel, relabel.
 
 [[case]]
 name = "VGND met1 rail 5 nm narrow"
@@ -18,6 +19,54 @@ name = "VGND li1 rail 5 nm narrow"
 cell = "inv_1"
 finding = "li1 rail"
 edits = [{op = "move", layer = "li1", edge = "top", at = 0.085, by = -0.005}]
+
+[[case]]
+name = "VGND met1 rail 21 nm past the left side"
+cell = "inv_1"
+finding = "VGND met1 on y = 0.0 runs 0.021 um past the left side"
+edits = [{op = "move", layer = "met1", edge = "left", at = 0.0, by = -0.021, through = [0.72, 0.0]}]
+
+[[case]]
+name = "VGND met1 rail 5 nm past the right side"
+cell = "inv_1"
+finding = "VGND met1 on y = 0.0 runs 0.005 um past the right side"
+edits = [{op = "move", layer = "met1", edge = "right", at = 1.44, by = 0.005, through = [0.72, 0.0]}]
+
+[[case]]
+name = "VPWR met1 rail 30 nm past the left side"
+cell = "fill_1"
+finding = "VPWR met1 on y = 3.33 runs 0.030 um past the left side"
+edits = [{op = "move", layer = "met1", edge = "left", at = 0.0, by = -0.030, through = [0.24, 3.33]}]
+
+[[case]]
+name = "VPWR met1 rail 5 nm short of the right side"
+cell = "inv_1"
+finding = "VPWR does not fill"
+edits = [{op = "move", layer = "met1", edge = "right", at = 1.44, by = -0.005, through = [0.72, 3.33]}]
+
+[[case]]
+name = "met1 in the VGND rail band 5 nm past the left side"
+cell = "inv_1"
+finding = "VGND met1 on y = 0.0 runs 0.005 um past the left side"
+edits = [{op = "add", layer = "met1", box = [-0.005, 0.10, 0.30, 0.60]}]
+
+[[case]]
+name = "VGND li1 rail 6 nm past the right side"
+cell = "fill_1"
+finding = "VGND li1 on y = 0.0 runs 0.006 um past the right side"
+edits = [{op = "move", layer = "li1", edge = "right", at = 0.48, by = 0.006, through = [0.24, 0.0]}]
+
+[[case]]
+name = "VPWR li1 rail 5 nm past the left side"
+cell = "tap_1"
+finding = "VPWR li1 on y = 3.33 runs 0.005 um past the left side"
+edits = [{op = "move", layer = "li1", edge = "left", at = 0.0, by = -0.005, through = [0.24, 3.33]}]
+
+[[case]]
+name = "VGND li1 rail 5 nm short of the left side"
+cell = "tap_1"
+finding = "VGND does not fill"
+edits = [{op = "move", layer = "li1", edge = "left", at = 0.0, by = 0.005, through = [0.24, 0.0]}]
 
 [[case]]
 name = "rail mcon off its column"
@@ -150,3 +199,15 @@ name = "tap_1 psdm 5 nm into the nsdm strip"
 cell = "tap_1"
 finding = "nsdm and psdm overlap"
 edits = [{op = "move", layer = "psdm", edge = "bottom", at = 0.19, by = -0.005}]
+
+[[case]]
+name = "met1 strap 50 nm past the left side, away from the rails"
+cell = "inv_1"
+finding = "met1 side"
+edits = [{op = "add", layer = "met1", box = [-0.05, 1.0, 0.30, 1.2]}]
+
+[[case]]
+name = "li1 5 nm past the right side, away from the rails"
+cell = "inv_1"
+finding = "li1 side"
+edits = [{op = "add", layer = "li1", box = [1.20, 1.0, 1.445, 1.2]}]

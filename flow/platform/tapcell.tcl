@@ -1,0 +1,3 @@
+source $::env(PLATFORM_DIR)/template.tcl
+
+tapcell -distance $::orcanary(tap_distance) -tapcell_master $::orcanary(tap_cell)

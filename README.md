@@ -18,22 +18,26 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 | command | what it does |
 |---|---|
 | `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog) and errff_1's window datasheet (build/datasheets) |
-| `make check` | runs `make`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
+| `make check` | runs `make` and `make block`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
 
+`make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
+views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
 `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed copies in lef/, lib/,
 verilog/ and doc/datasheets/ after a cell changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
 CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
 
 ## Tools
 
-The project needs these on the machine: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and OpenSTA, the SKY130
-kit under `$PDK_ROOT/sky130A`, and the sign-off command `signoff`. Python 3.11 or newer with venv and ssl is
+The project needs these on the machine: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and OpenSTA,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT/sky130A`, and the sign-off command
+`signoff`. Python 3.11 or newer with venv and ssl is
 needed for the package, which takes numpy and klayout from PyPI and pytest for its tests.
 
 ## Sign-off
 
-`signoff run signoff/orcanary.toml` judges what `make` has built: DRC, abutment, LVS, extraction, LEF, Liberty,
-logic and arcs against ngspice, the committed views, goals and the project's own benches. Only a run whose last
+`signoff run signoff/orcanary.toml` judges what `make` and `make block` have built: DRC, abutment, LVS, extraction,
+LEF, Liberty, logic and arcs against ngspice, the routed block, the committed views, goals and the project's own
+benches. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list,
 signoff/pending, which names every figure, cell, row and fault not met or not built yet. No release is cut while
 that list holds a row.
