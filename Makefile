@@ -63,6 +63,7 @@ verilog: lib
 
 # ROUTED BLOCK
 # One monitor row through OpenROAD-flow-scripts, run in place with its work folder under build/block.
+# The flow's own Makefile fails under a parallel make, so it runs with -j1 and uses its threads within each step.
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/orcanary/monitor_row/base
 ORFS_ENV := WORK_HOME=$(CURDIR)/$(BLOCK) PLATFORM_DIR=$(CURDIR)/build/platform \
@@ -77,7 +78,7 @@ block: platform
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
 	$(ORCANARY) row flow/design/row.toml --out $(BLOCK)/monitor_row.v
-	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/design/config.mk $(ORFS_ENV) finish \
+	$(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/design/config.mk $(ORFS_ENV) finish \
 	  > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
 	$(ORCANARY) row flow/design/row.toml --placed $(BLOCK_RESULTS)/6_final.def
 	BLOCK=$(CURDIR)/$(BLOCK) BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) PLATFORM_DIR=$(CURDIR)/build/platform \

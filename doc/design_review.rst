@@ -6,7 +6,8 @@ by" column names the test or sign-off item that must hold it, and says so where 
 to R12 came from the review of the plan before any design work. Rows W1 and W2 came from a second reading of the
 plan and the specification, and were not simulated. Rows X1 to X5 came from a third review of the routed block, the
 side-by-side and the sequential arcs, which ran ORFS, ``signoff sim`` and ngspice on stand-in cells. Rows T1 and T2
-came from the first sign-off runs of the row template. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
+came from the first sign-off runs of the row template, and row T3 from a random draw of edge moves against the
+template check. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
 from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 from characterisation and bench
 runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
@@ -103,8 +104,9 @@ sets.
    * - R12
      - The high-speed technology LEF lies only in the flow's platform folder, not under $PDK_ROOT.
      - low
-     - The platform uses the kit's sky130_fd_sc_hd__nom.tlef with our site and tracks.
-     - signoff routed (block not built yet)
+     - The platform uses the kit's sky130_fd_sc_hd__nom.tlef in place, with our site and tracks
+       (doc/block.rst).
+     - signoff routed on the block that ``make block`` builds (RUN_PLACEHOLDER); tests/test_platform.py
    * - W1
      - Setup of 40 ps for rising D and 90 ps for falling D, with the bench driving rising D only. The stated
        window opens at -40 ps and every row passes, yet a falling D at -50 ps still asserts ERR. In the
@@ -132,8 +134,10 @@ sets.
      - high
      - REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN=0, DONT_BUFFER_PORTS and SKIP_INCREMENTAL_REPAIR, with
        PRE_RESIZE_TCL and PRE_CTS_TCL hooks in place of the repair and clock-tree steps, and a test that every
-       instance of 6_final keeps the master the netlist gave it.
-     - signoff routed, the master test and doc/ci.rst (block not built yet)
+       instance of 6_final keeps the master the netlist gave it. Tie-cell, antenna and post-CTS repair are off
+       too (doc/block.rst).
+     - signoff routed (RUN_PLACEHOLDER); ``orcanary row --placed`` in ``make block``; tests/test_row.py,
+       which fails a copy of 6_final with one ruler stage swapped for inv_1; doc/ci.rst
    * - X2
      - At tt the stated edges are -40 and 550 ps. With the shadow latch transparent while DCLK is high, the
        close edge moves to the read time less the latch and XOR delays, and a search that stops 40 ps past the
@@ -180,6 +184,13 @@ sets.
      - medium
      - The taps are 0.20 um wide.
      - signoff abutment
+   * - T3
+     - A random draw of 60 edge moves on inv_1, tap_1 and fill_1 (seed 20261220) left three rails that ran past
+       the cell's side unflagged by the template check: inv_1's VGND met1 by 21 nm, fill_1's VPWR met1 by 30 nm
+       and fill_1's VGND li1 by 6 nm. Such a rail overlaps the neighbour in a row.
+     - medium
+     - The check flags li1 and met1 that reach past either side, in the rail bands and elsewhere.
+     - the three moves and five more side cases in tests/cases/template_limits.toml (tests/test_template.py)
    * - D1
      - The plan's size for dlyinv_2, an nfet of 0.84/0.5 with a pfet of 2.0/0.5, predicts a VM slope of -0.591
        with the VM sensitivities that ngspice measures (0.54 for the nfet, -0.45 for the pfet), which is 2.8
