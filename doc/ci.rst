@@ -49,12 +49,12 @@ cores, and counts against the characterisation budget.
      - 15 s
      - 2.29
      - 76 s
-   * - routed block
+   * - routed block (ORFS and the timing report, measured at 6927ce4)
      - 8
-     - not built yet
-     -
-     -
-     -
+     - 0.64
+     - 31 s
+     - 0.68
+     - 36 s
    * - monitor build, z3 check
      - 6
      - not built yet
@@ -102,6 +102,11 @@ now solves each leakage state twice, and pytest has gained the second simulation
 seconds). The ``.lib`` model load alone took 4.4 to 5.9 CPU seconds in three runs on this machine, against about
 11 s in design review K3, so we take this machine to run ngspice about twice as fast as the earlier one. The
 budget is kept against the larger figures.
+
+The routed block was timed apart from the rest at commit 6927ce4: the ORFS run of ``make block`` and its
+report script, on the platform already assembled. It costs about a twelfth of the 7.0 CPU minutes that the probe
+of design review X1 took with stand-in cells. OpenROAD uses every core it is given in some steps, so the block's
+wall time barely grows on 2 cores. Two runs of the flow gave the same 6_final.def.
 
 The datasheet runs twelve ngspice sessions a corner, one copy of errff_1 each, and the bench four a corner
 (doc/errff.rst). Each fault entry draws the cells again in a patched copy, extracts errff_1 and runs the bench at

@@ -106,7 +106,7 @@ sets.
      - low
      - The platform uses the kit's sky130_fd_sc_hd__nom.tlef in place, with our site and tracks
        (doc/block.rst).
-     - signoff routed on the block that ``make block`` builds (RUN_PLACEHOLDER); tests/test_platform.py
+     - signoff routed on the block that ``make block`` builds (``bash .ci/run`` at 1a9a81a); tests/test_platform.py
    * - W1
      - Setup of 40 ps for rising D and 90 ps for falling D, with the bench driving rising D only. The stated
        window opens at -40 ps and every row passes, yet a falling D at -50 ps still asserts ERR. In the
@@ -136,7 +136,7 @@ sets.
        PRE_RESIZE_TCL and PRE_CTS_TCL hooks in place of the repair and clock-tree steps, and a test that every
        instance of 6_final keeps the master the netlist gave it. Tie-cell, antenna and post-CTS repair are off
        too (doc/block.rst).
-     - signoff routed (RUN_PLACEHOLDER); ``orcanary row --placed`` in ``make block``; tests/test_row.py,
+     - signoff routed (``bash .ci/run`` at 1a9a81a); ``orcanary row --placed`` in ``make block``; tests/test_row.py,
        which fails a copy of 6_final with one ruler stage swapped for inv_1; doc/ci.rst
    * - X2
      - At tt the stated edges are -40 and 550 ps. With the shadow latch transparent while DCLK is high, the
