@@ -92,10 +92,10 @@ cores, and counts against the characterisation budget.
      - 0.57
      - 34 s
 
-The whole of ``bash .ci/run`` took 147 s of wall time (8.30 CPU minutes) on all cores in a clean clone of commit
-23e1dcf, and 248 s (7.02 CPU minutes) on 2 cores in a clean clone of commit 612f77f, which adds tests, documents
-and comments. Both ended with exit 0. At commits 2144111 and df46669 the same runs took 223 s (13.17 CPU minutes)
-and 396 s (11.72 CPU minutes).
+With the routed block, the whole of ``bash .ci/run`` took 164 s of wall time (7.55 CPU minutes) on all cores in a
+clean clone of commit 1a9a81a, and 228 s (6.26 CPU minutes) on 2 cores in a clean clone of commit e617269,
+which adds only documents. Both ended with exit 0. Before the block, at commits 23e1dcf and 612f77f, the same runs
+took 147 s (8.30 CPU minutes) and 248 s (7.02 CPU minutes).
 
 Most stages took about half the CPU time measured at commit 2144111, although none does less work. Characterisation
 now solves each leakage state twice, and pytest has gained the second simulation of the stated window (about 20 CPU
