@@ -35,7 +35,7 @@ def significant(value, digits=6):
     return f"{value:.{places}f}"
 
 
-def template_lines(data):
+def template_lines(data, sequential=None):
     lines = []
     for group, name, first in (("lu_table_template", "delay_template", "input_net_transition"),
                                ("power_lut_template", "energy_template", "input_transition_time")):
@@ -45,6 +45,20 @@ def template_lines(data):
             "        variable_2 : total_output_net_capacitance;",
             f'        index_1 ("{table_text(data["slews_ns"])}");',
             f'        index_2 ("{table_text(data["loads_pf"])}");',
+            "    }",
+        ]
+    if sequential:
+        slews = sequential["constraints"]["slews_ns"]
+        lines += [
+            "    lu_table_template (constraint_template) {",
+            "        variable_1 : related_pin_transition;",
+            "        variable_2 : constrained_pin_transition;",
+            f'        index_1 ("{table_text(slews)}");',
+            f'        index_2 ("{table_text(slews)}");',
+            "    }",
+            "    power_lut_template (energy_input_template) {",
+            "        variable_1 : input_transition_time;",
+            f'        index_1 ("{table_text(data["slews_ns"])}");',
             "    }",
         ]
     return lines
@@ -57,18 +71,53 @@ def table_lines(kind, template, values, indent):
 
 def arc_lines(arc):
     indent = " " * 16
+    timing_type = arc.get("timing_type", "combinational")
     lines = ["            timing () {", f'                related_pin : "{arc["pin"]}";',
-             f'                timing_sense : "{arc["sense"]}";', '                timing_type : "combinational";']
+             f'                timing_sense : "{arc["sense"]}";', f'                timing_type : "{timing_type}";']
     if "when" in arc:
         lines.append(f'                when : "{arc["when"]}";')
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    delays = [kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in arc]
+    if not delays:
+        raise ValueError(f"arc {arc['pin']} to {arc['output']} has no table")
+    for kind in delays:
         lines += table_lines(kind, "delay_template", arc[kind], indent)
     lines.append("            }")
     lines += ["            internal_power () {", f'                related_pin : "{arc["pin"]}";']
     if "when" in arc:
         lines.append(f'                when : "{arc["when"]}";')
     for kind in ("rise_power", "fall_power"):
-        lines += table_lines(kind, "energy_template", arc[kind], indent)
+        if kind in arc:
+            lines += table_lines(kind, "energy_template", arc[kind], indent)
+    lines.append("            }")
+    return lines
+
+
+def constraint_lines(constraints, pin):
+    """Setup and hold of a flop's data pin against CLK rising, rise_constraint for a rising D."""
+    indent = " " * 16
+    lines = []
+    for timing_type, tables in sorted(constraints["tables"].items()):
+        lines += ["            timing () {", f'                related_pin : "{pin}";',
+                  f'                timing_type : "{timing_type}";']
+        for direction in ("rise", "fall"):
+            lines += table_lines(f"{direction}_constraint", "constraint_template", tables[direction], indent)
+        lines.append("            }")
+    return lines
+
+
+def pulse_lines(constraints):
+    widths = constraints["pulse_width_ns"]
+    return [f"            min_pulse_width_high : {widths['high']:.6f};",
+            f"            min_pulse_width_low : {widths['low']:.6f};"]
+
+
+def pin_power_lines(energy, when=None):
+    indent = " " * 16
+    lines = ["            internal_power () {"]
+    if when:
+        lines.append(f'                when : "{when}";')
+    for edge in ("rise", "fall"):
+        lines += table_lines(f"{edge}_power", "energy_input_template", [energy[edge]], indent)
     lines.append("            }")
     return lines
 
@@ -185,6 +234,13 @@ def cell_group(name, gds, verilog, data=None):
             lines += [f"            capacitance : {(measured['rise'] + measured['fall']) / 2:.6f};",
                       f"            rise_capacitance : {measured['rise']:.6f};",
                       f"            fall_capacitance : {measured['fall']:.6f};"]
+            if "constraints" in data:
+                if pin in clocks:
+                    lines += pulse_lines(data["constraints"])
+                else:
+                    lines += constraint_lines(data["constraints"], sorted(clocks)[0])
+            if "pin_power" in data:
+                lines += pin_power_lines(data["pin_power"][pin], SEQUENTIAL[name].get("pin_power_when", {}).get(pin))
         if direction == "output":
             if pin not in functions:
                 raise ValueError(f"{name}: output {pin} has no function")
@@ -207,14 +263,19 @@ def write(root, corner_name, gds_folder, target, measured):
     if not cells:
         raise FileNotFoundError(f"no GDS in {gds_folder}")
 
-    data = {gds.stem: characterise.load(measured, corner_name, gds.stem) for gds in cells if gds.stem in FUNCTIONS}
+    data = {gds.stem: characterise.load(measured, corner_name, gds.stem) for gds in cells
+            if gds.stem in FUNCTIONS or gds.stem in SEQUENTIAL}
     source = f"{Path(gds_folder).as_posix()}, {Path(measured).as_posix()} and {LIMITS}"
     lines = [GENERATED.format(source=source)] + header(library, corner)
     grids = {(tuple(each["slews_ns"]), tuple(each["loads_pf"])) for each in data.values()}
     if len(grids) > 1:
         raise ValueError(f"characterisations in {measured} use {len(grids)} different grids; the templates need one")
     if data:
-        lines += template_lines(next(iter(data.values())))
+        flops = [each for each in data.values() if "constraints" in each]
+        constraint_grids = {tuple(each["constraints"]["slews_ns"]) for each in flops}
+        if len(constraint_grids) > 1:
+            raise ValueError(f"characterisations in {measured} use {len(constraint_grids)} constraint grids")
+        lines += template_lines(next(iter(data.values())), flops[0] if flops else None)
     for gds in cells:
         lines += cell_group(gds.stem, gds, layout.model(root, gds.stem), data.get(gds.stem))
     lines.append("}")

@@ -23,6 +23,8 @@ SEQUENTIAL = {
             ("latch", "IS", "ISN", {"enable": "!CLK", "data_in": "D"}),
         ],
         "functions": {"ERR": "(IQ^IS)", "Q": "IQ"},
+        # D moves ERR while CLK is low, so D's own energy is taken with CLK high
+        "pin_power_when": {"D": "CLK"},
     },
 }
 PHYSICAL_ONLY = {"tap_1", "fill_1"}

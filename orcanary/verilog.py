@@ -16,8 +16,54 @@ def middle(table):
     return table.values[len(table.slews) // 2][len(table.loads) // 2]
 
 
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CONSTRAINTS = {"setup_rising": "$setup", "hold_rising": "$hold"}
+
+
+def worst(table):
+    """The greatest value of a table: the setup or hold that holds at every slew of the grid."""
+    return max(value for row in table.values for value in row)
+
+
+def data_pin(cell):
+    flops = list(cell.each("ff"))
+    if len(flops) != 1:
+        raise ValueError(f"{cell.arguments[0]}: an edge arc needs exactly one ff group, not {len(flops)}")
+    return flops[0]["next_state"]
+
+
+def edge_delay(library, cell, output, timing):
+    """A clock-to-output path at the typical grid point; an arc with one edge gives one value."""
+    cell_name = cell.arguments[0]
+    tables = {group.kind: liberty_reader.Table(group, library) for group in timing.groups}
+    present = [middle(tables[kind]) for kind in ("cell_rise", "cell_fall") if kind in tables]
+    if not present:
+        raise ValueError(f"{cell_name}: edge arc {timing['related_pin']} to {output} has no delay table")
+    values = ", ".join(f"{value:.4f}" for value in present)
+    return f"        ({EDGES[timing['timing_type']]} {timing['related_pin']} => ({output} : {data_pin(cell)})) = ({values});"
+
+
+def constraint(library, cell_name, pin, timing):
+    """$setup or $hold of each D edge, the worst over the table's grid."""
+    tables = {group.kind: liberty_reader.Table(group, library) for group in timing.groups}
+    kind = CONSTRAINTS[timing["timing_type"]]
+    lines = []
+    for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        if table not in tables:
+            raise ValueError(f"{cell_name}: {timing['timing_type']} of {pin} lacks {table}")
+        value = worst(tables[table])
+        clock = f"posedge {timing['related_pin']}"
+        data = f"{edge} {pin}"
+        pair = f"{data}, {clock}" if kind == "$setup" else f"{clock}, {data}"
+        lines.append(f"        {kind}({pair}, {value:.4f});")
+    return "\n".join(lines)
+
+
 def delays(library, cell_name):
-    """Specify lines of one cell: every combinational arc of its Liberty at the typical grid point."""
+    """Specify lines of one cell: its Liberty arcs at the typical grid point, setup and hold.
+
+    Pulse widths stay in the Liberty file, because Yosys does not read $width.
+    """
     try:
         cell = library.find("cell", cell_name)
     except KeyError:
@@ -25,8 +71,15 @@ def delays(library, cell_name):
     lines = []
     for pin in cell.each("pin"):
         for timing in pin.each("timing"):
-            if timing.get("timing_type", "combinational") != "combinational":
+            timing_type = timing.get("timing_type", "combinational")
+            if timing_type in EDGES:
+                lines.append(edge_delay(library, cell, pin.arguments[0], timing))
                 continue
+            if timing_type in CONSTRAINTS:
+                lines.append(constraint(library, cell_name, pin.arguments[0], timing))
+                continue
+            if timing_type != "combinational":
+                raise ValueError(f"{cell_name}: timing type {timing_type} of pin {pin.arguments[0]} has no Verilog form")
             tables = {group.kind: liberty_reader.Table(group, library) for group in timing.groups}
             missing = [kind for kind in ("cell_rise", "cell_fall") if kind not in tables]
             if missing:

@@ -8,4 +8,11 @@ module dff_1 (
 );
     always @(posedge CLK)
         Q <= D;
+    specify
+        $hold(posedge CLK, posedge D, 0.0410);
+        $hold(posedge CLK, negedge D, 0.1600);
+        $setup(posedge D, posedge CLK, 0.2610);
+        $setup(negedge D, posedge CLK, 0.4740);
+        (posedge CLK => (Q : D)) = (0.3404, 0.3671);
+    endspecify
 endmodule

@@ -18,4 +18,15 @@ module errff_1 (
             shadow <= D;
 
     assign ERR = Q ^ shadow;
+    specify
+        $hold(posedge CLK, posedge D, 2.2430);
+        $hold(posedge CLK, negedge D, 2.2080);
+        $setup(posedge D, posedge CLK, 0.2050);
+        $setup(negedge D, posedge CLK, 0.3980);
+        (posedge CLK => (ERR : D)) = (0.6344);
+        (negedge CLK => (ERR : D)) = (2.4179);
+        if (!CLK & !Q) (D +=> ERR) = (0.4395, 0.4541);
+        if (!CLK & Q) (D -=> ERR) = (0.4745, 0.3423);
+        (posedge CLK => (Q : D)) = (0.4490, 0.4711);
+    endspecify
 endmodule

@@ -4,14 +4,19 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from orcanary import layout, lef, library
-from orcanary.characterise import bench, function
+from orcanary.characterise import bench, function, sequential, window
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
 
 def logic_cells(root):
-    """Drawn cells that have a logic function, in name order."""
-    return [name for name in layout.cell_names(root) if name in library.FUNCTIONS]
+    """Drawn cells that have a logic function or store state, in name order."""
+    return [name for name in layout.cell_names(root) if name in library.FUNCTIONS or name in library.SEQUENTIAL]
+
+
+def parts(cell):
+    """The ngspice sessions of a cell at a corner: one, or a flop's tables and its constraint searches."""
+    return sequential.PARTS if cell in sequential.FLOPS else ("all",)
 
 
 def plan(root, cell, corner, netlist):
@@ -100,28 +105,65 @@ def characterise(root, cell, corner_name, netlist, folder):
     return results(run_plan, leak, points)
 
 
+def sequential_part(root, cell, corner_name, netlist, folder, part):
+    corner = library.corner(root, corner_name)
+    header = window.header_file(corner, folder)
+    session = sequential.Session(sequential.FLOPS[cell], corner, netlist, header)
+    deck = sequential.tables_deck(session) if part == "tables" else sequential.constraints_deck(session)
+    return bench.run(deck, folder, part)
+
+
 def job(arguments):
-    root, cell, corner, netlist, out = arguments
+    root, cell, corner, netlist, out, part = arguments
     folder = Path(out, corner, cell)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        data = characterise(root, cell, corner, netlist, folder)
+        if part == "all":
+            data = characterise(root, cell, corner, netlist, folder)
+        else:
+            Path(folder, f"{part}.out").write_text(sequential_part(root, cell, corner, netlist, folder, part))
     except (OSError, ValueError, KeyError, RuntimeError) as error:
-        return f"{cell} at {corner}: {error}"
+        return f"{cell} at {corner}{'' if part == 'all' else ' (' + part + ')'}: {error}"
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data["ngspice_cpu_s"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1)
-    Path(out, corner, f"{cell}.json").write_text(json.dumps(data, indent=1) + "\n")
+    seconds = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1)
+    if part == "all":
+        data["ngspice_cpu_s"] = seconds
+        Path(out, corner, f"{cell}.json").write_text(json.dumps(data, indent=1) + "\n")
+    else:
+        Path(folder, f"{part}.cpu").write_text(f"{seconds}\n")
     return None
+
+
+def finish_sequential(root, cell, corner_name, netlist, out):
+    """Joins a flop's two sessions into its characterisation."""
+    folder = Path(out, corner_name, cell)
+    texts = {part: Path(folder, f"{part}.out").read_text() for part in sequential.PARTS}
+    corner = library.corner(root, corner_name)
+    data = sequential.results(sequential.FLOPS[cell], corner, netlist, texts["tables"], texts["constraints"])
+    data["ngspice_cpu_s"] = round(sum(float(Path(folder, f"{part}.cpu").read_text()) for part in sequential.PARTS), 1)
+    Path(out, corner_name, f"{cell}.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
 def run_all(root, cells, corners, netlists, out, jobs):
     """Characterises every cell at every corner, one ngspice session per worker. Returns the failures."""
-    work = [(str(root), cell, corner, str(Path(netlists, f"{cell}.spice")), str(out))
-            for corner in corners for cell in cells]
+    work = [(str(root), cell, corner, str(Path(netlists, f"{cell}.spice")), str(out), part)
+            for corner in corners for cell in cells for part in parts(cell)]
+    # The longest sessions go first, so that the pool does not end on one of them.
+    work.sort(key=lambda item: (item[1] not in sequential.FLOPS, item[5] != "constraints"))
     for corner in corners:
         Path(out, corner).mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return [failure for failure in pool.map(job, work) if failure]
+        failures = [failure for failure in pool.map(job, work) if failure]
+    if failures:
+        return failures
+    for corner in corners:
+        for cell in cells:
+            if cell in sequential.FLOPS:
+                try:
+                    finish_sequential(root, cell, corner, Path(netlists, f"{cell}.spice"), out)
+                except (OSError, ValueError, KeyError) as error:
+                    failures.append(f"{cell} at {corner}: {error}")
+    return failures
 
 
 def load(folder, corner, cell):
