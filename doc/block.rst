@@ -147,5 +147,9 @@ rules (read in place from $FLOW_HOME/platforms/sky130hd) and runs OpenSTA at tt 
 at 4.0 ns, the period at which doc/datasheets/errff_1.csv states the window. The monitor's timing budget has not
 been computed yet, and the SDC will take its period when it is.
 
-Setup and hold slack are not measured yet. OpenSTA finds no constrained path in the row (0 setup and 0 hold paths
-in the run above), because dff_1 and errff_1 have no clock-to-Q, setup or hold arcs in the Liberty yet.
+With the flops' clock-to-Q, setup and hold arcs in the Liberty, the clean-clone CI run of commit dc4967c timed 9
+setup and 9 hold paths in the routed row at 4.0 ns. The worst setup slack is +0.25 ns, at errff_8, whose tap
+arrives 3.72 ns after the launching edge against a setup of 30 ps. The worst hold slack is +0.22 ns, at errff_1:
+tap 1 arrives 2.10 ns after the launching edge, and errff_1's hold is its window's close edge, 1.88 ns. That hold
+check is the first condition of the monitor's timing budget (design review Y1) at tt, from the Liberty alone. The
+review's row transient put tap 1 at 2118 to 2135 ps with the same offset of nine stages.

@@ -3,8 +3,8 @@ Characterisation
 
 We characterise every logic cell on the netlist that ``signoff extract signoff/orcanary.toml <cell>`` writes
 (build/extracted/<cell>.spice), which is the netlist that signoff's ``arcs`` check simulates again. Each cell and
-corner is one ngspice session in its own folder (build/char/<corner>/<cell>/) on one thread, so the models load once
-per table set. ``make lib`` runs ``orcanary characterise``, which starts one worker per core, and then ``orcanary
+corner is one ngspice session in its own folder (build/char/<corner>/<cell>/) on one thread, two for a flip-flop,
+so the models load once per table set. ``make lib`` runs ``orcanary characterise``, which starts one worker per core, and then ``orcanary
 liberty``. ``make verilog`` writes the Verilog models with their ``specify`` delays, and ``make views`` copies
 Liberty, LEF and Verilog over the committed views.
 
@@ -53,6 +53,133 @@ a measure fails, or when ngspice prints an error, so an unsettled or missing poi
 
 The ``specify`` delays of verilog/<cell>.v are the tt tables at their middle point (0.15 ns, 6 fF), with the
 polarity of the arc and its ``when`` as the condition.
+
+Sequential cells
+----------------
+
+dff_1 and errff_1 each take two ngspice sessions per corner, one for the tables and one for the constraint searches,
+so that a corner's four flop sessions run side by side. These sessions include the files of the kit's model section
+directly, as the window sessions do (design review K3), rather than through ``.lib``. Every run starts with a sharp
+CLK edge that stores a known value, and then applies the edges it measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - clock to output
+     - CLK rising at each of the five slews into each of the five loads, both Q edges; the other output carries
+       1 fF. For errff_1 also CLK rising to ERR falling (Q changes while the shadow latch holds), CLK falling to
+       ERR rising (the latch opens on a D that moved after it closed), and D to ERR while CLK is low, one timing
+       group per sense with ``when`` "!CLK&!Q" or "!CLK&Q". Where two runs show one edge, each point keeps the
+       slower run with its own slew and energy.
+   * - setup and hold
+     - for rising and falling D separately, on a 3 by 3 grid of CLK and D slews (10, 150 and 1500 ps),
+       bisected on the D arrival from the CLK edge, 50 % to 50 %
+   * - pass
+     - Q crosses half VDD toward its new level no later than 1.1 times its delay in a run with D far from the
+       edge, and Q, and ERR for errff_1, hold the model's levels 1.5 ns (dff_1) or 5 ns (errff_1) after the edge
+   * - pulse width
+     - the least CLK high and low pulse, 50 % to 50 %, at a CLK slew of 150 ps, with the same pass rule
+   * - pin energy
+     - CLK rising and falling with no output change, and D rising and falling with CLK high (errff_1: with its
+       shadow latch closed, and ``when`` "CLK", because D moves ERR while CLK is low)
+   * - leakage
+     - every state a static vector can hold: 8 for dff_1, and 12 for errff_1, whose shadow latch may hold a value
+       other than Q while CLK is high
+
+A search starts from an aligned bracket, 1024 ps wide at the first grid point and 64 ps wide around the previous
+point's edge after that. Both ends are simulated first. When both pass or both fail, the bracket moves by its width,
+at most eight times, and a bracket that still holds no edge fails the run with the grid point named. The bisection
+then stops at 1 ps, and the stated value is the passing end of the last bracket. Because the bracket is aligned to
+its width, the last bracket is the same 1 ps cell from any start, so a rebuild gives the same table. ngspice prints
+every probe, and ``orcanary.characterise.sequential.replay`` recomputes each edge from them.
+
+The 10 % push-out rule matches signoff's ``arcs`` check. A rule that only asked for Q to settle put dff_1's setup
+for falling D at 57 ps (CLK 150 ps, D 10 ps, tt), where signoff found the cell disturbed at 70 ps. Q was 11 %
+late there, and the rule gives 73 ps.
+
+errff_1's hold is the close edge of its detection window, about 1.9 ns at tt and 2.8 ns at ss, because the Liberty
+model closes the shadow latch at CLK rising and the transistors close it on the delayed clock. A D that moves
+between the two is the late arrival that the cell exists to flag. In a timed block, every errff_1 D pin therefore
+carries a hold check against the window's close edge. Its setup is the main flop's.
+
+A stored state settles slowly, because some nodes charge only through off devices. dff_1 with CLK low, D high and
+Q low read 8.76 nW averaged 5 to 15 ns after its last edge, 1.14 nW at 110 ns, and 0.751 nW from 100 us on, where an
+operating point of the same state gave 0.749 nW. Each state is therefore held for 1 ms in 1 us steps, averaged over
+0.5 to 1 ms and 0.8 to 1 ms, and solved at gmin of 1e-15 S and 1e-17 S. The run fails when the two averages or the
+two gmins differ by more than a tenth, or when an output is more than 10 % of VDD from the level of the state. In
+the state with CLK low, D high and Q low, errff_1's ERR settles at 1.78 V after 1 ms, 20 mV under VDD.
+
+Table runs limit the time step to 10 ps. Against a 2 ps reference, errff_1's ERR fall slew at tt (D at 40 ps into
+0.5 fF, Q high) read 56.8 ps at 10 ps and 59.3 ps at 20 ps, against 56.0 ps, and signoff failed the 20 ps table
+by 5.7 %. Searches read levels and one crossing, and keep 20 ps.
+
+signoff does not simulate ``min_pulse_width`` (its ``arcs`` check notes it). tests/test_pulse_width.py therefore
+runs a deck of its own at tt on each flop: the stated high and low widths plus 5 ps must pass, and less 5 ps must
+fail, under the same pass rule. A width stated a factor of 2 off, or high and low swapped (179 and 218 ps on
+dff_1, 263 and 890 ps on errff_1 at tt), fails it. Yosys does not read ``$width``, so the Verilog models carry ``$setup`` and ``$hold`` (the worst
+value of each table) and leave pulse widths to the Liberty file.
+
+Figures of the flops from ``make lib`` in the clean-clone CI run of commit dc4967c. Delays are at the middle grid
+point (0.15 ns CLK slew, 6 fF), constraints at CLK and D slews of 150 ps, pulse widths at a CLK slew of 150 ps,
+and leakage is the mean over states. signoff's ``liberty``, ``arcs`` and ``logic`` checks passed every item of
+both flops at tt and ss in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - CLK to Q rise / fall (ps)
+     - setup rise / fall (ps)
+     - hold rise / fall (ps)
+     - pulse high / low (ps)
+     - CLK, D capacitance (fF)
+     - leakage (nW)
+     - ngspice CPU (s)
+   * - dff_1
+     - tt
+     - 340.4 / 367.1
+     - 78 / 116
+     - -36 / -24
+     - 174 / 218
+     - 2.04, 1.55
+     - 0.4842
+     - 40.3
+   * - dff_1
+     - ss
+     - 521.9 / 560.0
+     - 135 / 181
+     - -60 / -4
+     - 276 / 288
+     - 2.01, 1.51
+     - 3.152
+     - 41.6
+   * - errff_1
+     - tt
+     - 449.0 / 471.1
+     - 23 / 43
+     - 1909 / 1860
+     - 263 / 890
+     - 2.05, 5.99
+     - 0.8606
+     - 317.4
+   * - errff_1
+     - ss
+     - 686.8 / 724.1
+     - 60 / 61
+     - 2919 / 2898
+     - 388 / 1382
+     - 2.01, 5.92
+     - 6.162
+     - 327.4
+
+errff_1's ERR at the same point, at tt and ss: 634 and 980 ps from CLK rising (ERR falling), 2418 and 3700 ps from
+CLK falling (ERR rising, through the delayed clock), and 440 to 475 ps and 670 to 694 ps from D while CLK is low.
+errff_1 costs eight times the CPU of dff_1. It has four more timing groups (ERR from CLK on both edges and from
+D in two states), 12 leakage states against 8, and longer runs, because every read waits for its delayed clock. dff_1's constraint searches were measured first, at 27 CPU
+seconds a corner, before errff_1's were added (doc/ci.rst).
 
 Leakage
 -------

@@ -11,7 +11,7 @@ template check. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
 from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 from characterisation and bench
 runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
-sets.
+sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,7 @@ sets.
      - high
      - The shadow is modelled as a latch transparent while CLK is low, ERR = Q xor S, in Liberty and Verilog,
        with D to ERR and CLK to ERR arcs.
-     - signoff logic on errff_1, which passes at tt and ss with 8 ns vectors; liberty and arcs wait for the
-       sequential tables
+     - signoff logic, liberty and arcs on errff_1 at tt and ss (``bash .ci/run`` at dc4967c)
    * - R4
      - tt_mm, 200 samples, n 0.42 / p 1.0 at L = 0.25, scaled by 1, 4 and 16. The VM slope is -0.76, outside
        -0.65 to -0.35, because the kit's geometry factor on the nfet mismatch falls with size.
@@ -156,7 +155,7 @@ sets.
      - Every copy has its own D source and bisects its edges in parallel, 30 samples per corner in 10-copy
        netlists. Characterisation is budgeted at 26 CPU minutes and measured on dff_1 before errff_1's tables
        are added.
-     - doc/ci.rst (sequential characterisation and the window study not built yet)
+     - doc/ci.rst: the flops' characterisation, dff_1 first (the window study is not built yet)
    * - X4
      - A deck that includes cells/inv/inv_1.spice, run by ``signoff sim``, still simulated the extracted cell,
        because signoff replaces a deck's cell includes. W2's double count came back.
@@ -277,9 +276,9 @@ sets.
        extracted errff_1 and a 7 ns transient, against 1.6 s when the same section's files are included
        directly: the ``.lib`` form costs about 11 s a session, which is the "model load" of R9.
      - medium
-     - The window sessions include the section's files, read from the kit at run time. The Liberty
-       characteriser still uses ``.lib``, about 11 s of each of its ten sessions.
-     - doc/ci.rst; the sequential characterisation issue, which must speed the method up
+     - The window sessions and the flops' characterisation sessions include the section's files, read from the
+       kit at run time. The combinational characteriser still uses ``.lib``, once in each of its six sessions.
+     - doc/ci.rst
    * - K4
      - ngspice's cost per copy grows with the copies in one netlist. For 1, 2, 4 and 8 extracted errff_1 at tt
        the set-up took 0.9, 1.5, 2.9 and 8.9 s and a 7 ns transient 0.54, 1.32, 2.85 and 8.26 s, with nearly the
@@ -329,3 +328,40 @@ sets.
      - The combined models are named in doc/characterisation.rst and in the first line of each Liberty file and
        datasheet. A second simulation of the stated window, from a deck of its own, runs in CI at tt.
      - tests/test_views.py (the first lines of lib/*.lib and doc/datasheets/errff_1.csv); tests/test_levels.py
+   * - F1
+     - A setup search whose only rule was that Q settles put dff_1's setup for falling D at 57 ps at tt (CLK
+       150 ps, D 10 ps). signoff's ``arcs`` check found the cell disturbed at 70 ps, where Q came 11 % later
+       than with D far from the edge.
+     - high
+     - A probe passes while Q crosses half VDD no later than 1.1 times its delay in a reference run, which gives
+       73 ps (doc/characterisation.rst).
+     - signoff arcs, setup and hold of dff_1 and errff_1 at tt and ss (``bash .ci/run`` at dc4967c)
+   * - F2
+     - A stored state's leakage averaged over 5 to 15 ns after the last edge read 8.76 nW for dff_1 with CLK low,
+       D high and Q low. It fell to 1.14 nW at 110 ns and settled at 0.751 nW after 100 us, against 0.749 nW at
+       an operating point, because some nodes charge only through off devices.
+     - medium
+     - Each state is held for 1 ms in 1 us steps and averaged over two windows at two gmin values, and the run
+       fails when they differ by more than a tenth or the outputs do not show the state.
+     - signoff arcs leakage items of both flops; tests/test_sequential.py (settling, gmin and state-level cases)
+   * - F3
+     - With a 20 ps step limit, errff_1's ERR fall slew (D at 40 ps, 0.5 fF, Q high, tt) read 59.3 ps against
+       56.0 ps with 2 ps, and signoff failed it by 5.7 %. The CLK to ERR fall table took the greater slew of its
+       two runs, where signoff holds the slew of the slower run (46.6 ps against 42.9 ps).
+     - medium
+     - Table runs limit the step to 10 ps (56.8 ps), and each point keeps the slower run with its own slew and
+       energy.
+     - signoff arcs; tests/test_sequential.py (the slower of two runs, both orders)
+   * - F4
+     - errff_1's D energy, taken 3.3 ns after CLK rose, counted the end of the delayed clock's edge at ss: 3.69
+       fJ in Liberty against 0.06 to 0.46 fJ in signoff's run.
+     - low
+     - D moves 3 ns later, once the delayed clock has settled.
+     - signoff arcs energy/D of errff_1 at tt and ss
+   * - F5
+     - signoff notes min_pulse_width as not simulated, and Yosys does not read ``$width``, so a wrong pulse width
+       would reach the views unseen.
+     - medium
+     - tests/test_pulse_width.py runs a deck of its own on both flops at tt and holds each stated width within
+       5 ps. The Verilog models carry only ``$setup`` and ``$hold``.
+     - tests/test_pulse_width.py
