@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog datasheet platform block views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet compare platform block views test signoff check clean
 
 all: cells mag lef lib verilog datasheet
 
@@ -39,9 +39,10 @@ lef: cells
 
 # CHARACTERISATION
 # Cells are simulated on the netlist that signoff extracts, which is also the one its arcs check simulates.
+# The kit's nearest cells are extracted beside ours for orcanary compare.
 extract: cells
 	rm -rf build/extracted
-	signoff extract signoff/orcanary.toml $(CELLS) -j $(JOBS)
+	signoff extract signoff/orcanary.toml $(CELLS) $$($(ORCANARY) compare --kit-cells) -j $(JOBS)
 
 char: extract
 	rm -rf build/char
@@ -86,21 +87,27 @@ block: platform
 	  || { cat $(BLOCK)/report.txt; exit 1; }
 	grep " = " $(BLOCK)/report.txt
 
+# Every central cell beside its nearest sky130_fd_sc_hd cell, for doc/compare.rst.
+compare: extract lef
+	rm -rf build/compare
+	$(ORCANARY) compare --out build/compare/compare.rst --jobs $(JOBS)
+
 # Copies the rebuilt views over the committed ones after a change to a cell.
-views: lef lib verilog datasheet
+views: lef lib verilog datasheet compare
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	mkdir -p verilog && cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets && cp build/datasheets/*.csv doc/datasheets/
+	cp build/compare/compare.rst doc/compare.rst
 
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q
 
-signoff: all block
+signoff: all block compare
 	signoff run signoff/orcanary.toml
 
-check: all block
+check: all block compare
 	status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run signoff/orcanary.toml || status=1; \

@@ -37,18 +37,24 @@ cores, and counts against the characterisation budget.
      - 4 s
      - 0.06
      - 3 s
-   * - characterisation, 2 corners: Liberty cells
-     - 26 (both rows)
-     - 2.21
-     - 49 s
-     - 3.52
-     - 127 s
-   * - characterisation, 2 corners: errff_1 window datasheet
+   * - characterisation, 2 corners: Liberty cells, flops included (measured at 43f54c3)
+     - 26 (all three rows)
+     - 11.60
+     - 149 s
+     - 12.57
+     - 399 s
+   * - characterisation, 2 corners: errff_1 window datasheet (measured at 43f54c3)
      -
-     - 1.53
-     - 15 s
-     - 2.29
-     - 76 s
+     - 1.12
+     - 11 s
+     - 1.24
+     - 40 s
+   * - side-by-side with sky130_fd_sc_hd, ``orcanary compare`` (measured at COMPARE_COMMIT)
+     -
+     - 1.71
+     - 28 s
+     - 1.60
+     - 49 s
    * - routed block (ORFS and the timing report, measured at 6927ce4)
      - 8
      - 0.64
@@ -91,6 +97,16 @@ cores, and counts against the characterisation budget.
      - 35 s
      - 0.57
      - 34 s
+
+With the flops characterised, the whole of ``bash .ci/run`` took 316 s of wall time (20.52 CPU minutes) on all cores
+in a clean clone of commit dc4967c, which failed only signoff's ``rebuilt`` check on a stale committed Liberty, and
+610 s (18.58 CPU minutes) on 2 cores in a clean clone of commit 43f54c3, which passed. Characterisation, datasheet
+and comparison now take 15.4 CPU minutes on 2 cores, against their 26. The flops are 12.1 of them: dff_1's
+sessions took 40 and 42 CPU seconds at tt and ss, and errff_1's 317 and 327, of which the constraint searches were
+about half. dff_1's searches were measured first, at 27 CPU seconds a corner, before errff_1's were added. The
+stages at 43f54c3 were timed in a clean clone with ``make lib verilog`` and ``make datasheet``, and
+``orcanary compare`` on the views of main. While the 2-core stage ran on cores 0 and 1, three runs of
+``orcanary compare`` of about 30 s each shared cores 4 to 7.
 
 With the routed block, the whole of ``bash .ci/run`` took 164 s of wall time (7.55 CPU minutes) on all cores in a
 clean clone of commit 1a9a81a, and 228 s (6.26 CPU minutes) on 2 cores in a clean clone of commit e617269,

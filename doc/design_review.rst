@@ -11,7 +11,8 @@ template check. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
 from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 from characterisation and bench
 runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
-sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check.
+sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, and rows C1
+and C2 from setting the central cells beside sky130_fd_sc_hd.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +366,17 @@ sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``
      - tests/test_pulse_width.py runs a deck of its own on both flops at tt and holds each stated width within
        5 ps. The Verilog models carry only ``$setup`` and ``$hold``.
      - tests/test_pulse_width.py
+   * - C1
+     - The plan sets dlyinv_2 beside sky130_fd_sc_hd__clkdlyinv3sd1_1 for delay. The kit's LEF and Liberty on this
+       machine hold no such cell, and the kit's delay cells are buffers, whose arcs do not match an inverter's.
+     - low
+     - dlyinv_2 is set beside clkinvlp_2 for delay and area alike.
+     - tests/test_compare.py (every partner is a cell of the kit's LEF)
+   * - C2
+     - Simulated on the kit's combined models, the extracted sky130_fd_sc_hd__inv_1 falls in 74.7 ps at tt and
+       104.5 ps at ss (150 ps, 6 fF), against 74.9 and 124.3 ps in the kit's Liberty. The ss figure is 16 % short.
+       The cause was not looked into.
+     - low
+     - The kit check is held at tt within 15 %, where a swapped edge (1.45 times) fails it. At ss the kit's two
+       edges lie within 14 % of each other at that point, so the figure is reported only.
+     - ``orcanary compare`` (fails outside the tolerance); tests/test_compare.py; doc/compare.rst

@@ -134,6 +134,22 @@ def build_platform(args):
     print(f"platform: {platform.assemble(args.root, pdk_root, args.lef, args.lib, args.gds, args.out)}")
 
 
+def run_compare(args):
+    from orcanary import compare
+
+    if args.kit_cells:
+        print(" ".join(compare.kit_cells()))
+        return
+    pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KeyError("PDK_ROOT is not set and --pdk-root is not given")
+    target, checks = compare.run(args.root, pdk_root, args.netlists, args.lef, args.corners, args.out, args.jobs)
+    for check in checks:
+        print(f"kit check at {check['corner']}: {check['simulated_ps']:.1f} ps against the kit's Liberty "
+              f"{check['liberty_ps']:.1f} ps")
+    print(f"compare: {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orcanary")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -204,6 +220,17 @@ def main(argv=None):
     flow.add_argument("--gds", default="build/gds")
     flow.add_argument("--out", default="build/platform")
     flow.set_defaults(run=build_platform)
+
+    side = commands.add_parser("compare", help="simulate the central cells beside sky130_fd_sc_hd")
+    side.add_argument("--root", default=".")
+    side.add_argument("--pdk-root", help="default: $PDK_ROOT")
+    side.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    side.add_argument("--netlists", default="build/extracted", help="what signoff extract wrote, kit cells too")
+    side.add_argument("--lef", default="build/lef")
+    side.add_argument("--out", default="doc/compare.rst")
+    side.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    side.add_argument("--kit-cells", action="store_true", help="list the kit cells to extract, and stop")
+    side.set_defaults(run=run_compare)
 
     args = parser.parse_args(argv)
     try:

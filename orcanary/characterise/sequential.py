@@ -144,6 +144,7 @@ class Session:
                 self.lines.append(f"v{port.lower()} {port.lower()} 0 {level}")
         self.lines += ["vclk clk 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)"]
         self.lines += [f"cload_{pin.lower()} {pin.lower()} 0 {OTHER_LOAD_PF}p" for pin in flop.outputs]
+        self.nodes = {pin: pin.lower() for pin in flop.outputs}  # outputs that a probe reads, by pin
         self.control = []
 
     def level(self, high):
@@ -224,10 +225,10 @@ def probe_lines(session, probe):
     half = session.vdd / 2
     lines = probe.wave.alter("vclk", "x") + probe.data.alter("vd", "x") + [session.tran(probe.sample + 0.05)]
     lines += [f"let late = {s(probe.capture)} + {PUSH_OUT} * $tref * 1e-9",
-              "meas tran v_late find v(q) at=$&late"]
+              f"meas tran v_late find v({session.nodes['Q']}) at=$&late"]
     checks = [f"v_late {'gt' if probe.expected else 'lt'} {half}"]
-    for pin in session.flop.outputs:
-        lines.append(f"meas tran v_{pin.lower()} find v({pin.lower()}) at={s(probe.sample)}")
+    for pin, node in session.nodes.items():
+        lines.append(f"meas tran v_{pin.lower()} find v({node}) at={s(probe.sample)}")
         high = probe.expected if pin == "Q" else False
         checks.append(f"v_{pin.lower()} {'gt' if high else 'lt'} {half}")
     lines += ["set ok = 0", f"if {' and '.join(checks)}", "set ok = 1", "end", "destroy all"]
@@ -241,7 +242,8 @@ def reference_lines(session, probe, tag):
     edge = "rise" if probe.expected else "fall"
     return [f"set x = {probe.reference:g}"] + probe.wave.alter("vclk", "x") + probe.data.alter("vd", "x") + [
         session.tran(probe.sample + 0.05),
-        f"meas tran tref trig v(clk) val={half} td={td} rise=1 targ v(q) val={half} td={td} {edge}=1",
+        f"meas tran tref trig v(clk) val={half} td={td} rise=1 targ v({session.nodes['Q']}) val={half} td={td} "
+        f"{edge}=1",
         "let tref = tref * 1e9", "set tref = $&tref", f'echo "reference {tag} $tref"', "destroy all"]
 
 

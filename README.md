@@ -18,12 +18,14 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 | command | what it does |
 |---|---|
 | `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog) and errff_1's window datasheet (build/datasheets) |
-| `make check` | runs `make` and `make block`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
+| `make check` | runs `make`, `make block` and `make compare`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
 
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
-`make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed copies in lef/, lib/,
-verilog/ and doc/datasheets/ after a cell changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
+`make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
+build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
+Liberty, Verilog, datasheets and comparison over the committed copies in lef/, lib/, verilog/ and doc/ after a cell
+changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
 CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
 
 ## Tools
