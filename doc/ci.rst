@@ -49,7 +49,7 @@ cores, and counts against the characterisation budget.
      - 11 s
      - 1.24
      - 40 s
-   * - side-by-side with sky130_fd_sc_hd, ``orcanary compare`` (measured at COMPARE_COMMIT)
+   * - side-by-side with sky130_fd_sc_hd, ``orcanary compare`` (measured at f7ed9aa)
      -
      - 1.71
      - 28 s
