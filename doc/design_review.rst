@@ -11,8 +11,8 @@ template check. Rows D1 to D3 came from sizing dlyinv_2, rows D4, E1 and E2
 from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 from characterisation and bench
 runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
-sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, and rows C1
-and C2 from setting the central cells beside sky130_fd_sc_hd.
+sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, row C1 from
+setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study.
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +51,22 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - high
      - dlyinv_2 is drawn where the kit's formula predicts a slope at least three standard errors inside the
        band (about n 0.84/0.5), with 300 samples per area. Its area is recorded, not bounded.
-     - mismatch spec rows (study not built yet); tests/test_prediction.py holds the formula to R4's probe at
-       0.42/0.25
+     - mismatch_vm_slope, -0.583 at tt in ``signoff run`` (doc/mismatch.rst); tests/test_prediction.py holds
+       the formula to R4's probe at 0.42/0.25; tests/test_mismatch_hand.py holds the study to it at 1x
    * - R5
      - The plan expected -0.5 for the VM slope and +0.5 for the absolute delay sigma. Probes gave -0.76 and
        -0.18, the latter because the fixed tap load dominates a small stage.
      - medium
      - The expected slope is the kit formula's. The absolute delay slope is reported, not bounded.
-     - the study's report (not built yet)
+     - the study's report (doc/mismatch.rst): the relative delay slope is -0.466, and the absolute one is
+       printed beside it
    * - R6
      - A mismatch study written as a deck is refused, because a deck simulates one sample and signoff drops
        its own .lib lines, so no mismatch would be drawn.
      - medium
      - A command bench that loads the _mm section for the corner's process in place of the plain header and
        exits non-zero when a sample fails.
-     - mismatch spec rows in signoff run (not built yet)
+     - the mismatch bench in ``signoff run``, a ``command`` bench; the fault mismatch_models_absent
    * - R7
      - A shadow latch on an inverted clock still gives a clean ERR interval, from -25 to 2045 ps, so every
        edge row passes.
@@ -117,8 +118,8 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - high
      - The errff_window bench and the study's window run both D directions. The datasheet states the edges
        per direction, and each row takes the worse of the two.
-     - the six errff_window rows, each the worse of both directions (tests/test_window.py); mismatch_worst_window
-       (not built yet)
+     - the six errff_window rows, each the worse of both directions (tests/test_window.py); mismatch_worst_window,
+       the least over samples and both directions (tests/test_mismatch.py)
    * - W2
      - An output parasitic counted twice in inv_4's extracted netlist shifts the datasheet figure and its
        cross-check alike, because both run on signoff's extracted netlist. The difference row reads zero and
@@ -156,7 +157,7 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - Every copy has its own D source and bisects its edges in parallel, 30 samples per corner in 10-copy
        netlists. Characterisation is budgeted at 26 CPU minutes and measured on dff_1 before errff_1's tables
        are added.
-     - doc/ci.rst: the flops' characterisation, dff_1 first (the window study is not built yet)
+     - doc/ci.rst: the flops' characterisation, dff_1 first, and the mismatch study in the signoff stage
    * - X4
      - A deck that includes cells/inv/inv_1.spice, run by ``signoff sim``, still simulated the extracted cell,
        because signoff replaces a deck's cell includes. W2's double count came back.
@@ -199,7 +200,7 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - medium
      - The nfet is 0.95/0.5 in one finger, the full nfet region, with a pfet of 2 x 1.16/0.5. The predicted slope
        is -0.584, 3.2 standard errors inside. Folding the nfet would raise its geometry factor and leave the band.
-     - tests/test_prediction.py; the mismatch spec rows decide (study not built yet)
+     - tests/test_prediction.py; mismatch_vm_slope, -0.583 against the predicted -0.584 (doc/mismatch.rst)
    * - D2
      - The drawn dlyinv_2 with a tap load of 4.17 fF takes 220 ps a stage at tt and 327 ps at ss (rise 268 and
        383 ps, fall 173 and 271 ps). The timing budget was closed with taps of 104 ps, so its period, offset and
@@ -211,8 +212,9 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - The plan names clkdlyinv3sd1_1 as the kit cell nearest to dlyinv_2 in delay. The kit's sky130_fd_sc_hd on
        this machine has no cell of that name.
      - low
-     - clkinvlp_2 stands for area. A delay counterpart is chosen when the side-by-side is built.
-     - the side-by-side with sky130_fd_sc_hd (not built yet)
+     - clkinvlp_2 stands for area and delay alike, because the kit's delay cells are buffers, whose arcs do not
+       match an inverter's.
+     - doc/compare.rst; tests/test_compare.py (every partner is a cell of the kit's LEF)
    * - D4
      - The tap load of D2 stood two dfxtp_1 D pins (3.36 fF) for errff_1's D input. The drawn errff_1 takes
        6.2 fF at its D pin with CLK low, 4.0 fF of it wiring, most along the 14 um met1 run to the shadow latch, and
@@ -253,9 +255,9 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - medium
      - The window datasheet loads the kit's init file, and the stated edges then agree with the bench under
        signoff within 0.6 ps at both corners; without it the ss close edge was 10 ps early. The Liberty
-       characteriser does not load it yet: the combinational arcs pass within signoff's 5 % or 2 ps, and the
-       sequential characterisation must load it.
-     - errff_window_stated at ss; signoff arcs on dff_1 and errff_1 (sequential tables not built yet)
+       characteriser does not load it: the combinational arcs pass within signoff's 5 % or 2 ps, and so do the
+       flops' arcs and constraints at tt and ss, whose sessions do not load it either.
+     - errff_window_stated at ss; signoff arcs on dff_1 and errff_1 (``bash .ci/run`` at dc4967c)
 
    * - E3
      - At the datasheet's 4 ns period errff_1's window closes 48 ps (tt) and 215 ps (ss) earlier than at 8 ns.
@@ -285,9 +287,10 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
        the set-up took 0.9, 1.5, 2.9 and 8.9 s and a 7 ns transient 0.54, 1.32, 2.85 and 8.26 s, with nearly the
        same number of time points.
      - medium
-     - Each window search runs one copy in its own session, four sessions at once. The mismatch study's
-       10-copy window netlists (X3) are to be measured against one-copy sessions before they are built.
-     - doc/errff.rst, doc/ci.rst; the mismatch study (not built yet)
+     - Each window search runs one copy in its own session, four sessions at once. The mismatch study's 10-copy
+       window netlists (X3) took 145 CPU s for their 28 transients at tt, about what ten one-copy sessions
+       would take from the figures above (160 s), so the netlists stay as X3 planned them.
+     - doc/errff.rst, doc/ci.rst, doc/mismatch.rst
    * - K5
      - A stand-in errff_1 built on ideal transmission lines, bisected in one ngspice-45 session: 19 of 20 test
        runs ended in SIGSEGV or SIGABRT at a later transient, a heap corruption whose timing depended on the
@@ -367,12 +370,6 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
        5 ps. The Verilog models carry only ``$setup`` and ``$hold``.
      - tests/test_pulse_width.py
    * - C1
-     - The plan sets dlyinv_2 beside sky130_fd_sc_hd__clkdlyinv3sd1_1 for delay. The kit's LEF and Liberty on this
-       machine hold no such cell, and the kit's delay cells are buffers, whose arcs do not match an inverter's.
-     - low
-     - dlyinv_2 is set beside clkinvlp_2 for delay and area alike.
-     - tests/test_compare.py (every partner is a cell of the kit's LEF)
-   * - C2
      - Simulated on the kit's combined models, the extracted sky130_fd_sc_hd__inv_1 falls in 74.7 ps at tt and
        104.5 ps at ss (150 ps, 6 fF), against 74.9 and 124.3 ps in the kit's Liberty. The ss figure is 16 % short.
        The cause was not looked into.
@@ -380,3 +377,19 @@ and C2 from setting the central cells beside sky130_fd_sc_hd.
      - The kit check is held at tt within 15 %, where a swapped edge (1.45 times) fails it. At ss the kit's two
        edges lie within 14 % of each other at that point, so the figure is reported only.
      - ``orcanary compare`` (fails outside the tolerance); tests/test_compare.py; doc/compare.rst
+   * - S1
+     - ngspice's set-up time grows with about the square of the instances in a netlist. 300 four-stage chains of
+       dlyinv_2 at 1x in one netlist took 254 CPU s before their first time step, against 4.7 s for 50 chains,
+       and the study's area law took 887 CPU s in all.
+     - high
+     - Each area's samples run in netlists of 100 inverters (VM) and 50 chains (delay), each with its own seed.
+       The area law then took 124 CPU s.
+     - doc/mismatch.rst, doc/ci.rst
+   * - S2
+     - At ss one sample's open edge for falling D lay outside the errff_window bench's bracket of 40 ps around
+       the stated edge, and the study failed on it.
+     - medium
+     - The study's open-edge bracket is 120 ps each side of the stated edge, searched in the same seven steps
+       (1.9 ps).
+     - mismatch_worst_window at ss in ``signoff run``; tests/test_mismatch.py (a copy with no edge in range
+       fails)

@@ -150,6 +150,32 @@ def run_compare(args):
     print(f"compare: {target}")
 
 
+def run_mismatch(args):
+    from orcanary import library
+    from orcanary.study import mismatch
+
+    if args.bench:
+        names = ("SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise KeyError(f"{', '.join(missing)} not set; signoff runs this bench (signoff sim "
+                           "signoff/orcanary.toml mismatch)")
+        corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+        netlist, folder = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+        seed = int(os.environ.get("SIGNOFF_SEED") or args.seed)
+        # The area law is fitted at tt only, so the study runs it once.
+        law = corner["name"] == "tt"
+    else:
+        corner = library.corner(args.root, args.corner)
+        netlist, folder, seed = args.netlist, Path(args.work, args.corner), args.seed
+        law = not args.window_only
+    found, windows = mismatch.study(args.root, corner, netlist, args.datasheet, folder, law, args.samples,
+                                    args.window_samples, seed, args.jobs)
+    for name, value in mismatch.figures(found, windows):
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orcanary")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -232,11 +258,27 @@ def main(argv=None):
     side.add_argument("--kit-cells", action="store_true", help="list the kit cells to extract, and stop")
     side.set_defaults(run=run_compare)
 
+    study = commands.add_parser("study", help="the project's studies")
+    studies = study.add_subparsers(dest="study", required=True)
+    mismatch = studies.add_parser("mismatch", help="the area law of dlyinv_2 and errff_1's worst window over mismatch")
+    mismatch.add_argument("--root", default=".")
+    mismatch.add_argument("--corner", default="tt")
+    mismatch.add_argument("--netlist", default="build/extracted/errff_1.spice")
+    mismatch.add_argument("--datasheet", default="doc/datasheets/errff_1.csv")
+    mismatch.add_argument("--work", default="build/mismatch")
+    mismatch.add_argument("--samples", type=int, default=300, help="per area, for the area law")
+    mismatch.add_argument("--window-samples", type=int, default=30, help="errff_1 samples, 0 for none")
+    mismatch.add_argument("--window-only", action="store_true", help="skip the area law")
+    mismatch.add_argument("--seed", type=int, default=20261221)
+    mismatch.add_argument("--jobs", type=int, default=4)
+    mismatch.add_argument("--bench", action="store_true", help="run as signoff's mismatch bench, from its variables")
+    mismatch.set_defaults(run=run_mismatch)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (OSError, ValueError, KeyError, RuntimeError) as error:
-        print(f"orcanary {args.command}: {error}", file=sys.stderr)
+        print(f"orcanary {getattr(args, 'study', None) or args.command}: {error}", file=sys.stderr)
         return 1
     return 0
 
