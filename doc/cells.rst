@@ -362,7 +362,8 @@ Chosen size
 
 dlyinv_2 has an nfet of 0.95/0.5 in one finger, the full height of the nfet region, and a pfet of 2 x 1.16/0.5,
 the full height of the pfet region in two fingers. Its predicted VM slope is -0.584, 3.2 standard errors inside
-the band. That margin is thin, and the mismatch study's fitted slope decides.
+the band. That margin is thin, and the mismatch study's fitted slope decides. The study fitted -0.583 with 300
+samples per area at tt, and the tap delay's relative sigma -0.466 (doc/mismatch.rst).
 
 Scratch probes at tt_mm, not kept in the repository, support the prediction at this size:
 

@@ -26,8 +26,8 @@ so its gate area grows by 1, 4 and 16 with W/L fixed. Each area has 300 samples 
 ngspice's set-up time grows with about the square of the instances in a netlist (design review S1), so each area
 runs in netlists of 100 inverters for VM and 50 chains for the delay, each with its own seed.
 
-Results of the mismatch bench in ``signoff run`` at tt, in the clean-clone CI run of commit RUN_COMMIT (signoff's
-seed):
+Results of the mismatch bench in ``signoff run`` at tt, in the clean-clone CI run of commit ac85d12 (signoff's
+seed), where every mismatch row and both faults passed:
 
 .. list-table::
    :header-rows: 1
@@ -140,5 +140,8 @@ zero. Two faults of the specification are caught:
 Cost
 ----
 
-In the same CI run the bench took RUN_CPU. The area law is about 2 CPU minutes at tt, and each corner's window about
-7 to 9, most of them in the 28 transients of each ten-copy netlist.
+``signoff run signoff/orcanary.toml --only spec`` on the tree of commit ac85d12 took 15.3 CPU minutes on all cores,
+the errff_window bench included, which took about 1 (doc/ci.rst). In the CI run of ac85d12 the ss corner's study
+took 174 s of wall time. The area law is about 2 CPU minutes at tt (124 CPU s in a scratch run of the same code),
+and each corner's window the rest, nearly all of it in the 28 transients of each ten-copy netlist (145 CPU s a
+netlist at tt).

@@ -251,13 +251,6 @@ def flop_deck(pair):
 
 
 # READING NGSPICE
-def words_of(text, name):
-    lines = [line.split() for line in text.splitlines()]
-    if ["done"] not in lines:
-        raise ValueError(f"{name}: ngspice output ends before the session finished")
-    return [words for words in lines if words]
-
-
 def numbers(words, name, count):
     if len(words) != count:
         raise ValueError(f"{name}: unreadable ngspice line {' '.join(words)!r}; a measure failed")
@@ -270,7 +263,7 @@ def numbers(words, name, count):
 def read_combinational(text, pair, arcs, inputs):
     name = f"{pair.cell} beside {pair.names['kit']}"
     leak, points = {}, {}
-    for words in words_of(text, name):
+    for words in sequential.output_lines(text, name):
         if words[0] == "leak":
             number, ours, kit = numbers(words[1:], name, 3)
             leak[int(number)] = {"ours": ours, "kit": kit}
@@ -329,7 +322,7 @@ def read_flop(text, pair):
     name = f"{pair.cell} beside {pair.names['kit']}"
     clock = None
     printed, edges = {}, {}
-    for words in words_of(text, name):
+    for words in sequential.output_lines(text, name):
         if words[0] == "clock":
             clock = numbers(words[1:], name, 4)
         elif words[0] in ("end", "probe"):

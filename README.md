@@ -22,7 +22,8 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
-`make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
+`orcanary study mismatch` runs the mismatch study of doc/mismatch.rst at one corner, which signoff also runs as its
+`mismatch` bench. `make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
 build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
 Liberty, Verilog, datasheets and comparison over the committed copies in lef/, lib/, verilog/ and doc/ after a cell
 changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
