@@ -67,26 +67,20 @@ cores, and counts against the characterisation budget.
      -
      -
      -
-   * - signoff run, cells
-     - 40
-     - 2.37
-     - 24 s
-     - 3.73
-     - 118 s
-   * - of which the errff_window bench, tt and ss (``--only spec``)
+   * - signoff run, cells and block, with the mismatch study (measured at ac85d12)
+     - 30
+     - 17.46
+     - 170 s
+     - SIGNOFF_TWO_CPU
+     - SIGNOFF_TWO_WALL
+   * - of which the spec check: the errff_window and mismatch benches, tt and ss (``--only spec``)
      -
-     - 0.53
-     - 6 s
-     - 0.69
-     - 22 s
-   * - of which the two shadow_clock_inverted faults (``--only faults``)
+     - 15.3
+     - 159 s
+     - not measured
      -
-     - 1.72
-     - 18 s
-     - 1.97
-     - 61 s
    * - signoff run, monitor
-     - 10
+     - 20
      - not built yet
      -
      -
@@ -97,6 +91,12 @@ cores, and counts against the characterisation budget.
      - 35 s
      - 0.57
      - 34 s
+
+With the mismatch study, the whole of ``bash .ci/run`` took 444 s of wall time (36.74 CPU minutes) on all cores in a
+clean clone of commit ac85d12, where signoff ended SIGNOFF PASS, and TWO_WALL (TWO_CPU CPU minutes) on 2 cores in a
+clean clone of commit TWO_COMMIT. The study runs once per corner inside signoff's spec check, and the faults check
+takes its clean run from that check. A ``signoff run --only faults`` alone runs the spec check again for its clean
+run, 17.8 CPU minutes in one run on this machine, which CI never does.
 
 With the flops characterised, the whole of ``bash .ci/run`` took 316 s of wall time (20.52 CPU minutes) on all cores
 in a clean clone of commit dc4967c, which failed only signoff's ``rebuilt`` check on a stale committed Liberty, and

@@ -1,5 +1,3 @@
-import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -286,7 +284,7 @@ def read_window(text, plan, copies, vdd, what):
     return windows
 
 
-def worst_over_samples(root, corner, header_path, netlist, datasheet, folder, samples=WINDOW_SAMPLES,
+def worst_over_samples(corner, header_path, netlist, datasheet, folder, samples=WINDOW_SAMPLES,
                        copies=WINDOW_COPIES, seed=SEED, jobs=1, title="mismatch"):
     """errff_1's window in every sample at one corner, and the worst over samples and directions."""
     if samples % copies:
@@ -338,6 +336,6 @@ def study(root, corner, netlist, datasheet, folder, law=True, samples=SAMPLES, w
     found = area_law(root, corner, folder, samples, seed, jobs) if law else None
     windows = None
     if window_samples:
-        windows = worst_over_samples(root, corner, header_path, netlist, datasheet, folder, window_samples,
+        windows = worst_over_samples(corner, header_path, netlist, datasheet, folder, window_samples,
                                      seed=seed, jobs=jobs)
     return found, windows
