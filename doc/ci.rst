@@ -8,9 +8,10 @@ its budget is sped up before more work lands.
 Measured times
 --------------
 
-The figures below come from runs on 2026-12-21, on an 8-core machine of the kind CI uses, each in a clean clone of
-commit 4b8bc14 (inv_1, dlyinv_2, xor2_1, dff_1, errff_1, tap_1 and fill_1; the three logic cells characterised at
-tt and ss, errff_1's window stated at tt and ss, the flops not yet characterised for Liberty) with an empty HOME.
+The figures below come from runs on 2026-12-21, on an 8-core machine of the kind CI uses. A row that names a commit
+was measured at that commit, as the paragraphs below the table say. The other rows come from clean clones of commit
+4b8bc14 (inv_1, dlyinv_2, xor2_1, dff_1, errff_1, tap_1 and fill_1; the three logic cells characterised at tt and
+ss, errff_1's window stated at tt and ss, the flops not yet characterised for Liberty), with an empty HOME.
 No other heavy job shared the machine. Each stage was run on its own with ``make`` or the command named, first on
 all cores and then under ``taskset -c 0,1``. The characterisation stage is ``make lib verilog``, which also draws
 the cells again and runs ``signoff extract``. The window datasheet is ``orcanary datasheet`` with as many jobs as
@@ -93,8 +94,11 @@ cores, and counts against the characterisation budget.
      - 34 s
 
 With the mismatch study, the whole of ``bash .ci/run`` took 444 s of wall time (36.74 CPU minutes) on all cores in a
-clean clone of commit ac85d12, where signoff ended SIGNOFF PASS, and TWO_WALL (TWO_CPU CPU minutes) on 2 cores in a
-clean clone of commit TWO_COMMIT. The study runs once per corner inside signoff's spec check, and the faults check
+clean clone of commit ac85d12, where signoff ended SIGNOFF PASS, and 1734 s (54.29 CPU minutes) on 2 cores in a
+clean clone of commit 22b32f3, which differs from ac85d12 only in documents and in compare's reading of ngspice
+output, and also ended SIGNOFF PASS. On 2 cores the run used half as much CPU time again as on all cores. The cause was not looked into; ``make -j2``
+runs stages side by side, and each stage starts parallel sessions of its own, so more processes than cores share
+the two. The run ended in 29 minutes, inside the 60 that CI allows. The study runs once per corner inside signoff's spec check, and the faults check
 takes its clean run from that check. A ``signoff run --only faults`` alone runs the spec check again for its clean
 run, 17.8 CPU minutes in one run on this machine, which CI never does.
 
@@ -119,8 +123,8 @@ seconds). The ``.lib`` model load alone took 4.4 to 5.9 CPU seconds in three run
 11 s in design review K3, so we take this machine to run ngspice about twice as fast as the earlier one. The
 budget is kept against the larger figures.
 
-The routed block was timed apart from the rest at commit 6927ce4: the ORFS run of ``make block`` and its
-report script, on the platform already assembled. It costs about a twelfth of the 7.0 CPU minutes that the probe
+The routed block was timed apart from the rest, in the working copy of commit 6927ce4: the ORFS run of
+``make block`` and its report script, on the platform already assembled. It costs about a twelfth of the 7.0 CPU minutes that the probe
 of design review X1 took with stand-in cells. OpenROAD uses every core it is given in some steps, so the block's
 wall time barely grows on 2 cores. Two runs of the flow gave the same 6_final.def.
 

@@ -206,8 +206,9 @@ follows a change only after the delayed clock. With that, all 26 steps agree for
 tt and ss. A probe of the check with two wrong models on a stand-in cell showed that it judges ERR: a shadow that
 samples on CLK rising differed in 5 of 23 steps, and a latch open while CLK is high in 16 of 46.
 
-The window itself is not judged by the Liberty but by the errff_window bench (below). The sequential timing
-tables come with the arcs issue.
+The window itself is not judged by the Liberty but by the errff_window bench (below). The Liberty's timing
+tables, setup and hold are in doc/characterisation.rst. Its hold is the window's close edge, because the model
+closes the shadow latch at CLK rising.
 
 Layout
 ------

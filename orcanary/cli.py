@@ -270,7 +270,8 @@ def main(argv=None):
     mismatch.add_argument("--window-samples", type=int, default=30, help="errff_1 samples, 0 for none")
     mismatch.add_argument("--window-only", action="store_true", help="skip the area law")
     mismatch.add_argument("--seed", type=int, default=20261221)
-    mismatch.add_argument("--jobs", type=int, default=4)
+    # signoff runs the corners side by side, so each takes half of the cores
+    mismatch.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // 2))
     mismatch.add_argument("--bench", action="store_true", help="run as signoff's mismatch bench, from its variables")
     mismatch.set_defaults(run=run_mismatch)
 
