@@ -68,12 +68,12 @@ cores, and counts against the characterisation budget.
      -
      -
      -
-   * - signoff run, cells and block, with the mismatch study (measured at ac85d12)
+   * - signoff run, cells and block, with the mismatch study (measured at ac85d12 on all cores, 924073d on 2)
      - 30
      - 17.46
      - 170 s
-     - SIGNOFF_TWO_CPU
-     - SIGNOFF_TWO_WALL
+     - 29.75
+     - 899 s
    * - of which the spec check: the errff_window and mismatch benches, tt and ss (``--only spec``)
      -
      - 15.3
@@ -92,6 +92,11 @@ cores, and counts against the characterisation budget.
      - 35 s
      - 0.57
      - 34 s
+
+On 2 cores the signoff stage first took 37.64 CPU minutes (1132 s) at 22b32f3, over its budget, while the mismatch
+bench ran four sessions per corner and signoff ran both corners at once. With the bench taking half of the cores
+per corner (commit 924073d), the same stage took 29.75 CPU minutes (899 s). On all cores the bench still runs four
+sessions per corner.
 
 With the mismatch study, the whole of ``bash .ci/run`` took 444 s of wall time (36.74 CPU minutes) on all cores in a
 clean clone of commit ac85d12, where signoff ended SIGNOFF PASS, and 1734 s (54.29 CPU minutes) on 2 cores in a
