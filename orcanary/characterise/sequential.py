@@ -41,7 +41,7 @@ class Flop:
     table_phase_ns: float
     sample_ns: float
     closed_ns: float
-    start_ps: dict  # first guess of each constraint, the centre of its first bracket
+    start_ps: dict  # first guess of each constraint, which the first aligned bracket holds
 
     @property
     def outputs(self):
@@ -91,7 +91,7 @@ class Wave:
         return self
 
     def points(self):
-        """PWL pairs, a time being a number in ns or the name of an ngspice vector."""
+        """PWL pairs, a time being seconds as text or the value of an ngspice vector ($&name)."""
         pairs = [("0", self.start)]
         level = self.start
         for index, (new, middle, ramp, sign) in enumerate(self.ramps):
