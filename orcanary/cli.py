@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from orcanary import layout
+from orcanary.study import mismatch as study_mismatch
 
 
 def build_cells(args):
@@ -125,12 +126,17 @@ def build_row(args):
     print(f"{description.name}: every instance of {args.placed} keeps the master that the netlist gave it")
 
 
-def build_platform(args):
-    from orcanary import platform
-
+def kit_root(args):
     pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KeyError("PDK_ROOT is not set and --pdk-root is not given")
+    return pdk_root
+
+
+def build_platform(args):
+    from orcanary import platform
+
+    pdk_root = kit_root(args)
     print(f"platform: {platform.assemble(args.root, pdk_root, args.lef, args.lib, args.gds, args.out)}")
 
 
@@ -140,9 +146,7 @@ def run_compare(args):
     if args.kit_cells:
         print(" ".join(compare.kit_cells()))
         return
-    pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KeyError("PDK_ROOT is not set and --pdk-root is not given")
+    pdk_root = kit_root(args)
     target, checks = compare.run(args.root, pdk_root, args.netlists, args.lef, args.corners, args.out, args.jobs)
     for check in checks:
         print(f"kit check at {check['corner']}: {check['simulated_ps']:.1f} ps against the kit's Liberty "
@@ -266,10 +270,11 @@ def main(argv=None):
     mismatch.add_argument("--netlist", default="build/extracted/errff_1.spice")
     mismatch.add_argument("--datasheet", default="doc/datasheets/errff_1.csv")
     mismatch.add_argument("--work", default="build/mismatch")
-    mismatch.add_argument("--samples", type=int, default=300, help="per area, for the area law")
-    mismatch.add_argument("--window-samples", type=int, default=30, help="errff_1 samples, 0 for none")
+    mismatch.add_argument("--samples", type=int, default=study_mismatch.SAMPLES, help="per area, for the area law")
+    mismatch.add_argument("--window-samples", type=int, default=study_mismatch.WINDOW_SAMPLES,
+                          help="errff_1 samples, 0 for none")
     mismatch.add_argument("--window-only", action="store_true", help="skip the area law")
-    mismatch.add_argument("--seed", type=int, default=20261221)
+    mismatch.add_argument("--seed", type=int, default=study_mismatch.SEED)
     # signoff runs the corners side by side, so each takes half of the cores
     mismatch.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // 2))
     mismatch.add_argument("--bench", action="store_true", help="run as signoff's mismatch bench, from its variables")

@@ -112,10 +112,16 @@ def delay_deck(inverter, scale, corner, header_path, samples, seed, load_ff):
 
 
 # READING NGSPICE
-def read_values(text, kind, samples, fields, what):
+def session_lines(text, what):
+    """The lines of a finished session, split into words."""
     lines = [line.split() for line in text.splitlines()]
     if ["done"] not in lines:
         raise MismatchError(f"{what}: ngspice output ends before the session finished")
+    return lines
+
+
+def read_values(text, kind, samples, fields, what):
+    lines = session_lines(text, what)
     found = {}
     for words in lines:
         if not words or words[0] != kind:
@@ -250,9 +256,7 @@ def window_deck(setup, plan, read, copies, seed, number):
 
 def read_window(text, plan, copies, vdd, what):
     """Each copy's window per D direction, from its replayed probes."""
-    lines = [line.split() for line in text.splitlines()]
-    if ["done"] not in lines:
-        raise MismatchError(f"{what}: ngspice output ends before the session finished")
+    lines = session_lines(text, what)
     probes = {}
     for words in lines:
         if not words or words[0] != "probe":
