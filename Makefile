@@ -8,9 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog datasheet compare platform block views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet budget compare platform block views test signoff check clean
 
-all: cells mag lef lib verilog datasheet
+all: cells mag lef lib verilog datasheet budget
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -52,10 +52,16 @@ lib: char
 	rm -rf build/lib
 	$(ORCANARY) liberty --gds build/gds --measured build/char --out build/lib
 
-# errff_1's detection window at each corner, which the errff_window bench holds the cell to.
+# errff_1's detection window at each corner, which the errff_window bench holds the cell to, and again with D
+# driven by a ruler stage at the monitor row's period and corners.
 datasheet: extract
 	rm -rf build/datasheets build/window
 	$(ORCANARY) datasheet --netlist build/extracted/errff_1.spice --work build/window --out build/datasheets/errff_1.csv --jobs $(JOBS)
+
+# The monitor row's offset and period, from one row transient per corner against errff_1's ruler rows.
+budget: datasheet
+	rm -rf build/budget
+	$(ORCANARY) monitor budget --datasheet build/datasheets/errff_1.csv --work build/budget --out build/datasheets/monitor_budget.csv
 
 # Specify delays come from the typical corner's tables.
 verilog: lib
@@ -93,7 +99,7 @@ compare: extract lef
 	$(ORCANARY) compare --out build/compare/compare.rst --jobs $(JOBS)
 
 # Copies the rebuilt views over the committed ones after a change to a cell.
-views: lef lib verilog datasheet compare
+views: lef lib verilog datasheet budget compare
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	mkdir -p verilog && cp build/verilog/*.v verilog/

@@ -41,8 +41,9 @@ test holds the row's cells equal to the library's list in signoff/orcanary.limit
 row when it joins the library. The description refuses a row with no tap, a negative offset or a cell that the
 library lacks.
 
-We set N = 9, the offset that the review's row transient gave (design review Y1). The timing budget of the monitor
-will compute N again from our own cells, and the row follows it.
+N = 8 and the clock period come from the monitor's timing budget (doc/monitor.rst), which simulates one row of our
+extracted cells at tt, ss and ff and fails unless the row description holds the offset and period it finds. The
+review's row transient had given N = 9 against the window stated for 80 ps ramps (design review Y1).
 
 Platform
 --------
@@ -111,7 +112,8 @@ had no slew limit and the flow's final report stopped on a division.
 Results
 -------
 
-The figures below come from ``bash .ci/run`` in a clean clone of commit 1a9a81a on 2026-12-21, with an empty HOME.
+The figures below come from ``make block`` and ``signoff run signoff/orcanary.toml --only routed`` on 2026-12-21,
+on the row with N = 8 at a 3.67 ns clock, in the working tree of the change that brought the timing budget.
 OpenROAD 26Q2 placed and routed the row, and the detailed router ended with no violation.
 
 .. list-table::
@@ -120,23 +122,23 @@ OpenROAD 26Q2 placed and routed the row, and the detailed router ended with no v
    * - figure
      - value
    * - die
-     - 47.675 um by 47.675 um (core margin 2 um, utilisation set to 45 %)
+     - 47.47 um by 47.47 um (core margin 2 um, utilisation set to 45 %)
    * - core area
-     - 1726.27 um2
+     - 1707.09 um2
    * - cell area, tap_1 included, fill_1 left out
-     - 891.91 um2
+     - 883.92 um2
    * - utilisation
-     - 51.7 %
+     - 51.8 %
    * - signal wire, detailed route
-     - 424.3 um
+     - 412.9 um
    * - tap nets (tap_1 to tap_8, each to the next stage and its errff_1)
-     - 3.62 to 21.43 um
+     - 2.22 to 15.60 um
    * - instances
-     - 1 dff_1, 1 inv_1, 17 dlyinv_2, 8 errff_1, 7 xor2_1, 21 tap_1, 522 fill_1
+     - 1 dff_1, 1 inv_1, 16 dlyinv_2, 8 errff_1, 7 xor2_1, 21 tap_1, 515 fill_1
    * - signoff ``routed``
-     - every row cell used as now drawn; Magic and KLayout DRC with no violation; LVS with 579 devices matched
+     - every row cell used as now drawn; Magic and KLayout DRC with no violation; LVS with 576 devices matched
 
-The tap nets differ by a factor of six, because the global placer knows nothing of equal lengths. The monitor's
+The tap nets differ by a factor of seven, because the global placer knows nothing of equal lengths. The monitor's
 own placer holds them equal within one track.
 
 Timing
@@ -144,12 +146,12 @@ Timing
 
 ``make block`` ends with flow/design/report.tcl, which extracts the routed wires with OpenRCX on the flow's sky130
 rules (read in place from $FLOW_HOME/platforms/sky130hd) and runs OpenSTA at tt on our Liberty. The SDC clocks CLK
-at 4.0 ns, the period at which doc/datasheets/errff_1.csv states the window. The monitor's timing budget has not
-been computed yet, and the SDC will take its period when it is.
+at 3.67 ns, the timing budget's period, and a test holds it equal to period_ps in flow/design/row.toml.
 
-With the flops' clock-to-Q, setup and hold arcs in the Liberty, the clean-clone CI run of commit dc4967c timed 9
-setup and 9 hold paths in the routed row at 4.0 ns. The worst setup slack is +0.25 ns, at errff_8, whose tap
-arrives 3.72 ns after the launching edge against a setup of 30 ps. The worst hold slack is +0.22 ns, at errff_1:
-tap 1 arrives 2.10 ns after the launching edge, and errff_1's hold is its window's close edge, 1.88 ns. That hold
-check is the first condition of the monitor's timing budget (design review Y1) at tt, from the Liberty alone. The
-review's row transient put tap 1 at 2118 to 2135 ps with the same offset of nine stages.
+In the same run OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is +0.05 ns, at errff_8, whose tap
+arrives 3.57 ns after the launching edge against a setup of 40 ps. The worst hold slack is +0.03 ns, at errff_1:
+tap 1 arrives 1.87 ns after the launching edge, and errff_1's hold is its window's close edge for an 80 ps ramp,
+1.84 ns. Read this way no tap is late at tt, while the budget's transient reads taps 7 and 8 as late and tap 1
+155 ps past the close edge. The Liberty's ruler stages run 4 to 7 % fast in a chain (design review B1), its window
+is the one stated for 80 ps ramps, which opens and closes later than the ruler's (design review Y2), and the routed
+wires are not the planned ones. The budget, not OpenSTA, sets the monitor's timing.

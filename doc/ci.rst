@@ -39,17 +39,24 @@ cores, and counts against the characterisation budget.
      - 0.06
      - 3 s
    * - characterisation, 2 corners: Liberty cells, flops included (measured at 43f54c3)
-     - 26 (all three rows)
+     - 26 (all four rows)
      - 11.60
      - 149 s
      - 12.57
      - 399 s
-   * - characterisation, 2 corners: errff_1 window datasheet (measured at 43f54c3)
+   * - errff_1 window datasheet: ramp rows at tt and ss, ruler rows at tt, ss and ff (measured on the working tree
+       of the timing budget)
      -
-     - 1.12
-     - 11 s
-     - 1.24
-     - 40 s
+     - 5.58
+     - 56 s
+     - 4.97
+     - 150 s
+   * - monitor timing budget, ``orcanary monitor budget``, tt, ss and ff (the same)
+     -
+     - 0.95
+     - 21 s
+     - 0.78
+     - 24 s
    * - side-by-side with sky130_fd_sc_hd, ``orcanary compare`` (measured at f7ed9aa)
      -
      - 1.71
@@ -134,7 +141,13 @@ of design review X1 took with stand-in cells. OpenROAD uses every core it is giv
 wall time barely grows on 2 cores. Two runs of the flow gave the same 6_final.def.
 
 The datasheet runs twelve ngspice sessions a corner, one copy of errff_1 each, and the bench four a corner
-(doc/errff.rst). Each fault entry draws the cells again in a patched copy, extracts errff_1 and runs the bench at
+(doc/errff.rst). The ruler rows run the same twelve at each of three corners, with two errff_1 and three dlyinv_2
+in each copy, so they cost about four times the ramp rows: the datasheet took 1.12 CPU minutes at 43f54c3 and 5.58
+with the ruler rows. The budget is one ngspice session per corner, about 12 CPU seconds each, and the rest of its
+time is the kit's model load and the period search. The datasheet and budget were timed with ``orcanary
+datasheet`` and ``orcanary monitor budget`` on the netlists that ``make`` had extracted, with nothing else running.
+Characterisation, datasheet, comparison and budget then come to about 20 CPU minutes on 2 cores, against their 26:
+12.57 for the cells at 43f54c3, 4.97, 1.60 and 0.78. Each fault entry draws the cells again in a patched copy, extracts errff_1 and runs the bench at
 both corners, so the two entries cost about three times the bench alone.
 
 Characterisation is one ngspice session for each cell and corner. In the clean-clone run of 23e1dcf, xor2_1 took

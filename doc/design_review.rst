@@ -12,7 +12,9 @@ from drawing errff_1, rows E3 and E4 from its window bench, and rows K1 to K5 fr
 runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakage tables and the model set, which
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
 sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, row C1 from
-setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study.
+setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study. Rows Y1 to Y5 came
+from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, and rows B1 and B2 from the
+monitor's timing budget.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +395,68 @@ setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mi
        (1.9 ps).
      - mismatch_worst_window at ss in ``signoff run``; tests/test_mismatch.py (a copy with no edge in range
        fails)
+   * - Y1
+     - N = 6, T = 3.7 ns. Untapped stages carry no errff_1 load and took 128 to 217 ps, so the next launched edge
+       reached tap 1 1553 to 1660 ps after the capture edge, before the close edge (1810 and 1833 ps). Tap 1 read
+       ERR high every cycle, at every corner and period.
+     - high
+     - ``orcanary monitor budget`` takes N from a row transient of the extracted cells with the planned wires, and
+       fails unless tap 1 clears the later close edge at the ruler's slew by 100 ps at tt, ss and ff and N - 1
+       stages would not. It gives N = 8 (the ruler rows close 60 to 165 ps before the ramp rows): 155.0 and
+       268.0 ps at tt, 113.0 and 196.0 ps at ff.
+     - doc/datasheets/monitor_budget.csv, rebuilt in CI under signoff's ``rebuilt`` check; tests/test_budget.py
+       (tap 1 one ps inside the close edge, and one ps past the margin); the monitor_reading rows and
+       monitor_quiet (not built yet)
+   * - Y2
+     - tt, N = 9, T = 3.874 ns. Tap 8's rising D arrived 28 ps before the capture edge and was flagged, yet
+       counted as not late, because late was measured from the capture edge. The tap edges take 221 to 227 ps
+       (20 to 80 %) against the datasheet's 80 ps ramp.
+     - high
+     - Late means after the open edge. doc/datasheets/errff_1.csv states the window again with D driven by a
+       loaded dlyinv_2 at the row's period, at tt, ss and ff. Its open edges lie 25 to 154 ps before the capture
+       edge, against 10 to 50 ps for the ramp. The budget keeps every tap 20 ps from its open edge at the bench's
+       three periods.
+     - the ruler rows (``make datasheet``, rebuilt in CI); tests/test_budget.py holds their D edges within 5 % of
+       the row transient's tap edges; monitor_reading_error (not built yet)
+   * - Y3
+     - One row over 12.3 ns cost 22.3 CPU s at tt, four rows in one netlist 156 s. The 8x4 macro's bench would
+       cost 21 to 27 CPU minutes against 10.
+     - high
+     - Open: the monitor_reading bench is not built yet. It is to split the extracted macro into rows and run one
+       row per session, budgeted at 20 CPU minutes. The budget's own row transient takes about 12 CPU s per
+       corner.
+     - doc/ci.rst, once the bench is built
+   * - Y4
+     - D pins are 22.56 um apart and eight packed stages span 16.8 um, so equal tap lengths put the stages near the
+       errff_1 pitch with links of about 20 um. 1.7 fF more per tapped stage made each 7.5 % slower.
+     - medium
+     - The budget's row carries a 22.56 um met3 link (3.735 fF) on every tapped stage but the last, and a tap net
+       of 3.33 um met2 and 2.40 um met3 (0.906 fF), from the kit's Magic extraction figures. The placed lengths and
+       the length check are not built yet, and the budget is to run again on them.
+     - doc/monitor.rst; the z3 length check and the budget on the placed row (not built yet)
+   * - Y5
+     - errff_1's datasheet held tt and ss only, while the monitor is signed off at tt, ss and ff, so the bench had
+       no read time at ff.
+     - high
+     - The ruler rows state the window and read time at ff too (process ff, 1.95 V, -40 C): open -25.2 and
+       -51.5 ps, close 1253.1 and 1223.0 ps, read at 1790 ps.
+     - the ruler rows at ff in doc/datasheets/errff_1.csv; tests/test_window.py; the monitor_reading rows at ff
+       (not built yet)
+   * - B1
+     - A chain of five dlyinv_2 at tt: stage 4, driven by stage 3's falling edge of 84.8 ps (20 to 80 %), rises in
+       215.2 ps, where lib/orcanary__tt.lib gives about 192 ps at that slew. A straight ramp of 166 ps into 16.7 fF
+       gave 287.5 ps, as the table does. Summed from the Liberty, tap 1 arrives 4 to 5 % early and tap 8 6.6 %
+       early, so OpenSTA on the routed block sees fewer late taps than the transient.
+     - medium
+     - None yet. The tables are taken with straight ramps, which the long-channel stage's own edges do not follow.
+       Characterising with an input shaped by a driver cell would close it. The budget uses the transient, not the
+       Liberty.
+     - tests/test_budget_hand.py holds tap 1 within 10 % of the Liberty sum and the gap between the two launches
+       within 30 %
+   * - B2
+     - The race of tap 1 at ff with a rising Q holds by 113.0 ps, 13 ps over its margin. Mismatch moves a tap by
+       a few ps (sigma about 7 ps at tap 4 in a probe), and the budget runs on the plain corners only.
+     - medium
+     - Open: the budget does not sample mismatch. The weekly reading's mismatch spread is to show how far it
+       moves the arrivals.
+     - doc/monitor.rst; the weekly reading (not built yet)

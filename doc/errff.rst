@@ -247,8 +247,10 @@ Stated window
 -------------
 
 ``orcanary datasheet`` (``make datasheet``) finds the window of the extracted errff_1 and writes
-``doc/datasheets/errff_1.csv``, one row per corner and D direction. Each corner runs as follows, at a 4 ns period
-with 80 ps ramps on CLK and D, the launch edge one period before the capture edge:
+``doc/datasheets/errff_1.csv``, one row per corner, D driver and D direction. The rows with driver ``ramp`` are
+described here. The rows with driver ``dlyinv_2`` state the window again with D driven by a loaded ruler stage at
+the monitor row's period, at tt, ss and ff, for the monitor's timing budget (doc/monitor.rst). Each corner runs as
+follows, at a 4 ns period with 80 ps ramps on CLK and D, the launch edge one period before the capture edge:
 
 1. A D that arrives 1 ns before the capture edge gives t_d (CLK rising to DCLK rising), the falling delay of DCLK
    and t_cq. The read slice ends at the earlier of T/2 plus DCLK's falling delay (design review E1) and T + t_cq.

@@ -72,16 +72,26 @@ def build_datasheet(args):
     from concurrent.futures import ThreadPoolExecutor
 
     from orcanary import library
-    from orcanary.characterise import window
+    from orcanary.characterise import bench, window
+    from orcanary.monitor import budget, row
 
-    corners = [library.corner(args.root, name) for name in args.corners]
-    jobs = max(1, args.jobs // len(corners))
+    bench.subckt_ports(args.netlist, window.CELL)
+    description = row.load(args.row)
+    wires = budget.loads(description, kit_root(args))
+    ruler = window.Ruler(Path(args.netlist).parent / f"{window.RULER}.spice", wires["tap"] + wires["link"])
+    runs = [(library.corner(args.root, name), None) for name in args.corners]
+    runs += [(library.corner(args.root, name, budget.LIMITS), ruler) for name in args.ruler_corners]
+    jobs = max(1, round(args.jobs / len(runs)))
 
-    def one(corner):
-        return window.state(corner, args.netlist, Path(args.work, corner["name"]), jobs)
+    def one(each):
+        corner, driver = each
+        folder = Path(args.work, corner["name"] if driver is None else f"{corner['name']}_ruler")
+        if driver is None:
+            return window.state(corner, args.netlist, folder, jobs)
+        return window.state(corner, args.netlist, folder, jobs, description.period_ps, driver)
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        rows = [row for each in pool.map(one, corners) for row in each]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        rows = [found for each in pool.map(one, runs) for found in each]
     print(f"{window.CELL}: {window.write(args.out, rows)}")
 
 
@@ -124,6 +134,25 @@ def build_row(args):
     if findings:
         raise ValueError(f"{len(findings)} instances of {args.placed} differ from {args.description}")
     print(f"{description.name}: every instance of {args.placed} keeps the master that the netlist gave it")
+
+
+def run_budget(args):
+    from orcanary import library
+    from orcanary.monitor import budget, row
+
+    description = row.load(args.row)
+    description.check(args.root)
+    corners = [library.corner(args.root, name, budget.LIMITS) for name in args.corners]
+    arrivals, stated = budget.simulate(description, corners, args.datasheet, args.netlists, kit_root(args), args.work)
+    rows = budget.budget(description, arrivals, stated)
+    for each in rows:
+        margins = ", ".join(f"{name} {each[name]}" for name in budget.NEEDED if each[name] != "")
+        print(f"{each['corner']} {each['edge']}: tap 1 at {each['tap_1_ps']} ps, tap {description.taps} at "
+              f"{each[f'tap_{description.taps}_ps']} ps, {each['late_taps']} late; {margins}")
+    first = rows[0]
+    print(f"offset {first['offset']}, period {first['period_ps']} ps (shortest {first['period_short_ps']}, "
+          f"none late at {first['period_long_ps']})")
+    print(f"budget: {budget.write(args.out, description, rows)}")
 
 
 def kit_root(args):
@@ -223,7 +252,11 @@ def main(argv=None):
 
     sheet = commands.add_parser("datasheet", help="find errff_1's detection window and write its datasheet")
     sheet.add_argument("--root", default=".")
-    sheet.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    sheet.add_argument("--corners", nargs="*", default=["tt", "ss"], help="corners of the ramp rows")
+    sheet.add_argument("--ruler-corners", nargs="*", default=["tt", "ss", "ff"],
+                       help="corners of the ruler rows, D driven by a loaded dlyinv_2")
+    sheet.add_argument("--row", default="flow/design/row.toml", help="the row's period and planned wires")
+    sheet.add_argument("--pdk-root", help="default: $PDK_ROOT")
     sheet.add_argument("--netlist", default="build/extracted/errff_1.spice", help="what signoff extract wrote")
     sheet.add_argument("--work", default="build/window", help="one folder per ngspice session")
     sheet.add_argument("--out", default="build/datasheets/errff_1.csv")
@@ -262,6 +295,19 @@ def main(argv=None):
     side.add_argument("--kit-cells", action="store_true", help="list the kit cells to extract, and stop")
     side.set_defaults(run=run_compare)
 
+    monitor = commands.add_parser("monitor", help="the timing monitor macro")
+    monitors = monitor.add_subparsers(dest="monitor", required=True)
+    plan = monitors.add_parser("budget", help="the row's offset and period from a row transient at every corner")
+    plan.add_argument("--root", default=".")
+    plan.add_argument("--pdk-root", help="default: $PDK_ROOT")
+    plan.add_argument("--row", default="flow/design/row.toml")
+    plan.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    plan.add_argument("--datasheet", default="build/datasheets/errff_1.csv", help="errff_1's ruler rows")
+    plan.add_argument("--netlists", default="build/extracted", help="what signoff extract wrote")
+    plan.add_argument("--work", default="build/budget", help="one folder per corner")
+    plan.add_argument("--out", default="build/datasheets/monitor_budget.csv")
+    plan.set_defaults(run=run_budget)
+
     study = commands.add_parser("study", help="the project's studies")
     studies = study.add_subparsers(dest="study", required=True)
     mismatch = studies.add_parser("mismatch", help="the area law of dlyinv_2 and errff_1's worst window over mismatch")
@@ -284,7 +330,8 @@ def main(argv=None):
     try:
         args.run(args)
     except (OSError, ValueError, KeyError, RuntimeError) as error:
-        print(f"orcanary {getattr(args, 'study', None) or args.command}: {error}", file=sys.stderr)
+        name = getattr(args, "study", None) or getattr(args, "monitor", None) or args.command
+        print(f"orcanary {name}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -30,8 +30,8 @@ SEQUENTIAL = {
 PHYSICAL_ONLY = {"tap_1", "fill_1"}
 
 
-def corners(root):
-    path = Path(root, LIMITS)
+def corners(root, limits=LIMITS):
+    path = Path(root, limits)
     data = tomllib.loads(path.read_text())
     found = {corner["name"]: corner for corner in data.get("corner", [])}
     if not found:
@@ -39,10 +39,10 @@ def corners(root):
     return found
 
 
-def corner(root, name):
-    found = corners(root)
+def corner(root, name, limits=LIMITS):
+    found = corners(root, limits)
     if name not in found:
-        raise KeyError(f"corner {name} is not in {LIMITS} ({', '.join(found)})")
+        raise KeyError(f"corner {name} is not in {limits} ({', '.join(found)})")
     return found[name]
 
 

@@ -234,7 +234,8 @@ def test_state_on_canned_figures(canned, tmp_path):
     rows = window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
     # slice end: the 2000 ps half period plus DCLK's fall of 1940.42 ps, ahead of 4000 + 376.21 ps.
     # read: (1833.27 + 243.77 + 124.52 + a fifth of 1850.80) ps = 2571.72 ps, up to 2580 ps.
-    shared = {"corner": "tt", "period_ps": 4000, "ramp_ps": 80, "t_d_ps": 2016.8, "t_d_fall_ps": 1940.4,
+    shared = {"corner": "tt", "period_ps": 4000, "ramp_ps": 80, "driver": "ramp", "d_edge_ps": 48.0, "wire_ff": 0,
+              "t_d_ps": 2016.8, "t_d_fall_ps": 1940.4,
               "slice_start_ps": 2141.4, "slice_end_ps": 3940.4, "read_ps": 2580}
     assert rows == [
         {**shared, "direction": "rise", "open_ps": -10.0, "close_ps": 1833.3, "window_ps": 1843.3, "t_cq_ps": 376.2,
@@ -335,7 +336,8 @@ def test_a_missing_datasheet_fails(tmp_path):
     (lambda text: text.replace("read_ps", "read"), "lacks the columns"),
     (lambda text: text.replace(",fall,", ",sideways,", 1), "unexpected direction"),
     (lambda text: "\n".join(line for line in text.splitlines() if ",fall," not in line), "no rising and falling"),
-    (lambda text: text.replace(",rise,4000,80,", ",rise,4000,80,x", 1), "unreadable row"),
+    (lambda text: text.replace(",rise,4000,80,ramp,48.0,", ",rise,4000,80,ramp,x48.0,", 1), "unreadable row"),
+    (lambda text: text.replace(",rise,4000,80,ramp,", ",rise,4000,80,wire,", 1), "unknown driver 'wire'"),
 ])
 def test_a_damaged_datasheet_fails(tmp_path, damage, message):
     path = tmp_path / "errff_1.csv"
@@ -353,12 +355,45 @@ def test_the_committed_datasheet_has_the_default_stimulus():
 def test_the_committed_read_times_follow_the_rule():
     text = (ROOT / "doc/datasheets/errff_1.csv").read_text().splitlines()
     rows = [dict(zip(text[1].split(","), line.split(","))) for line in text[2:]]
-    for corner in ("tt", "ss"):
-        both = [row for row in rows if row["corner"] == corner]
+    groups = {(row["corner"], row["driver"]) for row in rows}
+    assert groups == {("tt", "ramp"), ("ss", "ramp"), ("tt", "dlyinv_2"), ("ss", "dlyinv_2"), ("ff", "dlyinv_2")}
+    for corner, driver in groups:
+        both = [row for row in rows if (row["corner"], row["driver"]) == (corner, driver)]
         value = lambda key: max(float(row[key]) for row in both)  # noqa: E731
         read = window.read_time(value("close_ps"), value("t_ds_ps"), value("t_xor_ps"), value("window_ps"))
-        assert abs(read - float(both[0]["read_ps"])) <= 10, corner
+        assert abs(read - float(both[0]["read_ps"])) <= 10, (corner, driver)
         window.check_read(float(both[0]["read_ps"]), value("slice_start_ps"), value("slice_end_ps"), corner)
+
+
+def test_the_ruler_rows_are_read_apart():
+    for corner in ("tt", "ss", "ff"):
+        stated = window.read(ROOT / "doc/datasheets/errff_1.csv", corner, window.RULER)
+        assert {each["wire_ff"] for each in stated.values()} != {0.0}
+    with pytest.raises(ValueError, match="no rising and falling D rows at ff with the ramp driver"):
+        window.read(ROOT / "doc/datasheets/errff_1.csv", "ff")
+
+
+def test_a_ruler_copy_drives_d_through_two_loaded_stages(tmp_path):
+    ruler = window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15)
+    setup = window.Setup(no_models(tmp_path), STANDIN, VDD, "t", ruler=ruler)
+    setup.shift = {"rise": 500.0, "fall": 300.0}
+    deck = window.Deck(setup, "ruler")
+    deck.copy("a", "fall", 100)
+    text = "\n".join(deck.lines)
+    assert f'.include "{(ROOT / "tests/cases/budget/dlyinv_2.spice").resolve()}"' in text
+    # the source starts the ramp so that D crosses half way 100 ps after the capture edge
+    start = (window.FIRST_PS + window.PERIOD_PS + 100 - 300 - window.RAMP_PS / 2) * 1e-12
+    assert f"vd_a s_a 0 pulse(1.8 0 {start:.6e}" in text
+    assert "x_a_pre s_a 0 0 vpwr vpwr m_a dlyinv_2" in text and "c_a_pre m_a 0 4.500000e-15" in text
+    assert "x_a_drive m_a 0 0 vpwr vpwr d_a dlyinv_2" in text and "x_a_next d_a 0 0 vpwr vpwr n_a dlyinv_2" in text
+    assert text.count(" errff_1") == 2 and "x_a_load " in text
+    assert deck.move("a", "rise", "mid")[0] == f"let start = ({window.FIRST_PS + window.PERIOD_PS - 40 - 500.0} + mid) * 1e-12"
+
+
+def test_a_ruler_without_its_stage_fails(tmp_path):
+    (tmp_path / "dlyinv_2.spice").write_text(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(ValueError, match="no .subckt dlyinv_2"):
+        window.Ruler(tmp_path / "dlyinv_2.spice", 1e-15)
 
 
 # THE SEARCH IN NGSPICE, ON A STAND-IN WITH A KNOWN WINDOW

@@ -1,5 +1,5 @@
-# errff_1's window is stated at this period in doc/datasheets/errff_1.csv.
-set period 4.0
+# The monitor row's period, period_ps in flow/design/row.toml, which the timing budget sets.
+set period 3.67
 
 create_clock -name clk -period $period [get_ports CLK]
 set_input_transition 0.08 [get_ports CLK]

@@ -21,7 +21,7 @@ def stated(path, corner):
     if not path.is_file():
         raise FileNotFoundError(f"no datasheet at {path}")
     lines = path.read_text().splitlines()
-    rows = [row for row in csv.DictReader(lines[1:]) if row.get("corner") == corner]
+    rows = [row for row in csv.DictReader(lines[1:]) if row.get("corner") == corner and row.get("driver") == "ramp"]
     edges, timing = {}, set()
     for row in rows:
         try:

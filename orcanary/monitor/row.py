@@ -14,6 +14,10 @@ class Row:
 
     taps: int = 8
     offset: int = 9
+    period_ps: int = 4000
+    tap_met2_um: float = 0.0
+    tap_met3_um: float = 0.0
+    link_met3_um: float = 0.0
     launch: str = "dff_1"
     feedback: str = "inv_1"
     stage: str = "dlyinv_2"
@@ -35,6 +39,12 @@ class Row:
             raise ValueError(f"a row needs at least one tap, not {self.taps!r}")
         if not isinstance(self.offset, int) or self.offset < 0:
             raise ValueError(f"the untapped offset is a count of stages, not {self.offset!r}")
+        if not isinstance(self.period_ps, int) or self.period_ps <= 0:
+            raise ValueError(f"the row's period is a whole number of ps, not {self.period_ps!r}")
+        for name in ("tap_met2_um", "tap_met3_um", "link_met3_um"):
+            length = getattr(self, name)
+            if not isinstance(length, (int, float)) or length < 0:
+                raise ValueError(f"{name} is a length in um, not {length!r}")
         known = library.cells(root)
         missing = [cell for cell in self.cells() if cell not in known]
         if missing:

@@ -17,11 +17,13 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog) and errff_1's window datasheet (build/datasheets) |
+| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog), errff_1's window datasheet and the monitor's timing budget (build/datasheets) |
 | `make check` | runs `make`, `make block` and `make compare`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
 
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
+`make budget` runs `orcanary monitor budget`, which sets the monitor row's untapped offset and clock period from a
+row transient at tt, ss and ff (doc/monitor.rst).
 `orcanary study mismatch` runs the mismatch study of doc/mismatch.rst at one corner, which signoff also runs as its
 `mismatch` bench. `make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
 build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
