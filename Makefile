@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog datasheet budget compare platform block views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet budget compare platform block monitor views test signoff check clean
 
 all: cells mag lef lib verilog datasheet budget
 
@@ -93,6 +93,13 @@ block: platform
 	  || { cat $(BLOCK)/report.txt; exit 1; }
 	grep " = " $(BLOCK)/report.txt
 
+# MONITOR MACRO
+# The 8x4 macro placed by CP-SAT from the row description, with its schematic, and the z3 check of its wires.
+monitor: cells lef
+	rm -rf build/monitor
+	$(ORCANARY) monitor build --lef build/lef --gds build/gds --taps 8 --rows 4 --out build/monitor/monitor_8x4.gds
+	$(ORCANARY) monitor check build/monitor/monitor_8x4.gds
+
 # Every central cell beside its nearest sky130_fd_sc_hd cell, for doc/compare.rst.
 compare: extract lef
 	rm -rf build/compare
@@ -110,13 +117,15 @@ views: lef lib verilog datasheet budget compare
 test: all
 	$(PYTHON) -m pytest -q
 
-signoff: all block compare
+signoff: all block compare monitor
 	signoff run signoff/orcanary.toml
+	signoff run signoff/monitor.toml
 
-check: all block compare
+check: all block compare monitor
 	status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run signoff/orcanary.toml || status=1; \
+	signoff run signoff/monitor.toml || status=1; \
 	exit $$status
 
 clean:

@@ -69,12 +69,12 @@ cores, and counts against the characterisation budget.
      - 31 s
      - 0.68
      - 36 s
-   * - monitor build, z3 check
+   * - monitor build, z3 check, ``make monitor`` (measured in the working tree of the macro's change)
      - 6
-     - not built yet
-     -
-     -
-     -
+     - 0.19
+     - 10 s
+     - 0.16
+     - 10 s
    * - signoff run, cells and block, with the mismatch study (measured at ac85d12 on all cores, 924073d on 2)
      - 30
      - 17.46
@@ -87,18 +87,24 @@ cores, and counts against the characterisation budget.
      - 159 s
      - not measured
      -
-   * - signoff run, monitor
+   * - signoff run, monitor: drc, lvs, pex, the wiring bench and the fault, no reading bench yet (the same)
      - 20
-     - not built yet
-     -
-     -
-     -
+     - 0.76
+     - 31 s
+     - 0.67
+     - 32 s
    * - pytest
      - 3
      - 0.59
      - 35 s
      - 0.57
      - 34 s
+
+With errff_1's ruler rows and the timing budget, the whole of ``bash .ci/run`` took 1426 s of wall time (45.26 CPU
+minutes) on 2 cores in a clean clone of commit 05f9718, and 678 s (52.31 CPU minutes) on all cores in another
+clean clone of the same commit. Both ended SIGNOFF PASS, with 424 tests passed and the listed miss of design review
+K5. The all-core run shared the machine with ngspice runs of the budget's working tree, which is likely why it used
+more CPU time than the 2-core run, and its wall time is not a fair figure.
 
 On 2 cores the signoff stage first took 37.64 CPU minutes (1132 s) at 22b32f3, over its budget, while the mismatch
 bench ran four sessions per corner and signoff ran both corners at once. With the bench taking half of the cores
@@ -145,7 +151,12 @@ The datasheet runs twelve ngspice sessions a corner, one copy of errff_1 each, a
 in each copy, so they cost about four times the ramp rows: the datasheet took 1.12 CPU minutes at 43f54c3 and 5.58
 with the ruler rows. The budget is one ngspice session per corner, about 12 CPU seconds each, and the rest of its
 time is the kit's model load and the period search. The datasheet and budget were timed with ``orcanary
-datasheet`` and ``orcanary monitor budget`` on the netlists that ``make`` had extracted, with nothing else running.
+datasheet`` and ``orcanary monitor budget`` on the netlists that ``make`` had extracted, with nothing else running,
+before the budget took the placed wires. They were not timed again after that.
+
+The macro's stage is one CP-SAT run of three solves on one worker (about 5 CPU s), the GDS and schematic, and the
+z3 check (about 2.5 CPU s). Its sign-off runs Magic and KLayout DRC, LVS of 2024 devices, extraction, the wiring
+bench at three corners and the fault, which places the macro again in a patched copy.
 Characterisation, datasheet, comparison and budget then come to about 20 CPU minutes on 2 cores, against their 26:
 12.57 for the cells at 43f54c3, 4.97, 1.60 and 0.78. Each fault entry draws the cells again in a patched copy, extracts errff_1 and runs the bench at
 both corners, so the two entries cost about three times the bench alone.

@@ -14,7 +14,7 @@ ran mutations of window.py, leakage at several gmin values, and a second window 
 sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, row C1 from
 setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study. Rows Y1 to Y5 came
 from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, and rows B1 and B2 from the
-monitor's timing budget.
+monitor's timing budget, and rows P1 to P4 from placing and checking the monitor macro.
 
 .. list-table::
    :header-rows: 1
@@ -400,10 +400,10 @@ monitor's timing budget.
        reached tap 1 1553 to 1660 ps after the capture edge, before the close edge (1810 and 1833 ps). Tap 1 read
        ERR high every cycle, at every corner and period.
      - high
-     - ``orcanary monitor budget`` takes N from a row transient of the extracted cells with the planned wires, and
+     - ``orcanary monitor budget`` takes N from a row transient of the extracted cells with the placed wires, and
        fails unless tap 1 clears the later close edge at the ruler's slew by 100 ps at tt, ss and ff and N - 1
-       stages would not. It gives N = 8 (the ruler rows close 60 to 165 ps before the ramp rows): 155.0 and
-       268.0 ps at tt, 113.0 and 196.0 ps at ff.
+       stages would not. It gives N = 8 (the ruler rows close 46 to 99 ps before the ramp rows): 152.1 and
+       290.5 ps at tt, 124.6 and 219.5 ps at ff.
      - doc/datasheets/monitor_budget.csv, rebuilt in CI under signoff's ``rebuilt`` check; tests/test_budget.py
        (tap 1 one ps inside the close edge, and one ps past the margin); the monitor_reading rows and
        monitor_quiet (not built yet)
@@ -413,9 +413,9 @@ monitor's timing budget.
        (20 to 80 %) against the datasheet's 80 ps ramp.
      - high
      - Late means after the open edge. doc/datasheets/errff_1.csv states the window again with D driven by a
-       loaded dlyinv_2 at the row's period, at tt, ss and ff. Its open edges lie 25 to 154 ps before the capture
+       loaded dlyinv_2 at the row's period, at tt, ss and ff. Its open edges lie 28 to 167 ps before the capture
        edge, against 10 to 50 ps for the ramp. The budget keeps every tap 20 ps from its open edge at the bench's
-       three periods.
+       three periods (54 ps at the least).
      - the ruler rows (``make datasheet``, rebuilt in CI); tests/test_budget.py holds their D edges within 5 % of
        the row transient's tap edges; monitor_reading_error (not built yet)
    * - Y3
@@ -430,22 +430,23 @@ monitor's timing budget.
      - D pins are 22.56 um apart and eight packed stages span 16.8 um, so equal tap lengths put the stages near the
        errff_1 pitch with links of about 20 um. 1.7 fF more per tapped stage made each 7.5 % slower.
      - medium
-     - The budget's row carries a 22.56 um met3 link (3.735 fF) on every tapped stage but the last, and a tap net
-       of 3.33 um met2 and 2.40 um met3 (0.906 fF), from the kit's Magic extraction figures. The placed lengths and
-       the length check are not built yet, and the budget is to run again on them.
-     - doc/monitor.rst; the z3 length check and the budget on the placed row (not built yet)
+     - The placer holds the links equal within one track and the tap nets equal. The budget lumps the placed
+       lengths on each tapped stage: 22.01 um of met3 and 0.74 um of met2 for the link, 24.96 um of met3 and
+       2.22 um of met2 for the tap net, 8.23 fF together. A test holds row.toml's lengths to the placed means
+       within one track.
+     - tests/test_monitor_place.py; the z3 check's length figure in ``signoff run signoff/monitor.toml``
    * - Y5
      - errff_1's datasheet held tt and ss only, while the monitor is signed off at tt, ss and ff, so the bench had
        no read time at ff.
      - high
-     - The ruler rows state the window and read time at ff too (process ff, 1.95 V, -40 C): open -25.2 and
-       -51.5 ps, close 1253.1 and 1223.0 ps, read at 1790 ps.
+     - The ruler rows state the window and read time at ff too (process ff, 1.95 V, -40 C): open -28.1 and
+       -55.6 ps, close 1254.0 and 1222.6 ps, read at 1790 ps.
      - the ruler rows at ff in doc/datasheets/errff_1.csv; tests/test_window.py; the monitor_reading rows at ff
        (not built yet)
    * - B1
      - A chain of five dlyinv_2 at tt: stage 4, driven by stage 3's falling edge of 84.8 ps (20 to 80 %), rises in
        215.2 ps, where lib/orcanary__tt.lib gives about 192 ps at that slew. A straight ramp of 166 ps into 16.7 fF
-       gave 287.5 ps, as the table does. Summed from the Liberty, tap 1 arrives 4 to 5 % early and tap 8 6.6 %
+       gave 287.5 ps, as the table does. Summed from the Liberty, tap 1 arrives 4.5 % early and tap 8 6 to 7 %
        early, so OpenSTA on the routed block sees fewer late taps than the transient.
      - medium
      - None yet. The tables are taken with straight ramps, which the long-channel stage's own edges do not follow.
@@ -454,9 +455,40 @@ monitor's timing budget.
      - tests/test_budget_hand.py holds tap 1 within 10 % of the Liberty sum and the gap between the two launches
        within 30 %
    * - B2
-     - The race of tap 1 at ff with a rising Q holds by 113.0 ps, 13 ps over its margin. Mismatch moves a tap by
+     - The race of tap 1 at ff with a rising Q holds by 124.6 ps, 24.6 ps over its margin. Mismatch moves a tap by
        a few ps (sigma about 7 ps at tap 4 in a probe), and the budget runs on the plain corners only.
      - medium
      - Open: the budget does not sample mismatch. The weekly reading's mismatch spread is to show how far it
        moves the arrivals.
      - doc/monitor.rst; the weekly reading (not built yet)
+   * - P1
+     - The launch flop and eight untapped stages fill 61 sites ahead of tapped stage 1. With the line running left
+       to right and the macro at its least width, every tapped stage lies about one errff_1 pitch along from its
+       flop, so each tap net runs 25 um of met3, not the 2.4 um the budget had planned (0.91 fF against 4.47 fF).
+     - high
+     - The budget and errff_1's ruler rows run again on the placed lengths. T moved from 3670 to 4120 ps, and N
+       stayed 8. A test holds the row description's lengths to the placed ones within one track.
+     - tests/test_monitor_place.py; doc/datasheets/monitor_budget.csv
+   * - P2
+     - With the placed wires the budget's best period went from 4120 ps to 3970 ps and back as errff_1's ruler
+       rows were stated at each, because the window's edges move with the period and two periods gave least
+       margins 7 ps apart. A budget that required its best period to be the row's could not settle.
+     - medium
+     - The row's period must meet every condition with its margin, and the best period is written beside it.
+     - tests/test_budget.py (a period one grid step short of the shortest fails; a period that meets every
+       condition but is not the best is kept)
+   * - P3
+     - signoff's command bench for monitor_tap_length_spread ran only once the macro had a schematic, and refused
+       figures from a command that did not read the extracted netlist.
+     - medium
+     - ``orcanary monitor build`` writes the macro's schematic from the row description, and LVS matches 2024
+       devices. The check reads signoff's extracted netlist as well, and prints each tap net's wiring
+       capacitance: 11.8 to 12.4 fF on taps 1 to 7 and 7.9 to 8.0 fF on tap 8, which has no link.
+     - ``signoff run signoff/monitor.toml`` (lvs, pex, monitor_tap_length_spread)
+   * - P4
+     - The z3 check grows each rectangle as a square by half the spacing, so two corners 0.10 um apart each way
+       (0.141 um on the diagonal) read as a spacing fault, which the kit's deck passes. It reads only the top
+       cell's shapes, so the macro's met1 pads are not checked against the leaf cells' met1.
+     - low
+     - None: the first errs on the side of a fault, and signoff's DRC judges the met1 pads on the whole layout.
+     - tests/test_monitor_check.py (the corner case); signoff drc of monitor_8x4

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from orcanary import layout
+from orcanary.monitor import check as monitor_check
 from orcanary.study import mismatch as study_mismatch
 
 
@@ -153,6 +154,60 @@ def run_budget(args):
     print(f"offset {first['offset']}, period {first['period_ps']} ps (shortest {first['period_short_ps']}, "
           f"none late at {first['period_long_ps']})")
     print(f"budget: {budget.write(args.out, description, rows)}")
+
+
+def run_monitor_build(args):
+    from dataclasses import replace
+
+    from orcanary.monitor import macro, place, row, schematic
+
+    description = replace(row.load(args.row), taps=args.taps)
+    description.check(args.root)
+    widths = place.cell_widths(args.lef, description.cells())
+    placement = place.place(description, widths, report=lambda line: print(f"cp-sat {line}", flush=True),
+                            limit=args.limit or place.DETERMINISTIC_TIME)
+    print(f"row pair: {placement.width} sites, {placement.width * place.SITE / 1000:g} um")
+    taps, links = placement.wires()
+    for kind, wires in (("tap nets", taps), ("links", links)):
+        for layer in ("met2", "met3"):
+            lengths = [each[layer] / 1000 for each in wires.values()]
+            if lengths:
+                print(f"{kind}, {layer}: {min(lengths):g} to {max(lengths):g} um, mean {sum(lengths) / len(lengths):.3f}")
+    name = f"monitor_{args.taps}x{args.rows}"
+    target = Path(args.out or f"build/monitor/{name}.gds")
+    macro.build(description, placement, args.rows, args.gds, target)
+    netlist = schematic.write(description, args.rows, args.root, target.with_suffix(".spice"), args.row)
+    print(f"{name}: {target}, {netlist}")
+    if args.check:
+        args.gds, args.top, args.rlimit = target, name, monitor_check.RLIMIT
+        run_monitor_check(args)
+
+
+def run_monitor_check(args):
+    report = monitor_check.check(args.gds, args.top, args.rlimit)
+    print(f"shapes = {report.shapes}")
+    print(f"tap_nets = {len(report.taps)}")
+    print(f"length_spread_um = {report.spread_nm / 1000:.6g}")
+    # signoff's extracted netlist of the same layout, when the check runs as its bench
+    netlist = getattr(args, "netlist", None) or os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        loads = monitor_check.tap_capacitance(netlist, args.top)
+        missing = sorted(set(report.taps) - set(loads))
+        if missing:
+            raise ValueError(f"{netlist}: no capacitance on {', '.join(missing)}")
+        print(f"tap_cap_least_fF = {min(loads.values()):.6g}")
+        print(f"tap_cap_most_fF = {max(loads.values()):.6g}")
+        print(f"tap_cap_spread_fF = {max(loads.values()) - min(loads.values()):.6g}")
+    for fault in report.faults:
+        print(f"{fault.query}_fault = {fault.text}")
+    queries = len(monitor_check.SPACING) + 1
+    problems = [f"{len(report.faults)} of {queries} queries found a fault"] if report.faults else []
+    if report.undecided:
+        reasons = ", ".join(sorted(set(report.undecided.values())))
+        problems.append(f"z3 left {', '.join(report.undecided)} undecided at rlimit {args.rlimit} ({reasons}); "
+                        "raise --rlimit")
+    if problems:
+        raise RuntimeError(f"{args.gds}: {'; '.join(problems)}")
 
 
 def kit_root(args):
@@ -307,6 +362,25 @@ def main(argv=None):
     plan.add_argument("--work", default="build/budget", help="one folder per corner")
     plan.add_argument("--out", default="build/datasheets/monitor_budget.csv")
     plan.set_defaults(run=run_budget)
+    build = monitors.add_parser("build", help="place one row pair with CP-SAT and write the macro's GDS")
+    build.add_argument("--root", default=".")
+    build.add_argument("--row", default="flow/design/row.toml", help="the row's offset and cells")
+    build.add_argument("--taps", type=int, default=8)
+    build.add_argument("--rows", type=int, default=4)
+    build.add_argument("--lef", default="lef", help="cell widths")
+    build.add_argument("--gds", default="build/gds", help="the leaf cells")
+    build.add_argument("--limit", type=float, help="deterministic time of each solver stage (default: place.py's)")
+    build.add_argument("--out", help="default: build/monitor/monitor_TAPSxROWS.gds")
+    build.add_argument("--check", action="store_true", help="run the wiring check on what was written")
+    build.set_defaults(run=run_monitor_build)
+    wiring = monitors.add_parser("check", help="shorts, spacing and the tap nets' length spread of the macro's "
+                                 "own wires, decided by z3")
+    wiring.add_argument("gds", nargs="?", default=monitor_check.GDS)
+    wiring.add_argument("--top", default=monitor_check.TOP)
+    wiring.add_argument("--rlimit", type=int, default=monitor_check.RLIMIT, help="z3 resource count per query")
+    wiring.add_argument("--netlist", help="an extracted netlist of the same layout, for each tap net's load "
+                        "(default: $SIGNOFF_NETLIST when signoff runs the check)")
+    wiring.set_defaults(run=run_monitor_check)
 
     study = commands.add_parser("study", help="the project's studies")
     studies = study.add_subparsers(dest="study", required=True)

@@ -56,6 +56,21 @@ LI_SPACE = 0.17
 MET1_WIDTH = 0.14
 
 
+def read(path):
+    """A GDS file as a layout in the library's database unit."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"{path}: not a readable GDS ({error})") from None
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise ValueError(f"{path}: database unit {layout.dbu} um, expected {DBU}")
+    return layout
+
+
 def nm(value):
     return int(round(value / DBU))
 

@@ -93,7 +93,7 @@ def test_tap_1_one_ps_short_of_the_margin_rejects_the_offset():
 
 def test_tap_1_one_ps_past_the_margin_keeps_the_offset():
     # the race no longer stops the budget, so it goes on to the period
-    with pytest.raises(ValueError, match="budget's period is"):
+    with pytest.raises(ValueError, match="at the row's period of 4000 ps"):
         budget.budget(a_row(), canned(), stated(later_close(8, 101)))
 
 
@@ -159,14 +159,23 @@ def test_the_search_keeps_every_tap_off_its_open_edge():
                                        shortest - budget.GRID_PS)) < 0
 
 
-def test_a_period_other_than_the_rows_is_refused():
+def test_the_rows_period_is_held_to_every_condition():
     arrivals, found = canned(), stated(later_close(8, 150))
-    period, _, _ = budget.search(a_row(), arrivals, found)
-    with pytest.raises(ValueError, match=f"budget's period is {period} ps and the row description holds 4000"):
-        budget.budget(a_row(period=4000 if period != 4000 else 4010), arrivals, found)
-    rows = budget.budget(a_row(period=period), arrivals, found)
+    best, shortest, quiet = budget.search(a_row(), arrivals, found)
+    with pytest.raises(ValueError, match=f"at the row's period of {shortest - budget.GRID_PS} ps, .* largest at {best}"):
+        budget.budget(a_row(period=shortest - budget.GRID_PS), arrivals, found)
+    rows = budget.budget(a_row(period=best), arrivals, found)
     assert [(each["corner"], each["edge"]) for each in rows] == [(c, e) for c in ("tt", "ss", "ff")
                                                                  for e in budget.EDGES]
+    assert {(each["period_ps"], each["period_best_ps"]) for each in rows} == {(best, best)}
+
+
+def test_a_period_that_meets_every_condition_but_not_the_best_is_kept():
+    arrivals, found = canned(), stated(later_close(8, 150))
+    best, shortest, quiet = budget.search(a_row(), arrivals, found)
+    assert shortest < best
+    rows = budget.budget(a_row(period=shortest), arrivals, found)
+    assert {(each["period_ps"], each["period_best_ps"]) for each in rows} == {(shortest, best)}
 
 
 def test_no_period_names_the_condition():
@@ -330,3 +339,52 @@ def test_a_corner_outside_the_monitors_limits_fails(tmp_path, capsys):
                  "--out", str(tmp_path / "budget.csv")]
     assert cli.main(arguments) == 1
     assert "corner nokit is not in signoff/monitor.limits.toml" in capsys.readouterr().err
+
+
+# PICKS OF A WORST, BOTH ORDERS
+@pytest.mark.parametrize("later", ["rise", "fall"])
+def test_the_race_takes_the_later_close_edge(later):
+    window_at = stated()["tt"]
+    window_at[later]["close_ps"], window_at[flip(later)]["close_ps"] = 1800.0, 1700.0
+    taps = line(8, 8, "rise")["taps"]
+    assert budget.margins(a_row(), "tt", "rise", taps, window_at, 4000)["race_margin_ps"] == taps[0] - 1800
+
+
+@pytest.mark.parametrize("earlier", ["rise", "fall"])
+def test_late_taps_are_held_to_the_earlier_close_edge(earlier):
+    window_at = stated()["tt"]
+    window_at[earlier]["close_ps"], window_at[flip(earlier)]["close_ps"] = 1700.0, 1800.0
+    taps = line(8, 8, "rise")["taps"]
+    assert budget.margins(a_row(), "tt", "rise", taps, window_at, 4000)["close_margin_ps"] == 1700 - (taps[-1] - 4000)
+
+
+@pytest.mark.parametrize("nearer", [0, 1])
+def test_the_open_distance_is_the_nearest_tap(nearer):
+    window_at = stated()["tt"]
+    taps = [4000.0 + 100, 4000.0 + 300]  # taps 1 and 2 of a two-tap row, 100 and 300 ps after the capture edge
+    taps[nearer] = 4000.0 + window_at[budget.direction(row.Row(taps=2, offset=8), "rise", nearer + 1)]["open_ps"] + 5
+    found = budget.margins(row.Row(taps=2, offset=8), "tt", "rise", taps, window_at, 4000)
+    assert found["open_distance_ps"] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("t_d_fall, t_cq, end", [(1920.0, 400.0, 3920.0), (2500.0, 400.0, 4400.0)])
+def test_the_read_slice_ends_at_the_earlier_event(t_d_fall, t_cq, end):
+    window_at = stated()["tt"]
+    for each in window_at.values():
+        each["t_d_fall_ps"], each["t_cq_ps"] = t_d_fall, t_cq
+    assert budget.slice_end(window_at, 4000) == end
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_the_slowest_tap_edge_is_written(slower):
+    arrivals, window_at = canned(), stated(later_close(8, 150))
+    found = budget.search(a_row(), arrivals, window_at)[0]
+    for corner in arrivals:
+        for edge in budget.EDGES:
+            edges = arrivals[corner][edge]["edges"]
+            senses = [budget.direction(a_row(), edge, k) for k in range(1, 9)]
+            rising = [k for k, sense in enumerate(senses) if sense == "rise"]
+            edges[rising[slower]] = 400.0
+            edges[rising[1 - slower]] = 390.0
+    rows = budget.budget(a_row(period=found), arrivals, window_at)
+    assert {each["edge_rise_ps"] for each in rows} == {400.0}

@@ -88,7 +88,7 @@ def loads(row, pdk_root):
     """The lumped wire on a tapped stage's output: its tap net, and the link to the next stage, in farads."""
     capacitance = per_um(pdk_root)
     return {"tap": row.tap_met2_um * capacitance["met2"] + row.tap_met3_um * capacitance["met3"],
-            "link": row.link_met3_um * capacitance["met3"]}
+            "link": row.link_met3_um * capacitance["met3"] + row.link_met2_um * capacitance["met2"]}
 
 
 # DECK
@@ -306,7 +306,10 @@ def races(arrivals, stated, stages=0):
 
 
 def budget(row, arrivals, stated):
-    """Datasheet rows per corner and launched edge, after holding the row's offset and period to the budget."""
+    """Datasheet rows per corner and launched edge, after holding the row's offset and period to the budget.
+
+    The row's period must meet every condition. errff_1's window is stated at that period and moves a little with
+    it, so the period at which the least margin is largest is reported beside it rather than required."""
     race = races(arrivals, stated)
     (corner, edge), least = min(race.items(), key=lambda item: item[1])
     if least < MARGIN_PS:
@@ -316,9 +319,15 @@ def budget(row, arrivals, stated):
     if min(race_fewer.values()) >= MARGIN_PS:
         raise ValueError(f"{row.offset - 1} untapped stages still hold tap 1 {min(race_fewer.values()):.1f} ps "
                          f"after the close edge; set offset = {row.offset - 1} in the row description")
-    period, shortest, quiet = search(row, arrivals, stated)
-    if period != row.period_ps:
-        raise ValueError(f"the budget's period is {period} ps and the row description holds {row.period_ps} ps; "
+    best, shortest, quiet = search(row, arrivals, stated)
+    period = row.period_ps
+    held = {(corner, edge): margins(row, corner, edge, arrivals[corner][edge]["taps"], stated[corner], period)
+            for corner in arrivals for edge in EDGES}
+    (corner, edge), found = min(held.items(), key=lambda item: slack(item[1]))
+    if slack(found) < 0 or not shortest <= period <= quiet:
+        name = worst(found)
+        raise ValueError(f"at the row's period of {period} ps, {ABOUT[name]} has {found[name]:.1f} ps against "
+                         f"{NEEDED[name]} at {corner}, {edge} launched; the least margin is largest at {best} ps, so "
                          "set period_ps to it and state errff_1's ruler rows again (make datasheet)")
     rows = []
     for corner in arrivals:
@@ -328,7 +337,7 @@ def budget(row, arrivals, stated):
             found["open_distance_ps"] = min(margins(row, corner, edge, taps, stated[corner], each)["open_distance_ps"]
                                             for each in (period, shortest, quiet))
             each = {"corner": corner, "edge": edge, "offset": row.offset, "period_ps": period,
-                    "period_short_ps": shortest, "period_long_ps": quiet}
+                    "period_best_ps": best, "period_short_ps": shortest, "period_long_ps": quiet}
             each.update({f"tap_{k}_ps": round(value, 1) for k, value in enumerate(taps, 1)})
             each.update({name: "" if value is None else round(value, 1) for name, value in found.items()})
             each["race_margin_fewer_ps"] = round(race_fewer[(corner, edge)], 1)
@@ -342,7 +351,7 @@ def budget(row, arrivals, stated):
 
 
 def columns(row):
-    return (["corner", "edge", "offset", "period_ps", "period_short_ps", "period_long_ps"]
+    return (["corner", "edge", "offset", "period_ps", "period_best_ps", "period_short_ps", "period_long_ps"]
             + [f"tap_{k}_ps" for k in range(1, row.taps + 1)]
             + list(CONDITIONS) + ["open_distance_ps", "race_margin_fewer_ps", "late_taps", "edge_rise_ps",
                                   "edge_fall_ps"])

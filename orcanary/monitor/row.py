@@ -18,6 +18,7 @@ class Row:
     tap_met2_um: float = 0.0
     tap_met3_um: float = 0.0
     link_met3_um: float = 0.0
+    link_met2_um: float = 0.0
     launch: str = "dff_1"
     feedback: str = "inv_1"
     stage: str = "dlyinv_2"
@@ -41,7 +42,7 @@ class Row:
             raise ValueError(f"the untapped offset is a count of stages, not {self.offset!r}")
         if not isinstance(self.period_ps, int) or self.period_ps <= 0:
             raise ValueError(f"the row's period is a whole number of ps, not {self.period_ps!r}")
-        for name in ("tap_met2_um", "tap_met3_um", "link_met3_um"):
+        for name in ("tap_met2_um", "tap_met3_um", "link_met3_um", "link_met2_um"):
             length = getattr(self, name)
             if not isinstance(length, (int, float)) or length < 0:
                 raise ValueError(f"{name} is a length in um, not {length!r}")

@@ -1,0 +1,298 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from orcanary import lef
+from orcanary import template as t
+from orcanary.monitor import place as p
+from orcanary.template_check import VIA_CLEARANCE, box, covers
+
+NET = 1  # GDS property attribute that names a wire's net
+
+LAYERS = {
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "met2.label": (69, 5), "met2.pin": (69, 16), "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+}
+
+# WIDTHS AND PADS, in nm
+# The cuts and their enclosures are those of the kit's vias in its technology LEF (L1M1_PR, M1M2_PR, M2M3_PR,
+# M3M4_PR). The met2 and met3 pads are drawn square, so that a net's wire length is the sum of its rectangles'
+# long sides less their short sides.
+MET2_WIDTH = 140
+MET3_WIDTH = 2 * p.MET3_HALF_PAD  # as wide as a via2's met3 pad, so that a run and its pads leave no notch
+MET4_WIDTH = 480
+MCON = 170
+VIA1 = 150
+VIA2 = 200
+VIA3 = 200
+MET1_PAD = (320, 260)
+MET2_PAD = 320  # under a via1
+MET2_VIA2_PAD = 2 * p.MET2_HALF_PAD
+MET3_PAD = 2 * p.MET3_HALF_PAD
+POWER_MET3_PAD = 500  # alone between via2 and via3, so it meets met3's minimum area by itself
+
+class MacroError(ValueError):
+    pass
+
+
+class Macro:
+    def __init__(self, row, placement, rows, gds_folder):
+        if rows < 1:
+            raise MacroError(f"a macro needs at least one row, not {rows}")
+        if rows > 2 * len(p.ERRFF_ERR):
+            raise MacroError(f"{rows} rows: each errff_1 has {len(p.ERRFF_ERR)} ERR columns, which serve at most "
+                             f"{2 * len(p.ERRFF_ERR)} rows")
+        self.row = row
+        self.placement = placement
+        self.rows = rows
+        self.name = f"monitor_{row.taps}x{rows}"
+        self.width = placement.width * p.SITE
+        self.height = rows * p.PAIR
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(self.name)
+        self.masters = {}
+        for master in set(row.cells()):
+            self.masters[master] = self.load(Path(gds_folder, f"{master}.gds"), master)
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.properties = {}
+
+    def load(self, path, master):
+        if not path.is_file():
+            raise FileNotFoundError(f"no GDS of {master} at {path}; run make cells")
+        source = db.Layout()
+        source.read(str(path))
+        cell = source.cell(master)
+        if cell is None:
+            raise MacroError(f"{path}: no cell {master}")
+        target = self.layout.create_cell(master)
+        target.copy_tree(cell)
+        self.source = getattr(self, "source", {})
+        self.source[master] = (source, cell)
+        return target
+
+    # SHAPES
+    def net(self, name):
+        if name not in self.properties:
+            self.properties[name] = self.layout.properties_id([(NET, name)])
+        return self.properties[name]
+
+    def rect(self, layer, net, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)),
+                                                   self.net(net))
+
+    def square(self, layer, net, x, y, size):
+        self.rect(layer, net, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def segment(self, layer, net, x0, y0, x1, y1, width):
+        """A straight wire whose rectangle runs half its width past each end."""
+        if x0 != x1 and y0 != y1:
+            raise MacroError(f"{net}: a wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+        if (x0, y0) == (x1, y1):
+            return
+        half = width // 2
+        self.rect(layer, net, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def pin_stack(self, net, x, y):
+        """li1 to met2 at a pin's access point."""
+        self.square("mcon", net, x, y, MCON)
+        self.rect("met1", net, x - MET1_PAD[0] // 2, y - MET1_PAD[1] // 2, x + MET1_PAD[0] // 2, y + MET1_PAD[1] // 2)
+        self.square("via", net, x, y, VIA1)
+        self.square("met2", net, x, y, MET2_PAD)
+
+    def via2(self, net, x, y):
+        self.square("met2", net, x, y, MET2_VIA2_PAD)
+        self.square("via2", net, x, y, VIA2)
+        self.square("met3", net, x, y, MET3_PAD)
+
+    def drop(self, net, x, y_pin, y_track):
+        """A pin's stack, its met2 to a met3 track, and the via2 there."""
+        self.pin_stack(net, x, y_pin)
+        self.segment("met2", net, x, y_pin, x, y_track, MET2_WIDTH)
+        self.via2(net, x, y_track)
+
+    def run(self, net, y, columns):
+        self.segment("met3", net, min(columns), y, max(columns), y, MET3_WIDTH)
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.Text(net, db.Trans(x, y)))
+
+    # PLACEMENT
+    def place(self):
+        used = {}
+        for pair in range(self.rows):
+            base = pair * p.PAIR
+            for instances, flipped in ((self.placement.line, False), (self.placement.flop, True)):
+                taken = set()
+                cells = list(instances) + [("reserved_left", self.row.tap, 0)]
+                cells += [(f"reserved_right_{k}", self.row.tap, self.placement.width - p.RIGHT + k)
+                          for k in range(p.RIGHT)]
+                for name, master, site in cells:
+                    self.instance(master, site, base, flipped)
+                    taken.update(range(site, site + self.sites(master)))
+                for site in range(self.placement.width):
+                    if site not in taken:
+                        self.instance(self.row.fill, site, base, flipped)
+                used[(pair, flipped)] = taken
+        return used
+
+    def sites(self, master):
+        source, cell = self.source[master]
+        boundary = source.layer(81, 4)
+        extent = cell.bbox_per_layer(boundary)
+        return round(extent.width() * source.dbu / t.SITE_WIDTH)
+
+    def instance(self, master, site, base, flipped):
+        x = site * p.SITE
+        if flipped:
+            trans = db.Trans(db.Trans.M0, x, base + p.PAIR)
+        else:
+            trans = db.Trans(db.Trans.R0, x, base)
+        self.top.insert(db.CellInstArray(self.masters[master].cell_index(), trans))
+
+    # ACCESS
+    def check_access(self):
+        """Every access point that the macro uses is a free track point of its pin in the drawn cell."""
+        wanted = {
+            (self.row.stage, "A"): [p.STAGE_A], (self.row.stage, "Y"): [p.STAGE_Y_LINK, p.STAGE_Y_TAP],
+            (self.row.feedback, "A"): [p.INV_A], (self.row.feedback, "Y"): [p.INV_Y],
+            (self.row.launch, "CLK"): [p.DFF_CLK], (self.row.launch, "D"): [p.DFF_D], (self.row.launch, "Q"): [p.DFF_Q],
+            (self.row.errff, "CLK"): [p.ERRFF_CLK], (self.row.errff, "D"): list(p.ERRFF_D),
+            (self.row.errff, "ERR"): list(p.ERRFF_ERR),
+        }
+        for (master, pin), points in wanted.items():
+            free = free_points(*self.source[master], pin)
+            for point in points:
+                if point not in free:
+                    raise MacroError(f"{master}: {pin} has no free access point at {point} nm (free: {sorted(free)})")
+
+    # WIRES
+    def wire(self):
+        row, placement = self.row, self.placement
+        site = placement.site
+        clock_columns = []
+        for pair in range(self.rows):
+            base = pair * p.PAIR
+            prefix = f"r{pair}."
+            flop_y = lambda local: base + p.PAIR - local  # noqa: E731
+            line_y = lambda local: base + local  # noqa: E731
+            x = lambda instance, offset: site(instance) * p.SITE + offset  # noqa: E731
+
+            # LAUNCH FLOP
+            launched = [(x("launch", p.DFF_Q[0]), p.DFF_Q[1]), (x("feedback", p.INV_A[0]), p.INV_A[1])]
+            first = "offset_1" if row.offset else "stage_1"
+            launched.append((x(first, p.STAGE_A[0]), p.STAGE_A[1]))
+            for column, local in launched:
+                self.drop(prefix + "launched", column, line_y(local), line_y(p.LINK_TRACK))
+            self.run(prefix + "launched", line_y(p.LINK_TRACK), [column for column, _ in launched])
+            toggle = [(x("feedback", p.INV_Y[0]), p.INV_Y[1]), (x("launch", p.DFF_D[0]), p.DFF_D[1])]
+            for column, local in toggle:
+                self.drop(prefix + "toggle", column, line_y(local), line_y(p.TOGGLE_TRACK))
+            self.run(prefix + "toggle", line_y(p.TOGGLE_TRACK), [column for column, _ in toggle])
+
+            # RULER LINKS
+            chain = [f"offset_{k}" for k in range(1, row.offset + 1)] + [f"stage_{k}" for k in range(1, row.taps + 1)]
+            for index, (here, there) in enumerate(zip(chain, chain[1:]), 1):
+                net = prefix + (f"delay_{index}" if index <= row.offset else f"link_{index - row.offset}")
+                start = (x(here, p.STAGE_Y_LINK[0]), p.STAGE_Y_LINK[1])
+                end = (x(there, p.STAGE_A[0]), p.STAGE_A[1])
+                for column, local in (start, end):
+                    self.drop(net, column, line_y(local), line_y(p.LINK_TRACK))
+                self.run(net, line_y(p.LINK_TRACK), [start[0], end[0]])
+
+            # TAP NETS
+            for k in range(1, row.taps + 1):
+                net = f"{prefix}tap_{k}"
+                track = placement.tap_track[k]
+                stage = (x(f"stage_{k}", p.STAGE_Y_TAP[0]), line_y(p.STAGE_Y_TAP[1]))
+                d = p.ERRFF_D[placement.d_access[k]]
+                errff = (x(f"errff_{k}", d[0]), flop_y(d[1]))
+                for column, y in (stage, errff):
+                    self.drop(net, column, y, line_y(track))
+                self.run(net, line_y(track), [stage[0], errff[0]])
+
+            # CLOCK
+            drops = [(x("launch", p.DFF_CLK[0]), line_y(p.DFF_CLK[1]))]
+            drops += [(x(f"errff_{k}", p.ERRFF_CLK[0]), flop_y(p.ERRFF_CLK[1])) for k in range(1, row.taps + 1)]
+            spine = line_y(p.CLOCK_TRACK)
+            for column, y in drops:
+                self.drop("CLK", column, y, spine)
+            self.via2("CLK", TRUNK, spine)
+            self.run("CLK", spine, [TRUNK] + [column for column, _ in drops])
+            clock_columns.append(spine)
+
+            # ERR
+            lower = pair < (self.rows + 1) // 2
+            order = pair if lower else self.rows - 1 - pair
+            column_offset, local = p.ERRFF_ERR[order]
+            for k in range(1, row.taps + 1):
+                net = f"ERR[{pair * row.taps + k - 1}]"
+                column = x(f"errff_{k}", column_offset)
+                y = flop_y(local)
+                self.pin_stack(net, column, y)
+                edge = 0 if lower else self.height
+                self.segment("met2", net, column, y, column, edge, MET2_WIDTH)
+                inner = edge + (MET2_WIDTH if lower else -MET2_WIDTH)
+                self.rect("met2.pin", net, column - MET2_WIDTH // 2, min(edge, inner), column + MET2_WIDTH // 2,
+                          max(edge, inner))
+                self.label("met2.label", net, column, (edge + inner) // 2)
+
+        # CLOCK TRUNK
+        self.segment("met2", "CLK", TRUNK, 0, TRUNK, max(clock_columns), MET2_WIDTH)
+        self.rect("met2.pin", "CLK", TRUNK - MET2_WIDTH // 2, 0, TRUNK + MET2_WIDTH // 2, MET2_WIDTH)
+        self.label("met2.label", "CLK", TRUNK, MET2_WIDTH // 2)
+
+        # POWER
+        # A met4 strap per supply at the right end, over the reserved taps, tied to every rail of its supply.
+        ground, power = self.width - p.SITE // 2, self.width - p.SITE * 5 // 2
+        for net, column, rails in (("VGND", ground, range(0, self.height + 1, p.PAIR)),
+                                   ("VPWR", power, range(p.ROW, self.height, p.PAIR))):
+            for y in rails:
+                self.square("via", net, column, y, VIA1)
+                self.square("met2", net, column, y, MET2_VIA2_PAD)
+                self.square("via2", net, column, y, VIA2)
+                self.square("met3", net, column, y, POWER_MET3_PAD)
+                self.square("via3", net, column, y, VIA3)
+            self.segment("met4", net, column, min(rails), column, max(rails), MET4_WIDTH)
+            self.rect("met4.pin", net, column - MET4_WIDTH // 2, min(rails), column + MET4_WIDTH // 2, max(rails))
+            self.label("met4.label", net, column, (min(rails) + max(rails)) // 2)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+TRUNK = p.SITE // 2  # the clock trunk's column, over the reserved tap_1 of site 0
+
+
+def free_points(source, cell, pin):
+    """A pin's track points, cell-local nm, that its li1 covers with room for an mcon and clear of met1."""
+    li1 = db.Region(cell.begin_shapes_rec(source.layer(67, 20)))
+    met1 = db.Region(cell.begin_shapes_rec(source.layer(68, 20)))
+    width = cell.bbox_per_layer(source.layer(81, 4)).width() * source.dbu
+    free = set()
+    for text, position in lef.labels(source, cell, "li1.label"):
+        if text != pin:
+            continue
+        shape = li1.interacting(db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1)))
+        for x, y in t.pin_track_points(width):
+            if not covers(shape, x, y):
+                continue
+            X, Y = round(x * 1000), round(y * 1000)
+            cut = db.Region(db.Box(X - MCON // 2, Y - MCON // 2, X + MCON // 2, Y + MCON // 2))
+            clear = (met1 & db.Region(box(x - VIA_CLEARANCE, y - VIA_CLEARANCE, x + VIA_CLEARANCE,
+                                          y + VIA_CLEARANCE))).is_empty()
+            if (cut - shape).is_empty() and clear:
+                free.add((X, Y))
+    return free
+
+
+def build(row, placement, rows, gds_folder, out):
+    macro = Macro(row, placement, rows, gds_folder)
+    macro.check_access()
+    macro.place()
+    macro.wire()
+    return macro.write(out)
