@@ -94,8 +94,8 @@ def test_a_bad_input_fails(case, tmp_path):
         check.check(draw(case, tmp_path), rlimit=case.get("rlimit", check.RLIMIT))
 
 
-# LENGTHS BY HAND
-def test_tap_lengths_by_hand(tmp_path):
+# LENGTHS AGAINST THE CASE
+def test_tap_lengths_are_the_cases_segments(tmp_path):
     path = draw(CASES["spread 0.47 um over met2 and met3"], tmp_path)
     # r0.tap_1: 1.00 um of met2 and 1.00 um of met3, its pad, met1 and met4 counting nothing
     assert check.tap_lengths_nm(path) == {"r0.tap_1": 2000, "r0.tap_2": 2470}

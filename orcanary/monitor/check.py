@@ -154,7 +154,7 @@ def measure(gds, top=TOP):
 
 
 def tap_lengths_nm(gds, top=TOP):
-    """Each tap net's length in nm as the GDS draws it, for a check by hand."""
+    """Each tap net's length in nm as the GDS draws it, which the hand check sets against the placer's segments."""
     return measure(gds, top)[1]
 
 

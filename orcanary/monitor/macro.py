@@ -52,8 +52,8 @@ class Macro:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(self.name)
-        self.masters = {}
-        for master in set(row.cells()):
+        self.masters, self.source = {}, {}
+        for master in sorted(set(row.cells())):
             self.masters[master] = self.load(Path(gds_folder, f"{master}.gds"), master)
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.properties = {}
@@ -68,7 +68,6 @@ class Macro:
             raise MacroError(f"{path}: no cell {master}")
         target = self.layout.create_cell(master)
         target.copy_tree(cell)
-        self.source = getattr(self, "source", {})
         self.source[master] = (source, cell)
         return target
 
@@ -120,7 +119,7 @@ class Macro:
 
     # PLACEMENT
     def place(self):
-        used = {}
+        """Every row pair's instances, the reserved taps, and fill_1 in every free site."""
         for pair in range(self.rows):
             base = pair * p.PAIR
             for instances, flipped in ((self.placement.line, False), (self.placement.flop, True)):
@@ -134,8 +133,6 @@ class Macro:
                 for site in range(self.placement.width):
                     if site not in taken:
                         self.instance(self.row.fill, site, base, flipped)
-                used[(pair, flipped)] = taken
-        return used
 
     def sites(self, master):
         source, cell = self.source[master]

@@ -112,18 +112,11 @@ def cell_widths(lef_folder, masters):
 class Model:
     """The CP-SAT model of one row pair."""
 
-    def __init__(self, row, widths, tap_distance=None, most_sites=None):
+    def __init__(self, row, widths, tap_distance=None):
         self.row = row
         self.widths = widths
         self.model = model = cp_model.CpModel()
         self.groups = {name: model.NewBoolVar(name) for name in GROUPS}
-        errff_sites, tap_sites = widths[row.errff], widths[row.tap]
-        most = most_sites or (row.taps * (errff_sites + 2 * tap_sites) + LEFT + RIGHT + 8 * tap_sites
-                              + widths[row.launch] + widths[row.feedback] + (row.offset + row.taps) * widths[row.stage])
-        self.most = most
-        self.span = SITE * (most + 50)  # bounds of every coordinate in nm, pin offsets included
-        self.width = model.NewIntVar(LEFT + RIGHT, most, "width")
-        model.Add(self.width >= LEFT + RIGHT).OnlyEnforceIf(self.groups["sites"])
 
         # INSTANCES
         self.line = [("launch", row.launch), ("feedback", row.feedback)]
@@ -132,6 +125,12 @@ class Model:
         self.flop = [(f"errff_{k}", row.errff) for k in range(1, row.taps + 1)]
         self.line_taps = [(f"line_tap_{k}", row.tap) for k in range(1, row.taps + 2)]
         self.flop_taps = [(f"flop_tap_{k}", row.tap) for k in range(1, row.taps + 2)]
+
+        # Both rows' cells end to end bound the width.
+        everything = self.line + self.flop + self.line_taps + self.flop_taps
+        most = LEFT + RIGHT + sum(widths[master] for _, master in everything)
+        self.span = SITE * (most + 50)  # bounds of every coordinate in nm, pin offsets included
+        self.width = model.NewIntVar(LEFT + RIGHT, most, "width")
         self.start = {}
         for rows in (self.line + self.line_taps, self.flop + self.flop_taps):
             intervals = []
