@@ -94,11 +94,17 @@ block: platform
 	grep " = " $(BLOCK)/report.txt
 
 # MONITOR MACRO
-# The 8x4 macro placed by CP-SAT from the row description, with its schematic, and the z3 check of its wires.
-monitor: cells lef
+# The 8x4 macro placed by CP-SAT from the row description, with its schematic and LEF, the z3 check of its wires,
+# and its Magic cell over the library's own leaf cells.
+monitor: mag lef extract
 	rm -rf build/monitor
 	$(ORCANARY) monitor build --lef build/lef --gds build/gds --taps 8 --rows 4 --out build/monitor/monitor_8x4.gds
 	$(ORCANARY) monitor check build/monitor/monitor_8x4.gds
+	mkdir -p build/monitor/mag
+	(cd build/monitor/mag && MACRO=monitor_8x4 LEAVES="dff_1 inv_1 dlyinv_2 errff_1 tap_1 fill_1" \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../../cells/macro2mag.tcl > magic.log 2>&1) \
+	  && test -s build/monitor/mag/monitor_8x4.mag || { echo "magic could not read monitor_8x4"; cat build/monitor/mag/magic.log; exit 1; }
+	signoff extract signoff/monitor.toml monitor_8x4
 
 # Every central cell beside its nearest sky130_fd_sc_hd cell, for doc/compare.rst.
 compare: extract lef
@@ -106,8 +112,9 @@ compare: extract lef
 	$(ORCANARY) compare --out build/compare/compare.rst --jobs $(JOBS)
 
 # Copies the rebuilt views over the committed ones after a change to a cell.
-views: lef lib verilog datasheet budget compare
+views: lef lib verilog datasheet budget compare monitor
 	cp build/lef/*.lef lef/
+	mkdir -p lef/monitor && cp build/monitor/monitor_8x4.lef lef/monitor/
 	cp build/lib/*.lib lib/
 	mkdir -p verilog && cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets && cp build/datasheets/*.csv doc/datasheets/

@@ -146,13 +146,13 @@ Timing
 
 ``make block`` ends with flow/design/report.tcl, which extracts the routed wires with OpenRCX on the flow's sky130
 rules (read in place from $FLOW_HOME/platforms/sky130hd) and runs OpenSTA at tt on our Liberty. The SDC clocks CLK
-at 4.12 ns, the timing budget's period, and a test holds it equal to period_ps in flow/design/row.toml.
+at 4.02 ns, the timing budget's period, and a test holds it equal to period_ps in flow/design/row.toml.
 
-The timing below comes from ``make block`` at 4.12 ns in the working tree of the change that placed the monitor
-macro, with the routed row as above. OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is +0.50 ns, at
-errff_8, whose tap arrives 3.57 ns after the launching edge against a setup of 40 ps. The worst hold slack is +0.03 ns, at errff_1:
-tap 1 arrives 1.87 ns after the launching edge, and errff_1's hold is its window's close edge for an 80 ps ramp,
-1.84 ns. Read this way no tap is late at tt, while the budget's transient reads tap 8, or taps 7 and 8, as late
-and tap 1 152 ps past the close edge. The Liberty's ruler stages run 4 to 7 % fast in a chain (design review B1),
-its window is the one stated for 80 ps ramps, which opens and closes later than the ruler's (design review Y2), and
-the routed wires are not the macro's. The budget, not OpenSTA, sets the monitor's timing.
+The timing below comes from ``make block`` at 4.02 ns in the working tree of the change that added the macro's
+reading bench, with the routed row as above. OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is
++0.40 ns, at errff_8, whose tap arrives 3.57 ns after the launching edge against a setup of 40 ps. The worst hold
+slack is +0.03 ns, at errff_1: tap 1 arrives 1.87 ns after the launching edge, and errff_1's hold is its window's
+close edge for an 80 ps ramp, 1.84 ns. Read this way no tap is late at tt, while the budget's transient reads taps
+7 and 8 as late and tap 1 195 ps past the close edge. The Liberty's ruler stages run 4 to 7 % fast in a chain
+(design review B1), its window is the one stated for 80 ps ramps, which opens and closes later than the ruler's
+(design review Y2), and the routed wires are not the macro's. The budget, not OpenSTA, sets the monitor's timing.

@@ -69,10 +69,11 @@ cores, and counts against the characterisation budget.
      - 31 s
      - 0.68
      - 36 s
-   * - monitor build, z3 check, ``make monitor`` (measured in the working tree of the macro's change)
+   * - monitor build, z3 check, Magic cell, extraction, ``make monitor`` (measured in the working tree of the
+       reading bench's change, 2 cores at the macro's change, before the Magic cell and the extraction)
      - 6
-     - 0.19
-     - 10 s
+     - 0.54
+     - 30 s
      - 0.16
      - 10 s
    * - signoff run, cells and block, with the mismatch study (measured at ac85d12 on all cores, 924073d on 2)
@@ -87,12 +88,13 @@ cores, and counts against the characterisation budget.
      - 159 s
      - not measured
      -
-   * - signoff run, monitor: drc, lvs, pex, the wiring bench and the fault, no reading bench yet (the same)
+   * - signoff run, monitor: drc, lvs, pex, lef, the reading and wiring benches and the fault (measured in the
+       working tree of the reading bench's change)
      - 20
-     - 0.76
-     - 31 s
-     - 0.67
-     - 32 s
+     - 14.33
+     - 201 s
+     - not measured apart
+     -
    * - pytest
      - 3
      - 0.59
@@ -105,6 +107,12 @@ minutes) on 2 cores in a clean clone of commit 05f9718, and 678 s (52.31 CPU min
 clean clone of the same commit. Both ended SIGNOFF PASS, with 424 tests passed and the listed miss of design review
 K5. The all-core run shared the machine with ngspice runs of the budget's working tree, which is likely why it used
 more CPU time than the 2-core run, and its wall time is not a fair figure.
+
+With the macro placed and signed off without its reading bench, the whole of ``bash .ci/run`` took 2185 s of wall
+time (68.21 CPU minutes) on 2 cores in a clean clone of commit c51cc58, and ended with signoff/orcanary.toml at
+SIGNOFF PASS and signoff/monitor.toml at SIGNOFF OPEN, every open item on the pending list. Cores 2 to 7 ran the
+reading bench's probes at the same time, and the cells' logic check took 870 s against 10 to 16 s alone, so that
+run's figures are high.
 
 On 2 cores the signoff stage first took 37.64 CPU minutes (1132 s) at 22b32f3, over its budget, while the mismatch
 bench ran four sessions per corner and signoff ran both corners at once. With the bench taking half of the cores
@@ -154,9 +162,11 @@ time is the kit's model load and the period search. The datasheet and budget wer
 datasheet`` and ``orcanary monitor budget`` on the netlists that ``make`` had extracted, with nothing else running,
 before the budget took the placed wires. They were not timed again after that.
 
-The macro's stage is one CP-SAT run of three solves on one worker (about 5 CPU s), the GDS and schematic, and the
-z3 check (about 2.5 CPU s). Its sign-off runs Magic and KLayout DRC, LVS of 2024 devices, extraction, the wiring
-bench at three corners and the fault, which places the macro again in a patched copy.
+The macro's stage is one CP-SAT run of three solves on one worker (about 5 CPU s), the GDS, schematic and LEF,
+the z3 check (about 2.5 CPU s), Magic's reading of the GDS and ``signoff extract``. Its sign-off runs Magic and
+KLayout DRC, LVS of 2024 devices, extraction, the LEF check, the wiring bench at three corners, the fault, which
+places the macro again in a patched copy, and the reading bench. The reading bench is most of it: 36 ngspice
+sessions of about 22 CPU s (four rows, three periods, three corners), 13.7 CPU minutes in its spec check.
 Characterisation, datasheet, comparison and budget then come to about 20 CPU minutes on 2 cores, against their 26:
 12.57 for the cells at 43f54c3, 4.97, 1.60 and 0.78. Each fault entry draws the cells again in a patched copy, extracts errff_1 and runs the bench at
 both corners, so the two entries cost about three times the bench alone.

@@ -14,7 +14,7 @@ ran mutations of window.py, leakage at several gmin values, and a second window 
 sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, row C1 from
 setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study. Rows Y1 to Y5 came
 from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, and rows B1 and B2 from the
-monitor's timing budget, and rows P1 to P4 from placing and checking the monitor macro.
+monitor's timing budget, and rows P1 to P6 from placing, checking and reading the monitor macro.
 
 .. list-table::
    :header-rows: 1
@@ -402,11 +402,11 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
      - high
      - ``orcanary monitor budget`` takes N from a row transient of the extracted cells with the placed wires, and
        fails unless tap 1 clears the later close edge at the ruler's slew by 100 ps at tt, ss and ff and N - 1
-       stages would not. It gives N = 8 (the ruler rows close 46 to 99 ps before the ramp rows): 152.1 and
-       290.5 ps at tt, 124.6 and 219.5 ps at ff.
+       stages would not. It gives N = 8 (the ruler rows close 52 to 117 ps before the ramp rows): 195.4 and
+       327.5 ps at tt, 153.7 and 246.4 ps at ff.
      - doc/datasheets/monitor_budget.csv, rebuilt in CI under signoff's ``rebuilt`` check; tests/test_budget.py
-       (tap 1 one ps inside the close edge, and one ps past the margin); the monitor_reading rows and
-       monitor_quiet (not built yet)
+       (tap 1 one ps inside the close edge, and one ps past the margin); monitor_reading_error and monitor_quiet
+       at tt, ss and ff in ``signoff run signoff/monitor.toml``
    * - Y2
      - tt, N = 9, T = 3.874 ns. Tap 8's rising D arrived 28 ps before the capture edge and was flagged, yet
        counted as not late, because late was measured from the capture edge. The tap edges take 221 to 227 ps
@@ -414,18 +414,17 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
      - high
      - Late means after the open edge. doc/datasheets/errff_1.csv states the window again with D driven by a
        loaded dlyinv_2 at the row's period, at tt, ss and ff. Its open edges lie 28 to 167 ps before the capture
-       edge, against 10 to 50 ps for the ramp. The budget keeps every tap 20 ps from its open edge at the bench's
-       three periods (54 ps at the least).
+       edge, against 10 to 50 ps for the ramp. The budget keeps every tap 60 ps from its open edge at the bench's
+       three periods (75 ps at the least), more than the 20 ps asked for (P6).
      - the ruler rows (``make datasheet``, rebuilt in CI); tests/test_budget.py holds their D edges within 5 % of
-       the row transient's tap edges; monitor_reading_error (not built yet)
+       the row transient's tap edges; monitor_reading_error at tt, ss and ff
    * - Y3
      - One row over 12.3 ns cost 22.3 CPU s at tt, four rows in one netlist 156 s. The 8x4 macro's bench would
        cost 21 to 27 CPU minutes against 10.
      - high
-     - Open: the monitor_reading bench is not built yet. It is to split the extracted macro into rows and run one
-       row per session, budgeted at 20 CPU minutes. The budget's own row transient takes about 12 CPU s per
-       corner.
-     - doc/ci.rst, once the bench is built
+     - The monitor_reading bench splits the extracted macro into rows and runs one row per session, twelve
+       sessions a corner. The spec check took 13.7 CPU minutes on all cores, against 20.
+     - doc/ci.rst
    * - Y4
      - D pins are 22.56 um apart and eight packed stages span 16.8 um, so equal tap lengths put the stages near the
        errff_1 pitch with links of about 20 um. 1.7 fF more per tapped stage made each 7.5 % slower.
@@ -440,14 +439,13 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
        no read time at ff.
      - high
      - The ruler rows state the window and read time at ff too (process ff, 1.95 V, -40 C): open -28.1 and
-       -55.6 ps, close 1254.0 and 1222.6 ps, read at 1790 ps.
+       -55.6 ps, close 1253.1 and 1221.7 ps, read at 1790 ps.
      - the ruler rows at ff in doc/datasheets/errff_1.csv; tests/test_window.py; the monitor_reading rows at ff
-       (not built yet)
    * - B1
      - A chain of five dlyinv_2 at tt: stage 4, driven by stage 3's falling edge of 84.8 ps (20 to 80 %), rises in
        215.2 ps, where lib/orcanary__tt.lib gives about 192 ps at that slew. A straight ramp of 166 ps into 16.7 fF
-       gave 287.5 ps, as the table does. Summed from the Liberty, tap 1 arrives 4.5 % early and tap 8 6 to 7 %
-       early, so OpenSTA on the routed block sees fewer late taps than the transient.
+       gave 287.5 ps, as the table does. Summed from the Liberty, tap 1 arrives 4.2 to 4.6 % early and tap 8 6 to
+       7 % early, so OpenSTA on the routed block sees fewer late taps than the transient.
      - medium
      - None yet. The tables are taken with straight ramps, which the long-channel stage's own edges do not follow.
        Characterising with an input shaped by a driver cell would close it. The budget uses the transient, not the
@@ -455,8 +453,9 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
      - tests/test_budget_hand.py holds tap 1 within 10 % of the Liberty sum and the gap between the two launches
        within 30 %
    * - B2
-     - The race of tap 1 at ff with a rising Q holds by 124.6 ps, 24.6 ps over its margin. Mismatch moves a tap by
-       a few ps (sigma about 7 ps at tap 4 in a probe), and the budget runs on the plain corners only.
+     - The race of tap 1 at ff with a rising Q holds by 153.7 ps, and the close margin at ss with a falling Q by
+       119.1 ps, 19.1 ps over its margin. Mismatch moves a tap by a few ps (sigma about 7 ps at tap 4 in a probe),
+       and the budget runs on the plain corners only.
      - medium
      - Open: the budget does not sample mismatch. The weekly reading's mismatch spread is to show how far it
        moves the arrivals.
@@ -466,8 +465,9 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
        to right and the macro at its least width, every tapped stage lies about one errff_1 pitch along from its
        flop, so each tap net runs 25 um of met3, not the 2.4 um the budget had planned (0.91 fF against 4.47 fF).
      - high
-     - The budget and errff_1's ruler rows run again on the placed lengths. T moved from 3670 to 4120 ps, and N
-       stayed 8. A test holds the row description's lengths to the placed ones within one track.
+     - The budget and errff_1's ruler rows run again on the placed lengths. T moved from 3670 to 4120 ps (and to
+       4020 ps with P5 and P6), and N stayed 8. A test holds the row description's lengths to the placed ones
+       within one track.
      - tests/test_monitor_place.py; doc/datasheets/monitor_budget.csv
    * - P2
      - With the placed wires the budget's best period went from 4120 ps to 3970 ps and back as errff_1's ruler
@@ -492,3 +492,22 @@ monitor's timing budget, and rows P1 to P4 from placing and checking the monitor
      - low
      - None: the first errs on the side of a fault, and signoff's DRC judges the met1 pads on the whole layout.
      - tests/test_monitor_check.py (the corner case); signoff drc of monitor_8x4
+   * - P5
+     - The budget lumped only the tapped stages' wires. In the extracted macro the untapped stages' links (1.44 um of
+       met3 each) and the launch net (2.40 um) made every tap 79 ps later at tt at tap 1, and still 79 ps at tap 7.
+     - medium
+     - The row description carries those wires too, and the budget and the Liberty sum lump them (0.35 and
+       0.60 fF). The macro's rows then lie 0.2 to 3.8 % behind the budget at tt.
+     - tests/test_monitor_second.py (within 5 %); tests/test_monitor_place.py (planned lengths equal placed)
+   * - P6
+     - tt, T = 4120 ps, rows 1 to 3, rising Q: tap 7's falling D arrives 64 ps before the capture edge, 24 ps after
+       the ruler rows' open edge of -88.5 ps, and the macro's errff_1 still takes it, so the tap is late and not
+       flagged and the reading is one short. At ss rows 0 and 2 read one short the same way, 21 and 33 ps past
+       the open edge. A probe moved T on row 1: the macro's flop took a falling D at -69.9 ps and missed it at
+       -50.4 ps, where the cell-level ruler deck misses it at -80 ps. The tap wire's coupling to the errff_1's clock
+       nets (0.96 fF to clkn) moved the cell's edge by about 5 ps when added to it; the rest was not traced.
+     - high
+     - The budget holds every tap 60 ps from its open edge, not 20, and lumps the untapped wires (P5). T moved to
+       4020 ps and the bench reads no error at tt, ss and ff, with the nearest tap 100.7 ps from its open edge at
+       tt and 38.4 ps at ss. The 60 ps is a measured allowance, not a derived one.
+     - monitor_reading_error at tt, ss and ff in ``signoff run signoff/monitor.toml``

@@ -24,7 +24,7 @@ timing budget and the macro all read it:
      - 8 untapped stages
      - the timing budget, the least that holds tap 1 past the close edge
    * - period_ps (T)
-     - 4120
+     - 4020
      - the timing budget
    * - tap_met2_um, tap_met3_um
      - 2.22, 24.96
@@ -32,6 +32,12 @@ timing budget and the macro all read it:
    * - link_met2_um, link_met3_um
      - 0.74, 22.01
      - the placed macro: between tapped stages, one errff_1 pitch less the pins' offsets
+   * - untapped_met2_um, untapped_met3_um
+     - 0.74, 1.44
+     - the placed macro: between packed untapped stages, and into tapped stage 1
+   * - launched_met2_um, launched_met3_um
+     - 1.295, 2.40
+     - the placed macro: the launch flop's Q to the inverter and the first stage
 
 Wires
 -----
@@ -56,15 +62,16 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in its nominal variant (extract 
      - 86.19 aF/um2, 69.85 aF/um
      - 165.6 aF
 
-A tap net is then 4.47 fF and a link 3.76 fF, 8.23 fF on every tapped stage but the last, which has no link. The
-wire to a neighbour on the same layer is left out. The untapped stages are packed, with no wire between them or into
-tapped stage 1, and the macro places them so.
+A tap net is then 4.47 fF and a link 3.76 fF, 8.23 fF on every tapped stage but the last, which has no link. An
+untapped stage's link is 0.35 fF and the launch net 0.60 fF. The wire to a neighbour on the same layer is left out.
 
 The first budget (commit 05f9718) took the lengths from the plan: a tapped stage under its errff_1, with a tap net
 of 3.33 um on met2 and 2.40 um on met3 (0.91 fF). The placer could not keep that. The untapped stages and the launch
 flop fill 61 sites ahead of tapped stage 1, so with the line running left to right every tapped stage lies about
 one errff_1 pitch along from its flop, and every tap net runs 25 um (design review P1). The lengths in the table
-above are the placed ones, and a test holds each to the mean that the placer gives within one track.
+above are the placed ones, and a test holds each to the mean that the placer gives within one track. The untapped
+links and the launch net were left out at first, and the reading bench's row then ran 79 ps behind the budget's at
+tap 1 at tt (design review P5).
 
 Window at the ruler's slew
 --------------------------
@@ -78,7 +85,7 @@ search is the same as the ramp rows' (doc/errff.rst), at the row's period and at
 ff at 1.95 V and -40 C as in signoff/monitor.limits.toml.
 
 These rows are in doc/datasheets/errff_1.csv with driver ``dlyinv_2``, beside the ramp rows, and come from
-``make datasheet``. Times in ps, CLK ramp 80 ps, period 4120 ps:
+``make datasheet``. Times in ps, CLK ramp 80 ps, period 4020 ps:
 
 .. list-table::
    :header-rows: 1
@@ -92,57 +99,57 @@ These rows are in doc/datasheets/errff_1.csv with driver ``dlyinv_2``, beside th
      - read slice
      - read time
    * - tt, rising
-     - 316.8
-     - -68.5
-     - 1787.3
+     - 316.5
+     - -69.2
+     - 1781.7
      - -10.0
      - 1833.3
-     - 2147.8 to 4004.2
-     - 2580
+     - 2142.8 to 3951.0
+     - 2570
    * - tt, falling
-     - 192.0
+     - 192.1
      - -88.5
-     - 1763.5
+     - 1757.9
      - -40.4
      - 1810.4
      -
      -
    * - ss, rising
-     - 434.2
+     - 434.1
      - -167.0
-     - 2581.3
+     - 2563.7
      - -35.1
      - 2680.7
-     - 3209.8 to 4788.8
-     - 3830
+     - 3192.1 to 4686.5
+     - 3810
    * - ss, falling
-     - 299.3
-     - -136.0
-     - 2596.1
+     - 299.4
+     - -135.3
+     - 2579.5
      - -50.4
      - 2665.0
      -
      -
    * - ff, rising
-     - 235.0
+     - 235.6
      - -28.1
-     - 1254.0
+     - 1253.1
      - not stated
      - not stated
-     - 1480.5 to 3394.9
+     - 1480.0 to 3344.7
      - 1790
    * - ff, falling
-     - 131.6
+     - 132.0
      - -55.6
-     - 1222.6
+     - 1221.7
      -
      -
      -
      -
 
-At the ruler's slew both edges move earlier, the open edge by 48 to 132 ps and the close edge by 46 to 99 ps.
-The D edges agree with the tap edges of the budget's row transient within 3 % (312.6 to 326.2 ps rising and 193.5
-to 193.6 ps falling at tt), and tests/test_budget.py holds them within 5 %.
+At the ruler's slew both edges move earlier, the open edge by 48 to 132 ps and the close edge by 52 to 117 ps.
+The D edges agree with the tap edges of the budget's row transient within 3 % (313.1 to 319.1 ps rising and 193.3
+to 193.8 ps falling at tt), and tests/test_budget.py holds them within 5 %.
 
 Timing budget
 -------------
@@ -168,7 +175,7 @@ and launched edge against the ruler rows of that corner, and each must hold with
    * - count_margin_ps
      - at tt and ss, tap 8 is late and tap 1 is not, so the row flags 1 to 7 taps
    * - open_distance_ps
-     - every tap at least 20 ps from its open edge, at T, at the shortest period and at the quiet period
+     - every tap at least 60 ps from its open edge, at T, at the shortest period and at the quiet period
 
 The race does not depend on T, and sets N. The row's own transient gives the arrivals with fewer untapped stages,
 because the tapped line would then start from an earlier untapped node whose edge has the same direction, for the
@@ -181,13 +188,18 @@ less what each needs, largest, for the shortest period that meets them all, and 
 late by 100 ps (the quiet period). The last two are the monitor_reading bench's other periods. The row's own period
 must meet every condition, or the command fails, naming the condition that falls furthest short and the best
 period. errff_1's ruler rows are stated at the row's period, and their edges move with it, so the best period moves
-too. With the placed wires it went from 3670 to 4120 ps, then to 3970 and back to 4120 as the rows were stated at
+too. With the placed tap nets it went from 3670 to 4120 ps, then to 3970 and back to 4120 as the rows were stated at
 each (design review P2). The command therefore holds the row's period to the conditions and writes the best one
 beside it, rather than requiring the two to be equal.
 
+The specification asks for 20 ps between a tap and its open edge. The budget asks for 60, because it simulates one
+row with lumped wires while the bench reads the extracted macro: the macro's rows ran up to 44 ps behind the
+budget's near taps 7 and 8 at tt, and its errff_1 cells took a D that the ruler rows put 24 ps past the open edge at
+tt and 33 ps at ss (design review P6). At 20 ps the bench read one tap short at tt and ss.
+
 ``make budget`` wrote doc/datasheets/monitor_budget.csv as below. CI builds it again and signoff's ``rebuilt``
-check holds the committed copy equal to it. N = 8, T = 4120 ps, best period 3980 ps, shortest period 3940 ps, quiet
-period 6700 ps. Arrivals after the launching edge and margins in ps:
+check holds the committed copy equal to it. N = 8, T = 4020 ps, which is also the best period, shortest period
+4010 ps, quiet period 6700 ps. Arrivals after the launching edge and margins in ps:
 
 .. list-table::
    :header-rows: 1
@@ -203,78 +215,77 @@ period 6700 ps. Arrivals after the launching edge and margins in ps:
      - open distance
      - race with N - 1
    * - tt, rising
-     - 1939.4
-     - 4257.9
-     - 1
-     - 152.1
-     - 1625.6
-     - 432.2
-     - 206.4
-     - 54.2
-     - 76.7
-   * - tt, falling
-     - 2077.8
-     - 4313.3
+     - 1977.1
+     - 4292.8
      - 2
-     - 290.5
-     - 1570.2
-     - 432.2
-     - 281.8
-     - 67.5
-     - 12.6
+     - 195.4
+     - 1485.1
+     - 427.2
+     - 342.0
+     - 82.9
+     - 110.5
+   * - tt, falling
+     - 2109.2
+     - 4352.2
+     - 2
+     - 327.5
+     - 1425.7
+     - 427.2
+     - 420.7
+     - 176.9
+     - 51.2
    * - ss, rising
-     - 2900.4
-     - 6322.8
-     - 5
-     - 304.3
-     - 378.5
-     - 620.2
-     - 1083.6
-     - 80.0
-     - 157.6
-   * - ss, falling
-     - 3069.5
-     - 6414.4
+     - 2956.5
+     - 6380.1
      - 6
-     - 473.4
-     - 286.9
-     - 620.2
-     - 883.5
-     - 125.8
-     - 96.8
+     - 377.0
+     - 203.6
+     - 617.9
+     - 928.2
+     - 75.3
+     - 223.7
+   * - ss, falling
+     - 3124.6
+     - 6464.6
+     - 6
+     - 545.1
+     - 119.1
+     - 617.9
+     - 728.4
+     - 100.1
+     - 163.2
    * - ff, rising
-     - 1378.6
-     - 3004.3
+     - 1406.8
+     - 3031.9
      - 0
-     - 124.6
-     - 2338.3
-     - 309.5
+     - 153.7
+     - 2209.8
+     - 310.0
      - not read
-     - 907.6
-     - 83.6
+     - 950.0
+     - 108.8
    * - ff, falling
-     - 1473.5
-     - 3037.6
+     - 1499.5
+     - 3065.6
      - 0
-     - 219.5
-     - 2305.0
-     - 309.5
+     - 246.4
+     - 2176.1
+     - 310.0
      - not read
-     - 846.8
-     - 12.1
+     - 888.8
+     - 37.2
 
-Every margin is at least 100 ps, and every tap stays at least 54 ps from its open edge at the three periods. The
-open distance is held to 20 ps, not 100. With 7 stages the race falls short at every corner, for one launched
-edge or both, so N = 8 is the least.
+Every margin is at least 100 ps, and every tap stays at least 75 ps from its open edge at the three periods. With
+7 stages the race falls short at tt and ff, so N = 8 is the least.
 
-The review's probe gave N = 9 against the ramp rows' close edges (design review Y1). The ruler rows close 46 to
-99 ps earlier, so tap 1 clears them with one stage fewer. The tightest margin is the race at ff with a rising Q,
-124.6 ps. Mismatch is not applied to the budget, so that margin is not yet held over mismatch samples (design
-review B2).
+The review's probe gave N = 9 against the ramp rows' close edges (design review Y1). The ruler rows close 52 to
+117 ps earlier, so tap 1 clears them with one stage fewer. The tightest margins are the race at ff with a rising Q,
+153.7 ps, and the close margin at ss with a falling Q, 119.1 ps. Mismatch is not applied to the budget, so those
+margins are not yet held over mismatch samples (design review B2).
 
 Between taps 1 and 7 a tapped stage takes 340 ps on average at tt and 505 ps at ss, with its link and errff_1.
-Tap 8 has no link and no next stage, so its stage is shorter (194 to 281 ps at tt). At T the row reads tap 8, or
-taps 7 and 8, as late at tt, and taps 3 or 4 to 8 at ss.
+Tap 8 has no link and no next stage, so its stage is shorter (186 to 278 ps at tt). At T the row reads taps 7 and
+8 as late at tt, and taps 3 to 8 at ss.
 
 Hand check
 ----------
@@ -290,16 +301,16 @@ next input's capacitance, plus errff_1's D and the lumped wires on the tapped st
      - transient
      - Liberty sum
    * - rising
-     - 1939.4
-     - 1851.6
+     - 1977.1
+     - 1886.2
    * - falling
-     - 2077.8
-     - 1987.2
+     - 2109.2
+     - 2020.2
 
-The sum runs 4.5 % early, and more along the line (6 to 7 % at tap 8), because the Liberty puts a dlyinv_2 with a
-rising output about 11 % faster than a chain of them runs (design review B1). The test holds each arrival within
-10 % and the gap between the two launches (138 ps in the transient, 136 ps in the sum) within 30 % and of the same
-sign. A factor of 2 fails the first, and swapped launches fail the second.
+The sum runs 4.2 to 4.6 % early, and more along the line (6 to 7 % at tap 8), because the Liberty puts a dlyinv_2
+with a rising output about 11 % faster than a chain of them runs (design review B1). The test holds each arrival
+within 10 % and the gap between the two launches (132 ps in the transient, 134 ps in the sum) within 30 % and of the
+same sign. A factor of 2 fails the first, and swapped launches fail the second.
 
 Placement
 ---------
@@ -438,15 +449,100 @@ truncated and a cut GDS; a shape with no net; and a path or polygon in place of 
 as squares, so two corners 0.10 um apart each way (0.141 um on the diagonal) read as a fault that the kit's deck
 passes. That case is written as a test of the check's own rule.
 
-Views and sign-off
-------------------
+Views
+-----
 
-``orcanary monitor build`` also writes build/monitor/monitor_8x4.spice from the row description, never from the
-layout: the leaf cells' schematics and a subcircuit with the plan's ports, CLK, ERR[31] down to ERR[0] (tap t of
-row r on bit 8r + t - 1, with taps counted from 1) and VPWR and VGND. The routed block's xor2_1 parity cells are
-not in the macro.
+``make monitor`` writes every view of the macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - written by
+   * - build/monitor/monitor_8x4.gds
+     - orcanary/monitor/macro.py, from the placement
+   * - build/monitor/mag/monitor_8x4.mag
+     - Magic (cells/macro2mag.tcl), which reads that GDS over the library's own leaf cells in build/mag, so the
+       Magic cell instantiates them and carries only the wires; Magic also writes build/monitor/monitor_8x4_magic.gds
+       from it
+   * - build/monitor/monitor_8x4.spice
+     - orcanary/monitor/schematic.py, from the row description and the leaf cells' schematics, never from the
+       layout: a subcircuit with the ports CLK, ERR[31] down to ERR[0] (tap t of row r on bit 8r + t - 1, taps
+       counted from 1), VPWR and VGND; the routed block's xor2_1 parity cells are not in the macro
+   * - lef/monitor/monitor_8x4.lef
+     - orcanary/monitor/views.py: CLASS BLOCK, CLK and ERR pins on met2 at the macro's edges, VPWR and VGND on the
+       met4 straps, and an obstruction over the rest of li1 and met1 to met4; committed, and held to the rebuilt copy
+   * - build/extracted/monitor_8x4.spice
+     - ``signoff extract``, for the second simulation
+
+signoff judges the Magic cell, as the GDS that Magic writes from it. The z3 check reads the GDS that the macro
+writer drew, whose rectangles carry their nets.
+
+Reading bench
+-------------
+
+``orcanary monitor reading --bench`` (orcanary/monitor/reading.py) is signoff's monitor_reading bench. It reads
+signoff's extracted netlist of the macro and splits it into rows by connectivity through the devices, since the
+rows share only CLK and the supplies. A capacitor between two rows (4.5 to 8.9 fF per row) is tied to ground at its
+full value in each. A device that joins two rows' ERR bits, or a row that is missing, fails the split. Each row runs
+in its own ngspice session, on one thread, at each of three periods from doc/datasheets/monitor_budget.csv: the
+budget's (4020 ps), the quiet one (6700 ps) and the shortest (4010 ps). The sessions of a corner run side by side
+on a third of the cores, since signoff runs the corners together.
+
+Each session has a settling launch and then one launch of each edge. In the same transient as the flags, every
+tap's arrival is its n-th crossing of half VDD after the n-th launching edge, and ERR is read at the stated read
+time after the next capture edge. A tap is late when it arrives after its open edge at the ruler's slew, for its
+direction at that launch, and flagged when ERR is above VDD/2. The bench prints, over rows, periods and launched
+edges, reading_error (flagged less late, the largest magnitude, the negative of two equal ones), flagged_least and
+flagged_most at the budget's period, flagged_long_period, and the least distance of a tap from its open edge.
 
 ``signoff run signoff/monitor.toml`` in the working tree of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reading error
+     - flagged at 4020 ps, least and most
+     - flagged at 6700 ps
+     - nearest open edge, any period
+   * - tt
+     - 0
+     - 2, 2
+     - 0
+     - 100.7 ps
+   * - ss
+     - 0
+     - 6, 6
+     - 0
+     - 38.4 ps
+   * - ff
+     - 0
+     - 0, 0
+     - 0
+     - 860.6 ps
+
+Before the budget lumped the untapped wires and asked for 60 ps from the open edges, T was 4120 ps and the bench
+read one tap short at tt and ss: tap 7's falling D in three rows arrived 16 to 24 ps after its stated open edge at
+tt, and the main flop still took it (design review P6).
+
+tests/test_monitor_reading.py holds the split to a netlist of two one-tap rows written for it (tests/cases/
+monitor_reading/two_rows.spice), with a joining device and a missing row that fail; the counts to taps 1 ps either
+side of the open edge and ERR at and just above VDD/2; the reading error's pick to (-1, +2), (+2, -1), (-2, +2) and
+(+2, -2); and damaged ngspice output to failures.
+
+Second simulation
+-----------------
+
+tests/test_monitor_second.py runs row 0 of the extracted macro at tt at the budget's period and holds every tap's
+arrival to the budget's row transient within 5 %. A factor of 2, swapped launches, and tapped stages a sixth faster,
+as Y4's probe puts a stage without its link, each fail it. In the bench's run above, row 0 lay 0.2 to 2.5 % behind
+the budget, and rows 1 to 3, which the ERR wires of the other rows cross, 0.6 to 3.8 % (up to 48 ps).
+
+Sign-off
+--------
+
+``signoff run signoff/monitor.toml`` in the working tree of this change ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -458,24 +554,28 @@ not in the macro.
    * - lvs
      - 2024 devices and 35 ports match
    * - pex
-     - 1446 fF of wiring
+     - 1449 fF of wiring
+   * - lef
+     - 35 pins, 194.4 by 26.64 um, no metal outside a pin or an obstruction
+   * - monitor_reading rows
+     - every row at tt, ss and ff, as above
    * - monitor_tap_length_spread
      - 0 um (at most 0.48), at tt, ss and ff
    * - length_match_dropped
      - caught: the copy's placer packs the ruler, the width falls to 389 sites, the tap nets spread by 40 um, and
        the check prints a length fault
-   * - monitor_reading rows
-     - open in signoff/pending, for the reading bench
    * - area
      - 5286.3 um2, with no bound
+
+Beside the routed block (doc/block.rst), which holds one row of the same cells, the global placer's tap nets run
+2.22 to 15.60 um, a spread of 13.4 um, where the CP-SAT placer draws every tap net 27.18 um long.
 
 What is not done
 ----------------
 
 - Mismatch is not applied to the budget. The architecture asks for the conditions over every mismatch sample.
-- The budget lumps 8.23 fF on each tapped stage from the per-um figures, and signoff's extraction of the placed
-  macro gives 11.8 to 12.4 fF on those nets including the cells' own pin wiring. The two have not been set against
-  each other. The reading bench's second simulation is to do that.
 - The window is stated at T only. At the shortest and quiet periods its edges are taken to be those at T.
-- The macro has no LEF yet, so signoff's lef check has nothing to judge.
+- The budget's 60 ps from the open edges covers the gap between the lumped row and the extracted macro that was
+  measured here, at T = 4020 ps. It is not derived, and a change of cells or layout can outgrow it; the reading
+  bench is what holds it.
 - The routed block is clocked at T. OpenSTA on the Liberty sees fewer late taps than the transient, because of B1.

@@ -159,7 +159,7 @@ def run_budget(args):
 def run_monitor_build(args):
     from dataclasses import replace
 
-    from orcanary.monitor import macro, place, row, schematic
+    from orcanary.monitor import macro, place, row, schematic, views
 
     description = replace(row.load(args.row), taps=args.taps)
     description.check(args.root)
@@ -167,8 +167,9 @@ def run_monitor_build(args):
     placement = place.place(description, widths, report=lambda line: print(f"cp-sat {line}", flush=True),
                             limit=args.limit or place.DETERMINISTIC_TIME)
     print(f"row pair: {placement.width} sites, {placement.width * place.SITE / 1000:g} um")
-    taps, links = placement.wires()
-    for kind, wires in (("tap nets", taps), ("links", links)):
+    taps, links, untapped, launched = placement.wires()
+    for kind, wires in (("tap nets", taps), ("links", links), ("untapped links", untapped),
+                        ("launch net", {1: launched})):
         for layer in ("met2", "met3"):
             lengths = [each[layer] / 1000 for each in wires.values()]
             if lengths:
@@ -177,7 +178,8 @@ def run_monitor_build(args):
     target = Path(args.out or f"build/monitor/{name}.gds")
     macro.build(description, placement, args.rows, args.gds, target)
     netlist = schematic.write(description, args.rows, args.root, target.with_suffix(".spice"), args.row)
-    print(f"{name}: {target}, {netlist}")
+    abstract = views.write_lef(target, name, target.with_suffix(".lef"))
+    print(f"{name}: {target}, {netlist}, {abstract}")
     if args.check:
         args.gds, args.top, args.rlimit = target, name, monitor_check.RLIMIT
         run_monitor_check(args)
@@ -208,6 +210,40 @@ def run_monitor_check(args):
                         "raise --rlimit")
     if problems:
         raise RuntimeError(f"{args.gds}: {'; '.join(problems)}")
+
+
+def run_monitor_reading(args):
+    from orcanary import library
+    from orcanary.characterise import window
+    from orcanary.monitor import budget, reading, row
+
+    if args.bench:
+        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise KeyError(f"{', '.join(missing)} not set; signoff runs this bench (signoff sim signoff/monitor.toml "
+                           "monitor_reading)")
+        netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
+        corner, vdd, folder = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
+    else:
+        chosen = library.corner(args.root, args.corner, budget.LIMITS)
+        netlist, corner, vdd = args.netlist, args.corner, chosen["vdd"]
+        folder = Path(args.work, corner)
+        header = window.header_file(chosen, folder)
+    description = row.load(args.row)
+    rows = reading.split(Path(netlist).read_text(), description.taps, args.top)
+    stated = window.read(args.datasheet, corner, window.RULER)
+    chosen_periods = reading.periods(args.budget)
+    results = reading.simulate(rows, corner, header, vdd, chosen_periods, stated["rise"]["read_ps"], folder, args.jobs)
+    found, table = reading.figures(results, description.offset, stated, chosen_periods, vdd)
+    for each in rows:
+        print(f"row {each.index}: {len(each.devices)} devices, {len(each.capacitors)} capacitors, "
+              f"{each.grounded_ff:.2f} fF of coupling to other rows tied to ground")
+    for index, name, edge, late, flagged, distance in table:
+        print(f"row {index}, {name} period {chosen_periods[name]} ps, {edge} launched: {late} late, {flagged} flagged, "
+              f"nearest open edge {distance:.1f} ps")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 def kit_root(args):
@@ -381,6 +417,20 @@ def main(argv=None):
     wiring.add_argument("--netlist", help="an extracted netlist of the same layout, for each tap net's load "
                         "(default: $SIGNOFF_NETLIST when signoff runs the check)")
     wiring.set_defaults(run=run_monitor_check)
+
+    bench = monitors.add_parser("reading", help="the macro's reading at the budget's, a long and the shortest period")
+    bench.add_argument("--root", default=".")
+    bench.add_argument("--row", default="flow/design/row.toml")
+    bench.add_argument("--top", default="monitor_8x4")
+    bench.add_argument("--netlist", default="build/extracted/monitor_8x4.spice", help="an extracted macro")
+    bench.add_argument("--corner", default="tt")
+    bench.add_argument("--budget", default="doc/datasheets/monitor_budget.csv", help="the bench's periods")
+    bench.add_argument("--datasheet", default="doc/datasheets/errff_1.csv", help="errff_1's ruler rows")
+    bench.add_argument("--work", default="build/reading")
+    # signoff runs the corners side by side, so each takes a third of the cores
+    bench.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // 3))
+    bench.add_argument("--bench", action="store_true", help="run as signoff's monitor_reading bench")
+    bench.set_defaults(run=run_monitor_reading)
 
     study = commands.add_parser("study", help="the project's studies")
     studies = study.add_subparsers(dest="study", required=True)

@@ -155,8 +155,9 @@ def test_the_search_keeps_every_tap_off_its_open_edge():
             for edge in budget.EDGES:
                 margin = budget.margins(a_row(), corner, edge, arrivals[corner][edge]["taps"], found[corner], each)
                 assert budget.slack(margin) >= 0
-    assert budget.slack(budget.margins(a_row(), "tt", "rise", arrivals["tt"]["rise"]["taps"], found["tt"],
-                                       shortest - budget.GRID_PS)) < 0
+    assert min(budget.slack(budget.margins(a_row(), corner, edge, arrivals[corner][edge]["taps"], found[corner],
+                                           shortest - budget.GRID_PS))
+               for corner in arrivals for edge in budget.EDGES) < 0
 
 
 def test_the_rows_period_is_held_to_every_condition():
@@ -230,16 +231,19 @@ def test_a_missing_netlist_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     with pytest.raises(FileNotFoundError, match="no netlist of dff_1"):
-        budget.deck(a_row(), header, tmp_path, {"tap": 1e-15, "link": 4e-15}, VDD, "t")
+        wires = {"tap": 1e-15, "link": 4e-15, "untapped": 0.0, "launched": 0.0}
+        budget.deck(a_row(), header, tmp_path, wires, VDD, "t")
 
 
 def test_the_deck_holds_the_row(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
-    text = budget.deck(a_row(), header, ROOT / "tests/cases/budget", {"tap": 1e-15, "link": 4e-15}, VDD, "t")
+    wires = {"tap": 1e-15, "link": 4e-15, "untapped": 3e-16, "launched": 6e-16}
+    text = budget.deck(a_row(), header, ROOT / "tests/cases/budget", wires, VDD, "t")
     assert text.count(" dlyinv_2\n") == 16 and text.count(" errff_1\n") == 8
     assert "cwire_1 tap_1 0 5.000000e-15" in text and "cwire_8 tap_8 0 1.000000e-15" in text
     assert "xlaunch clk toggle 0 0 vpwr vpwr launched dff_1" in text
+    assert "cwire_delay_8 delay_8 0 3.000000e-16" in text and "cwire_launched launched 0 6.000000e-16" in text
 
 
 def test_a_missing_datasheet_fails(tmp_path, capsys):
@@ -310,7 +314,6 @@ def test_the_committed_budget_meets_every_margin():
             if each["corner"] in budget.COUNTED or name != "count_margin_ps":
                 assert float(each[name]) >= budget.MARGIN_PS, (each["corner"], each["edge"], name)
         assert float(each["open_distance_ps"]) >= budget.OPEN_DISTANCE_PS
-        assert float(each["race_margin_fewer_ps"]) < budget.MARGIN_PS or each["corner"] != "ff"
         if each["corner"] in budget.COUNTED:
             assert 1 <= int(each["late_taps"]) <= described.taps - 1
 
@@ -331,7 +334,7 @@ def test_the_ruler_rows_have_the_rows_own_tap_edges():
 def test_the_routed_block_is_clocked_at_the_rows_period():
     text = (ROOT / "flow/design/constraint.sdc").read_text()
     period = [line.split()[2] for line in text.splitlines() if line.startswith("set period ")]
-    assert [float(each) * 1000 for each in period] == [row.load(ROOT / "flow/design/row.toml").period_ps]
+    assert [round(float(each) * 1000) for each in period] == [row.load(ROOT / "flow/design/row.toml").period_ps]
 
 
 def test_a_corner_outside_the_monitors_limits_fails(tmp_path, capsys):

@@ -43,4 +43,5 @@ def test_a_missing_arc_fails(tmp_path):
     path.write_text(text)
     described = row.load(ROOT / "flow/design/row.toml")
     with pytest.raises(ValueError, match="0 arcs from A to Y"):
-        hand.arrivals(described, path, {"tap": 1e-15, "link": 4e-15}, "rise", budget.RAMP_PS)
+        hand.arrivals(described, path, {"tap": 1e-15, "link": 4e-15, "untapped": 0.0, "launched": 0.0}, "rise",
+                      budget.RAMP_PS)

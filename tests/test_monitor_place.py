@@ -37,7 +37,7 @@ def test_the_small_macro_keeps_its_rules(small):
         for _, master, site in cells:
             for x in range(site * place.SITE, (site + widths[master]) * place.SITE + 1, 10):
                 assert min(abs(x - centre) for centre in centres) <= t.TAP_DISTANCE * 1000
-    taps, links = found.wires()
+    taps, _, _, _ = found.wires()
     runs = [each["met3"] for each in taps.values()]
     assert max(runs) - min(runs) <= place.TRACK and min(runs) >= place.MIN_RUN
 
@@ -86,7 +86,7 @@ def written(small, tmp_path_factory):
 
 def test_a_tap_net_as_read_back_is_the_sum_of_its_placed_segments(small, written):
     _, _, found = small
-    taps, _ = found.wires()
+    taps, _, _, _ = found.wires()
     read = check.tap_lengths_nm(written, "monitor_2x2")
     for pair in range(2):
         for k, segments in taps.items():
@@ -130,8 +130,12 @@ def test_the_budget_plans_the_wires_that_the_macro_places():
     """The timing budget lumps the planned wires on its row, so they must be the placed ones within one track."""
     described = row.load(ROOT / "flow/design/row.toml")
     found = place.place(described, place.cell_widths(ROOT / "lef", described.cells()), report=lambda line: None)
-    taps, links = found.wires()
+    taps, links, untapped, launched = found.wires()
     for planned, wires, layer in ((described.tap_met2_um, taps, "met2"), (described.tap_met3_um, taps, "met3"),
-                                  (described.link_met2_um, links, "met2"), (described.link_met3_um, links, "met3")):
+                                  (described.link_met2_um, links, "met2"), (described.link_met3_um, links, "met3"),
+                                  (described.untapped_met2_um, untapped, "met2"),
+                                  (described.untapped_met3_um, untapped, "met3"),
+                                  (described.launched_met2_um, {1: launched}, "met2"),
+                                  (described.launched_met3_um, {1: launched}, "met3")):
         mean = sum(each[layer] for each in wires.values()) / len(wires) / 1000
         assert planned == pytest.approx(mean, abs=place.TRACK / 1000), layer

@@ -12,7 +12,7 @@ COUNTED = ("tt", "ss")  # corners where the row must flag at least one tap and l
 
 # CONDITIONS
 MARGIN_PS = 100
-OPEN_DISTANCE_PS = 20
+OPEN_DISTANCE_PS = 60
 CONDITIONS = {
     "race_margin_ps": "tap 1's next edge after the later close edge",
     "close_margin_ps": "every late tap before the earlier close edge",
@@ -85,10 +85,16 @@ def per_um(pdk_root):
 
 
 def loads(row, pdk_root):
-    """The lumped wire on a tapped stage's output: its tap net, and the link to the next stage, in farads."""
+    """The lumped wires in farads: a tapped stage's tap net and its link to the next stage, an untapped stage's
+    link, and the launch flop's output to the inverter and the first stage."""
     capacitance = per_um(pdk_root)
-    return {"tap": row.tap_met2_um * capacitance["met2"] + row.tap_met3_um * capacitance["met3"],
-            "link": row.link_met3_um * capacitance["met3"] + row.link_met2_um * capacitance["met2"]}
+
+    def wire(met2, met3):
+        return met2 * capacitance["met2"] + met3 * capacitance["met3"]
+
+    return {"tap": wire(row.tap_met2_um, row.tap_met3_um), "link": wire(row.link_met2_um, row.link_met3_um),
+            "untapped": wire(row.untapped_met2_um, row.untapped_met3_um),
+            "launched": wire(row.launched_met2_um, row.launched_met3_um)}
 
 
 # DECK
@@ -124,10 +130,13 @@ def deck(row, header, netlists, wires, vdd, title):
             raise ValueError(f"{master}: port {', '.join(unknown)} is not connected in the row")
         named = " ".join(re.sub(r"[\[\]]", "_", connected[port]).lower() for port in ports[master])
         lines.append(f"x{instance} {named} {master}")
-    _, taps = nodes(row)
+    untapped, taps = nodes(row)
     for k, tap in enumerate(taps, 1):
         wire = wires["tap"] + (wires["link"] if k < row.taps else 0)
         lines.append(f"cwire_{k} {tap} 0 {wire:.6e}")
+    for k, net in enumerate(untapped, 1):
+        lines.append(f"cwire_delay_{k} {net} 0 {wires['untapped']:.6e}")
+    lines.append(f"cwire_launched launched 0 {wires['launched']:.6e}")
 
     # MEASURES
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
@@ -152,22 +161,21 @@ def deck(row, header, netlists, wires, vdd, title):
 
 
 # READING NGSPICE
-def read(text, row, vdd):
-    """Arrivals after the launching edge and tap edges (20 to 80 %), in ps, per launched edge of Q."""
+def printed(text):
+    """What a row deck echoes: {("launch", n): (time, Q level)} and {(kind, n, node or tap): value}, after checking
+    that the session finished and that every line reads."""
     lines = [line.split() for line in text.splitlines()]
     if ["done"] not in lines:
         raise ValueError("ngspice output ends before the session finished")
-    untapped, taps = nodes(row)
-    launches = list(range(SETTLING + 1, SETTLING + 3))
     seen = {}
     for words in lines:
-        if not words or words[0] not in ("launch", "arrival", "edge"):
+        if not words or words[0] not in ("launch", "arrival", "edge", "flag"):
             continue
         if len(words) != 4:
             raise ValueError(f"unreadable ngspice line {' '.join(words)!r}")
         try:
             launch = int(words[1])
-            values = [float(word) for word in words[2:]] if words[0] == "launch" else [float(words[3])]
+            values = (float(words[2]), float(words[3])) if words[0] == "launch" else (float(words[3]),)
         except ValueError:
             raise ValueError(f"unreadable ngspice line {' '.join(words)!r}") from None
         if not all(math.isfinite(value) for value in values):
@@ -175,7 +183,15 @@ def read(text, row, vdd):
         key = (words[0], launch) if words[0] == "launch" else (words[0], launch, words[2])
         if key in seen:
             raise ValueError(f"ngspice printed {' '.join(map(str, key))} twice")
-        seen[key] = values
+        seen[key] = values if words[0] == "launch" else values[0]
+    return seen
+
+
+def read(text, row, vdd):
+    """Arrivals after the launching edge and tap edges (20 to 80 %), in ps, per launched edge of Q."""
+    seen = printed(text)
+    untapped, taps = nodes(row)
+    launches = list(range(SETTLING + 1, SETTLING + 3))
     found = {}
     for launch in launches:
         if ("launch", launch) not in seen:
@@ -188,11 +204,11 @@ def read(text, row, vdd):
         for node in untapped + taps:
             if ("arrival", launch, node) not in seen:
                 raise ValueError(f"ngspice printed no arrival of launch {launch} at {node}; a measure failed")
-            arrivals.append(seen[("arrival", launch, node)][0])
+            arrivals.append(seen[("arrival", launch, node)])
         for node in taps:
             if ("edge", launch, node) not in seen:
                 raise ValueError(f"ngspice printed no edge of launch {launch} at {node}; a measure failed")
-            edges.append(seen[("edge", launch, node)][0])
+            edges.append(seen[("edge", launch, node)])
         if arrivals[0] <= 0 or any(later <= earlier for earlier, later in zip(arrivals, arrivals[1:])):
             raise ValueError(f"launch {launch}: the line's crossings are out of order ({arrivals[0]:.1f} ps first)")
         found[edge] = {"untapped": arrivals[:len(untapped)], "taps": arrivals[len(untapped):], "edges": edges}
@@ -205,10 +221,13 @@ def run(row, corner, header, netlists, wires, folder):
 
 
 # CONDITIONS
-def direction(row, edge, k, offset=None):
-    """D's direction at tap k for a launched edge of Q: each stage inverts."""
-    stages = (row.offset if offset is None else offset) + k
-    return edge if stages % 2 == 0 else ("fall" if edge == "rise" else "rise")
+def direction_of(offset, edge, k):
+    """D's direction at tap k for a launched edge of Q, after `offset` untapped stages: each stage inverts."""
+    return edge if (offset + k) % 2 == 0 else ("fall" if edge == "rise" else "rise")
+
+
+def direction(row, edge, k):
+    return direction_of(row.offset, edge, k)
 
 
 def slice_end(stated, period):

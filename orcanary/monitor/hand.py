@@ -25,12 +25,13 @@ def capacitance(library, cell, pin):
 
 def arrivals(row, liberty_path, wires, edge, clock_ramp_ps):
     """Every node's arrival after the launching edge, in ps, summed stage by stage from the Liberty tables at the
-    loads and slews of the row: the launch flop's clock to Q, then each dlyinv_2 with its input's slew."""
+    loads and slews of the row, its lumped wires included: the launch flop's clock to Q, then each dlyinv_2 with its
+    input's slew."""
     library = liberty_reader.read(liberty_path)
     stage_in = capacitance(library, row.stage, "A")
     tapped_load = wires["tap"] * 1e12 + capacitance(library, row.errff, "D")
-    loads = [capacitance(library, row.feedback, "A") + stage_in]  # on Q, in pF
-    loads += [stage_in] * row.offset
+    loads = [capacitance(library, row.feedback, "A") + stage_in + wires["launched"] * 1e12]  # on Q, in pF
+    loads += [stage_in + wires["untapped"] * 1e12] * row.offset
     loads += [tapped_load + wires["link"] * 1e12 + stage_in] * (row.taps - 1) + [tapped_load]
 
     launch = arc(library, row.launch, "Q", "CLK")

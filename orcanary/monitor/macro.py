@@ -53,7 +53,7 @@ class Macro:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(self.name)
         self.masters, self.source = {}, {}
-        for master in sorted(set(row.cells())):
+        for master in sorted({row.launch, row.feedback, row.stage, row.errff, row.tap, row.fill}):
             self.masters[master] = self.load(Path(gds_folder, f"{master}.gds"), master)
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.properties = {}

@@ -69,7 +69,8 @@ class Placement:
     stages: list = field(default_factory=list)  # (stage, status, objective, bound)
 
     def wires(self):
-        """Placed lengths in nm: each tap net's met2 and met3, and each link's, from stage k's Y to k + 1's A."""
+        """Placed lengths in nm, each as met2 and met3: the tap nets; the links between tapped stages, from stage k's
+        Y to k + 1's A; the untapped stages' links, the last into stage 1; and the launch flop's output net."""
         def x(instance, offset):
             return self.site(instance) * SITE + offset
 
@@ -78,11 +79,17 @@ class Placement:
             run = abs(x(f"errff_{k}", ERRFF_D[self.d_access[k]][0]) - x(f"stage_{k}", STAGE_Y_TAP[0]))
             rise = (track - STAGE_Y_TAP[1]) + (PAIR - ERRFF_D[self.d_access[k]][1] - track)
             taps[k] = {"met2": rise, "met3": run}
-        links = {}
-        for k in range(1, len(self.tap_track)):
-            run = x(f"stage_{k + 1}", STAGE_A[0]) - x(f"stage_{k}", STAGE_Y_LINK[0])
-            links[k] = {"met2": (LINK_TRACK - STAGE_Y_LINK[1]) + (LINK_TRACK - STAGE_A[1]), "met3": run}
-        return taps, links
+        def link(here, there):
+            return {"met2": (LINK_TRACK - STAGE_Y_LINK[1]) + (LINK_TRACK - STAGE_A[1]),
+                    "met3": x(there, STAGE_A[0]) - x(here, STAGE_Y_LINK[0])}
+
+        links = {k: link(f"stage_{k}", f"stage_{k + 1}") for k in range(1, len(self.tap_track))}
+        chain = [name for name, _, _ in sorted(self.line, key=lambda item: item[2]) if name.startswith("offset_")]
+        untapped = {k: link(here, there) for k, (here, there) in enumerate(zip(chain, chain[1:] + ["stage_1"]), 1)}
+        columns = [x("launch", DFF_Q[0]), x("feedback", INV_A[0]), x(chain[0] if chain else "stage_1", STAGE_A[0])]
+        launched = {"met2": (DFF_Q[1] - LINK_TRACK) + (INV_A[1] - LINK_TRACK) + (LINK_TRACK - STAGE_A[1]),
+                    "met3": max(columns) - min(columns)}
+        return taps, links, untapped, launched
 
     def site(self, instance):
         for name, _, site in self.line + self.flop:

@@ -19,6 +19,10 @@ class Row:
     tap_met3_um: float = 0.0
     link_met3_um: float = 0.0
     link_met2_um: float = 0.0
+    untapped_met3_um: float = 0.0
+    untapped_met2_um: float = 0.0
+    launched_met3_um: float = 0.0
+    launched_met2_um: float = 0.0
     launch: str = "dff_1"
     feedback: str = "inv_1"
     stage: str = "dlyinv_2"
@@ -42,7 +46,8 @@ class Row:
             raise ValueError(f"the untapped offset is a count of stages, not {self.offset!r}")
         if not isinstance(self.period_ps, int) or self.period_ps <= 0:
             raise ValueError(f"the row's period is a whole number of ps, not {self.period_ps!r}")
-        for name in ("tap_met2_um", "tap_met3_um", "link_met3_um", "link_met2_um"):
+        for name in ("tap_met2_um", "tap_met3_um", "link_met3_um", "link_met2_um", "untapped_met3_um",
+                     "untapped_met2_um", "launched_met3_um", "launched_met2_um"):
             length = getattr(self, name)
             if not isinstance(length, (int, float)) or length < 0:
                 raise ValueError(f"{name} is a length in um, not {length!r}")

@@ -18,12 +18,14 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 | command | what it does |
 |---|---|
 | `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog), errff_1's window datasheet and the monitor's timing budget (build/datasheets) |
-| `make check` | runs `make`, `make block` and `make compare`, the tests (pytest) and `signoff run signoff/orcanary.toml`, and fails when either fails |
+| `make check` | runs `make`, `make block`, `make compare` and `make monitor`, the tests (pytest), `signoff run signoff/orcanary.toml` and `signoff run signoff/monitor.toml`, and fails when any fails |
 
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
 `make budget` runs `orcanary monitor budget`, which sets the monitor row's untapped offset and clock period from a
-row transient at tt, ss and ff (doc/monitor.rst).
+row transient at tt, ss and ff. `make monitor` places the 8x4 monitor macro with CP-SAT (`orcanary monitor build
+--taps 8 --rows 4`), writes its GDS, Magic cell, schematic and LEF (lef/monitor/), and checks its wires with z3
+(`orcanary monitor check`); signoff reads it with `orcanary monitor reading` (doc/monitor.rst).
 `orcanary study mismatch` runs the mismatch study of doc/mismatch.rst at one corner, which signoff also runs as its
 `mismatch` bench. `make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
 build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
@@ -36,11 +38,13 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make check` and pr
 The project needs these on the machine: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and OpenSTA,
 OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT/sky130A`, and the sign-off command
 `signoff`. Python 3.11 or newer with venv and ssl is
-needed for the package, which takes numpy and klayout from PyPI and pytest for its tests.
+needed for the package, which takes numpy, klayout, ortools (the macro's placer) and z3-solver (its wiring check)
+from PyPI, and pytest for its tests.
 
 ## Sign-off
 
-`signoff run signoff/orcanary.toml` judges what `make` and `make block` have built: DRC, abutment, LVS, extraction,
+`signoff run signoff/orcanary.toml` judges what `make` and `make block` have built, and `signoff run
+signoff/monitor.toml` the monitor macro that `make monitor` has built: DRC, abutment, LVS, extraction,
 LEF, Liberty, logic and arcs against ngspice, the routed block, the committed views, goals and the project's own
 benches. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list,
