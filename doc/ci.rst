@@ -69,8 +69,8 @@ cores, and counts against the characterisation budget.
      - 31 s
      - 0.68
      - 36 s
-   * - monitor build, z3 check, Magic cell, extraction, ``make monitor`` (measured in the working tree of the
-       reading bench's change, 2 cores at the macro's change, before the Magic cell and the extraction)
+   * - monitor build, z3 check, Magic cell, extraction, ``make monitor`` (measured at 28f4549 on all cores, and on
+       2 cores at c51cc58, before the Magic cell and the extraction)
      - 6
      - 0.54
      - 30 s
@@ -88,13 +88,13 @@ cores, and counts against the characterisation budget.
      - 159 s
      - not measured
      -
-   * - signoff run, monitor: drc, lvs, pex, lef, the reading and wiring benches and the fault (measured in the
-       working tree of the reading bench's change)
+   * - signoff run, monitor: drc, lvs, pex, lef, the reading and wiring benches and the fault (measured at
+       28f4549)
      - 20
      - 14.33
      - 201 s
-     - not measured apart
-     -
+     - 11.55
+     - 459 s
    * - pytest
      - 3
      - 0.59
@@ -107,6 +107,11 @@ minutes) on 2 cores in a clean clone of commit 05f9718, and 678 s (52.31 CPU min
 clean clone of the same commit. Both ended SIGNOFF PASS, with 424 tests passed and the listed miss of design review
 K5. The all-core run shared the machine with ngspice runs of the budget's working tree, which is likely why it used
 more CPU time than the 2-core run, and its wall time is not a fair figure.
+
+With the macro's views and its reading bench, the whole of ``bash .ci/run`` took 2118 s of wall time (63.45 CPU
+minutes) on 2 cores in a clean clone of commit 28f4549, with nothing else running, and ended with both
+configurations at SIGNOFF PASS and 540 tests passed. The monitor's sign-off took 373 s for its spec check and 37 s
+for its fault there.
 
 With the macro placed and signed off without its reading bench, the whole of ``bash .ci/run`` took 2185 s of wall
 time (68.21 CPU minutes) on 2 cores in a clean clone of commit c51cc58, and ended with signoff/orcanary.toml at

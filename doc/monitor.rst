@@ -42,8 +42,8 @@ timing budget and the macro all read it:
 Wires
 -----
 
-The budget lumps each tapped stage's wires as one capacitance. The figure per um is that of a minimum-width wire
-over the layer below, from the extraction section of the kit's Magic technology file,
+The budget lumps the wires on each stage's output as one capacitance. The figure per um is that of a minimum-width
+wire over the layer below, from the extraction section of the kit's Magic technology file,
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in its nominal variant (extract style ngspice()):
 
 .. list-table::
@@ -353,7 +353,7 @@ is written. The CLI prints each better solution as it comes.
 The specification allows one track of difference between tap nets. The placer draws them equal: at a spread of one
 track the ruler was one link a site shorter and the length check sat exactly on its limit.
 
-``make monitor`` in the working tree of this change gave:
+``make monitor`` in the working tree of commit c51cc58 gave, and commit 28f4549 places the same macro:
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +444,9 @@ sums the capacitors on each tap net. On the macro above:
 
 tests/test_monitor_check.py holds the check to GDS cases that it writes from tests/cases/monitor_check.toml: a
 spread of 0.47 um (clean) and 0.49 um (fault), in both orders; a short; met2 at 0.135 and 0.139 um (faults), 0.140
-and 0.145 um (clean), met3 at 0.295 (fault) and 0.305 um (clean), and met1 and met4 just under their rules; an rlimit of 1 (unknown, fails); a missing, a
-truncated and a cut GDS; a shape with no net; and a path or polygon in place of a rectangle. Rectangles are grown
-as squares, so two corners 0.10 um apart each way (0.141 um on the diagonal) read as a fault that the kit's deck
+and 0.145 um (clean), met3 at 0.295 (fault) and 0.305 um (clean), and met1 and met4 just under their rules; an
+rlimit of 1 (unknown, fails); a missing, a truncated and a cut GDS; a shape with no net; and a path or polygon in
+place of a rectangle. Rectangles are grown as squares, so two corners 0.10 um apart each way (0.141 um on the diagonal) read as a fault that the kit's deck
 passes. That case is written as a test of the check's own rule.
 
 Views
@@ -496,7 +496,8 @@ direction at that launch, and flagged when ERR is above VDD/2. The bench prints,
 edges, reading_error (flagged less late, the largest magnitude, the negative of two equal ones), flagged_least and
 flagged_most at the budget's period, flagged_long_period, and the least distance of a tap from its open edge.
 
-``signoff run signoff/monitor.toml`` in the working tree of this change:
+``signoff run signoff/monitor.toml`` in the clean-clone CI run of commit 28f4549 on 2 cores, which gave the same
+figures as the working tree:
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +543,7 @@ the budget, and rows 1 to 3, which the ERR wires of the other rows cross, 0.6 to
 Sign-off
 --------
 
-``signoff run signoff/monitor.toml`` in the working tree of this change ended SIGNOFF PASS:
+``signoff run signoff/monitor.toml`` ended SIGNOFF PASS in the same CI run:
 
 .. list-table::
    :header-rows: 1
