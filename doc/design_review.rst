@@ -13,8 +13,9 @@ runs. Rows E5, K6 and M1 came from a review of errff_1's window code, the leakag
 ran mutations of window.py, leakage at several gmin values, and a second window deck on both of the kit's model
 sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``arcs`` check, row C1 from
 setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study. Rows Y1 to Y5 came
-from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, and rows B1 and B2 from the
-monitor's timing budget, and rows P1 to P6 from placing, checking and reading the monitor macro.
+from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, rows B1 and B2 from the
+monitor's timing budget, and rows P1 to P6 from placing, checking and reading the monitor macro. Row K7 came from
+a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -511,3 +512,10 @@ monitor's timing budget, and rows P1 to P6 from placing, checking and reading th
        4020 ps and the bench reads no error at tt, ss and ff, with the nearest tap 100.7 ps from its open edge at
        tt and 38.4 ps at ss. The 60 ps is a measured allowance, not a derived one.
      - monitor_reading_error at tt, ss and ff in ``signoff run signoff/monitor.toml``
+   * - K7
+     - The clean-clone CI run of commit 791c4a3 on all cores: errff_1's tables and constraint sessions at tt ran at
+       once and both wrote build/char/tt/errff_1/header.spice. The constraint session's ngspice read it while the
+       other rewrote it, found no model for the kit's devices, and characterisation failed.
+     - high
+     - Each part of a flop writes its header in a folder of its own.
+     - tests/test_sequential.py (the two parts include different headers; it fails with the shared one)

@@ -278,3 +278,19 @@ def test_hold_of_errff_is_its_shadow_latch_closing():
     run = sequential.constraint_run(flop, 1.8, "hold", "rise", 0.1, 0.1)
     # the outputs are read after the shadow latch has closed, at about 2 ns at tt and 3 ns at ss
     assert run.sample - run.capture >= 4.0
+
+
+def test_the_two_parts_of_a_flop_read_headers_of_their_own(tmp_path, monkeypatch):
+    from orcanary import characterise
+
+    decks = {}
+    def run(deck, folder, name="deck", init=None):
+        return decks.setdefault(name, deck)
+
+    monkeypatch.setattr(characterise.bench, "run", run)
+    netlist = ROOT / "tests/cases/budget/dff_1.spice"
+    for part in sequential.PARTS:
+        characterise.sequential_part(ROOT, "dff_1", "tt", netlist, tmp_path, part)
+    includes = {part: [line for line in deck.splitlines() if "header.spice" in line] for part, deck in decks.items()}
+    assert set(includes) == set(sequential.PARTS)
+    assert len({line for lines in includes.values() for line in lines}) == len(sequential.PARTS)

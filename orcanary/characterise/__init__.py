@@ -107,7 +107,9 @@ def characterise(root, cell, corner_name, netlist, folder):
 
 def sequential_part(root, cell, corner_name, netlist, folder, part):
     corner = library.corner(root, corner_name)
-    header = window.header_file(corner, folder)
+    # The two parts of a flop run at once, so each writes its own header: one rewritten under the other's ngspice
+    # was read empty.
+    header = window.header_file(corner, Path(folder, part))
     session = sequential.Session(sequential.FLOPS[cell], corner, netlist, header)
     deck = sequential.tables_deck(session) if part == "tables" else sequential.constraints_deck(session)
     return bench.run(deck, folder, part)
