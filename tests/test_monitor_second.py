@@ -21,7 +21,7 @@ def arrivals(tmp_path_factory):
     rows = reading.split(NETLIST.read_text(), described.taps, "monitor_8x4")
     stated = window.read(ROOT / "doc/datasheets/errff_1.csv", "tt", window.RULER)
     text = reading.deck(rows[0], window.header_file(corner, folder), corner["vdd"], described.period_ps,
-                        stated["rise"]["read_ps"], described.taps, "row 0 of the extracted macro at tt")
+                        stated["rise"]["read_ps"], "row 0 of the extracted macro at tt")
     extracted = reading.read(bench.run(text, folder, "row", bench.kit_init(folder)), rows[0], corner["vdd"])
     lines = (ROOT / "doc/datasheets/monitor_budget.csv").read_text().splitlines()[1:]
     planned = {each["edge"]: [float(each[f"tap_{k}_ps"]) for k in range(1, described.taps + 1)]

@@ -98,6 +98,20 @@ def loads(row, pdk_root):
 
 
 # DECK
+def clock(vdd, period):
+    """The launch and capture clock of a row deck, its first rising edge at FIRST_PS."""
+    return (f"vclk clk 0 pulse(0 {vdd} {FIRST_PS - RAMP_PS / 2}p {RAMP_PS}p {RAMP_PS}p {period / 2 - RAMP_PS}p "
+            f"{period}p)")
+
+
+def launch_measures(launch, vdd, launched):
+    """Control lines that echo the n-th launching edge and Q's level after it, as printed() reads them."""
+    return [f"meas tran launch_{launch} when v(clk)={vdd / 2} rise={launch}",
+            f"let settled = launch_{launch} + {SETTLED_PS * 1e-12:.6e}",
+            f"meas tran q_{launch} find v({launched}) at=$&settled",
+            f'echo "launch {launch} $&launch_{launch} $&q_{launch}"']
+
+
 def nodes(row):
     """Untapped and tapped nodes of the line, in the order an edge passes them."""
     return ([f"delay_{k}" for k in range(1, row.offset + 1)], [f"tap_{k}" for k in range(1, row.taps + 1)])
@@ -117,9 +131,7 @@ def deck(row, header, netlists, wires, vdd, title):
     period = row.period_ps
     lines = [f"* {title}", f'.include "{header.resolve()}"']
     lines += [f'.include "{Path(netlists, cell + ".spice").resolve()}"' for cell in cells]
-    lines += [f"vpwr vpwr 0 {vdd}",
-              f"vclk clk 0 pulse(0 {vdd} {FIRST_PS - RAMP_PS / 2}p {RAMP_PS}p {RAMP_PS}p "
-              f"{period / 2 - RAMP_PS}p {period}p)"]
+    lines += [f"vpwr vpwr 0 {vdd}", clock(vdd, period)]
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     for instance, master, pins in row.instances():
         if master not in ports:
@@ -143,10 +155,7 @@ def deck(row, header, netlists, wires, vdd, title):
     untapped, _ = nodes(row)
     control = [".control", "set num_threads=1", f"tran 1p {stop_ps(row)}p 0 {MAX_STEP_PS}p"]
     for launch in range(SETTLING + 1, SETTLING + 3):
-        control += [f"meas tran launch_{launch} when v(clk)={half} rise={launch}",
-                    f"let settled = launch_{launch} + {SETTLED_PS * 1e-12:.6e}",
-                    f"meas tran q_{launch} find v(launched) at=$&settled",
-                    f'echo "launch {launch} $&launch_{launch} $&q_{launch}"']
+        control += launch_measures(launch, vdd, "launched")
         for node in untapped + taps:
             control += [f"meas tran at_{node} when v({node})={half} cross={launch}",
                         f"let arrival = (at_{node} - launch_{launch}) * 1e12",

@@ -10,8 +10,6 @@ SHARED = ("CLK", "VPWR", "VGND")  # the only nets that rows share
 ERR = re.compile(r"ERR\[(\d+)\]")
 
 # TRANSIENT
-FIRST_PS = budget.FIRST_PS
-RAMP_PS = budget.RAMP_PS
 SETTLING = 1  # launches before the two that are read
 MAX_STEP_PS = 10
 AFTER_READ_PS = 100
@@ -25,8 +23,9 @@ class SplitError(ValueError):
 class Row:
     """One row of a flat extracted macro: its devices, its capacitors, and the ERR bits it drives."""
 
-    def __init__(self, index, bits):
+    def __init__(self, index, bits, root):
         self.index = index
+        self.root = root  # the net that stands for the row in the split's union
         self.bits = sorted(bits)
         self.devices = []
         self.capacitors = []
@@ -67,10 +66,8 @@ def split(text, taps, top):
             if len(words) < 6:
                 raise SplitError(f"unreadable device {line!r}")
             terminals = [node for node in words[1:5] if node not in SHARED]
-            for node in terminals[1:]:
+            for node in terminals:
                 parent[find(node)] = find(terminals[0])
-            for node in terminals[:1]:
-                find(node)
             devices.append((words, terminals))
         elif kind == "C":
             if len(words) < 4:
@@ -102,8 +99,7 @@ def split(text, taps, top):
         index = indexes.pop()
         if index in rows:
             raise SplitError(f"row {index} falls into two parts")
-        rows[index] = Row(index, bits)
-        rows[index].root = root
+        rows[index] = Row(index, bits, root)
     if sorted(rows) != list(range(len(rows))) or any(len(row.bits) != taps for row in rows.values()):
         raise SplitError(f"rows {sorted(rows)} with {[len(row.bits) for row in rows.values()]} ERR bits, where "
                          f"each row from 0 has {taps}")
@@ -136,28 +132,23 @@ def node(name):
     return re.sub(r"[\[\]]", "_", name).lower()
 
 
-def deck(row, header, vdd, period, read_ps, taps, title):
+def deck(row, header, vdd, period, read_ps, title):
     """One row at one period: its devices and capacitors, the clock, and every tap's arrival and ERR level."""
     header = Path(header)
     if not header.is_file():
         raise FileNotFoundError(f"no model header at {header}")
-    lines = [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}",
-             f"vclk clk 0 pulse(0 {vdd} {FIRST_PS - RAMP_PS / 2}p {RAMP_PS}p {RAMP_PS}p {period / 2 - RAMP_PS}p "
-             f"{period}p)"]
+    lines = [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}", budget.clock(vdd, period)]
     for words in row.devices:
         lines.append(" ".join([words[0]] + [node(each) for each in words[1:5]] + words[5:]))
     for words in row.capacitors:
         lines.append(" ".join([words[0]] + [node(each) for each in words[1:3]] + words[3:]))
     half = vdd / 2
     launches = list(range(SETTLING + 1, SETTLING + 3))
-    stop = FIRST_PS + (launches[-1]) * period + read_ps + AFTER_READ_PS
+    stop = budget.FIRST_PS + launches[-1] * period + read_ps + AFTER_READ_PS
     control = [".control", "set num_threads=1", f"tran 1p {stop}p 0 {MAX_STEP_PS}p"]
     for launch in launches:
-        control += [f"meas tran launch_{launch} when v(clk)={half} rise={launch}",
-                    f"let settled = launch_{launch} + {budget.SETTLED_PS * 1e-12:.6e}",
-                    f"meas tran q_{launch} find v({node(row.launched)}) at=$&settled",
-                    f'echo "launch {launch} $&launch_{launch} $&q_{launch}"',
-                    f"let read = launch_{launch} + {(period + read_ps) * 1e-12:.6e}"]
+        control += budget.launch_measures(launch, vdd, node(row.launched))
+        control.append(f"let read = launch_{launch} + {(period + read_ps) * 1e-12:.6e}")
         for k, bit in enumerate(row.bits, 1):
             tap = node(f"r{row.index}_tap_{k}")
             control += [f"meas tran at_{k} when v({tap})={half} cross={launch}",
@@ -230,13 +221,12 @@ def periods(path):
     rows = list(csv.DictReader(path.read_text().splitlines()[1:]))
     columns = {"budget": "period_ps", "long": "period_long_ps", "short": "period_short_ps"}
     try:
-        found = {(name, int(row[column])) for row in rows for name, column in columns.items()}
+        found = {tuple(int(row[columns[name]]) for name in PERIODS) for row in rows}
     except (KeyError, TypeError, ValueError):
         raise ValueError(f"{path}: unreadable periods") from None
-    chosen = dict(found)
-    if len(found) != len(columns):
+    if len(found) != 1:
         raise ValueError(f"{path}: the rows disagree on the periods")
-    return chosen
+    return dict(zip(PERIODS, found.pop()))
 
 
 def simulate(rows, corner, header, vdd, chosen, read_ps, folder, jobs):
@@ -245,14 +235,14 @@ def simulate(rows, corner, header, vdd, chosen, read_ps, folder, jobs):
     for row in rows:
         for name in PERIODS:
             title = f"monitor row {row.index} at {corner}, {name} period {chosen[name]} ps"
-            text = deck(row, header, vdd, chosen[name], read_ps, len(row.bits), title)
+            text = deck(row, header, vdd, chosen[name], read_ps, title)
             calls.append(((row.index, name), row, text, Path(folder, f"row{row.index}_{name}")))
 
     def one(call):
         key, row, text, where = call
         return key, read(bench.run(text, where, "row", bench.kit_init(where)), row, vdd)
 
-    return dict(window.parallel(lambda call: one(call), [(call,) for call in calls], jobs))
+    return dict(window.parallel(one, [(call,) for call in calls], jobs))
 
 
 def figures(results, offset, stated, chosen, vdd):
