@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(wildcard build/gds/*.gds)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells mag lef extract char lib verilog datasheet budget compare platform block monitor views test signoff check clean
+.PHONY: all cells mag lef extract char lib verilog datasheet budget compare platform block monitor margin views test signoff check clean
 
 all: cells mag lef lib verilog datasheet budget
 
@@ -106,6 +106,12 @@ monitor: mag lef extract
 	  && test -s build/monitor/mag/monitor_8x4.mag || { echo "magic could not read monitor_8x4"; cat build/monitor/mag/magic.log; exit 1; }
 	signoff extract signoff/monitor.toml monitor_8x4
 
+# WEEKLY READING
+# Every row of the extracted macro at tt and ss at the timing budget's period, and the period at which one tap's
+# ERR flips over mismatch samples at tt, into build/margin (report.csv, flagged.png, spread.png).
+margin: monitor
+	$(ORCANARY) margin --jobs $(JOBS)
+
 # Every central cell beside its nearest sky130_fd_sc_hd cell, for doc/compare.rst.
 compare: extract lef
 	rm -rf build/compare
@@ -121,7 +127,8 @@ views: lef lib verilog datasheet budget compare monitor
 	cp build/compare/compare.rst doc/compare.rst
 
 # CHECKS
-test: all
+# The tests read the cells' views, the routed block and the extracted macro.
+test: all block monitor
 	$(PYTHON) -m pytest -q
 
 signoff: all block compare monitor

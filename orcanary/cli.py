@@ -5,6 +5,7 @@ from pathlib import Path
 
 from orcanary import layout
 from orcanary.monitor import check as monitor_check
+from orcanary.monitor import margin as margin_defaults
 from orcanary.study import mismatch as study_mismatch
 
 
@@ -246,6 +247,37 @@ def run_monitor_reading(args):
         print(f"{name} = {value:.6g}")
 
 
+def run_margin(args):
+    from orcanary import library
+    from orcanary.characterise import window
+    from orcanary.monitor import budget, margin, margin_report, reading, row
+
+    description = row.load(args.row_description)
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no extracted macro at {netlist}; run make monitor")
+    rows = reading.split(netlist.read_text(), description.taps, args.top)
+    if args.row is not None:
+        if args.row not in range(len(rows)):
+            raise ValueError(f"{args.top} has rows 0 to {len(rows) - 1}, not {args.row}")
+        rows = [rows[args.row]]
+    names = list(dict.fromkeys(args.corners))
+    corners = {name: library.corner(args.root, name, budget.LIMITS) for name in names}
+    stated = {name: window.read(args.datasheet, name, window.RULER) for name in names}
+    period = args.period or reading.periods(args.budget)["budget"]
+    result = margin.measure(rows, description.offset, corners, stated, period, args.work, args.jobs,
+                            list(dict.fromkeys(args.mismatch_corners)), rows[0].index, args.samples, args.seed,
+                            args.tap, args.edge, args.bracket,
+                            write=lambda line: print(line, file=sys.stderr, flush=True))
+    out = Path(args.out)
+    print(margin_report.table(result, args.top))
+    written = [margin_report.write_csv(out / "report.csv", result),
+               margin_report.plot_flagged(out / "flagged.png", result, description.taps)]
+    if result["mismatch"]:
+        written.append(margin_report.plot_spread(out / "spread.png", result))
+    print(f"margin: {', '.join(map(str, written))}")
+
+
 def kit_root(args):
     pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -431,6 +463,32 @@ def main(argv=None):
     bench.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // 3))
     bench.add_argument("--bench", action="store_true", help="run as signoff's monitor_reading bench")
     bench.set_defaults(run=run_monitor_reading)
+
+    weekly = commands.add_parser("margin", help="the weekly reading: each row at tt and ss, and one tap's flip "
+                                 "period over mismatch samples")
+    weekly.add_argument("--root", default=".")
+    weekly.add_argument("--row", type=int, help="one row only, which the mismatch samples also take (default: "
+                        "every row, and row 0 for the samples)")
+    weekly.add_argument("--period", type=int, help="clock period in ps (default: the timing budget's)")
+    weekly.add_argument("--corners", nargs="+", default=list(margin_defaults.CORNERS))
+    weekly.add_argument("--mismatch-corners", nargs="*", default=list(margin_defaults.MISMATCH_CORNERS),
+                        help="corners sampled with the kit's mismatch sections, none for no samples")
+    weekly.add_argument("--samples", type=int, default=margin_defaults.SAMPLES, help="mismatch samples per corner")
+    weekly.add_argument("--seed", type=int, default=margin_defaults.SEED)
+    weekly.add_argument("--tap", type=int, help="the tap whose flip period is bisected (default: the tap and edge "
+                        "whose flip lies nearest the period at tt)")
+    weekly.add_argument("--edge", choices=["rise", "fall"], help="the launched edge of Q for the bisection")
+    weekly.add_argument("--bracket", type=int, default=margin_defaults.BRACKET_PS,
+                        help="ps either side of the nominal flip period")
+    weekly.add_argument("--row-description", default="flow/design/row.toml")
+    weekly.add_argument("--top", default="monitor_8x4")
+    weekly.add_argument("--netlist", default="build/extracted/monitor_8x4.spice", help="the extracted macro")
+    weekly.add_argument("--budget", default="doc/datasheets/monitor_budget.csv", help="the budget's period")
+    weekly.add_argument("--datasheet", default="doc/datasheets/errff_1.csv", help="errff_1's ruler rows")
+    weekly.add_argument("--work", default="build/margin/work", help="one folder per ngspice session")
+    weekly.add_argument("--out", default="build/margin", help="report.csv and the plots")
+    weekly.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    weekly.set_defaults(run=run_margin)
 
     study = commands.add_parser("study", help="the project's studies")
     studies = study.add_subparsers(dest="study", required=True)

@@ -1,3 +1,5 @@
+import math
+
 from orcanary import liberty_reader
 
 RAMP_SHARE = 0.6  # the 20 % to 80 % part of the clock's straight ramp
@@ -66,3 +68,30 @@ def agrees(simulated, summed):
     near = all(abs(simulated[edge] / summed[edge] - 1) <= ARRIVAL_SHARE for edge in ("rise", "fall"))
     gap, expected = simulated["fall"] - simulated["rise"], summed["fall"] - summed["rise"]
     return near and gap * expected > 0 and abs(gap / expected - 1) <= SPLIT_SHARE
+
+
+# MISMATCH OF AN ARRIVAL
+# The mismatch study's tap delay is the mean of two stages' delays, so one stage's relative sigma is sqrt(2) times
+# the study's figure when the two stages are independent.
+STAGES_PER_STUDY_DELAY = 2
+SIGMA_SHARE = 0.4
+
+
+def stage_delays(arrivals):
+    """Each stage's delay from the line's arrivals after Q's edge, in order."""
+    if not arrivals or arrivals[0] <= 0 or any(later <= earlier for earlier, later in zip(arrivals, arrivals[1:])):
+        raise ValueError("the line's arrivals must start after Q's edge and rise along the line")
+    return [arrivals[0]] + [later - earlier for earlier, later in zip(arrivals, arrivals[1:])]
+
+
+def arrival_sigma(delays, study_relative):
+    """The sigma of an arrival as the root sum of squares of its stages' sigmas, each stage the study's relative
+    sigma, taken back to one stage, times its own delay."""
+    if not 0 < study_relative < 1:
+        raise ValueError(f"a relative sigma of {study_relative}, where the study reports a fraction of the mean")
+    per_stage = study_relative * math.sqrt(STAGES_PER_STUDY_DELAY)
+    return per_stage * math.sqrt(sum(delay * delay for delay in delays))
+
+
+def sigma_agrees(measured, expected):
+    return abs(measured / expected - 1) <= SIGMA_SHARE

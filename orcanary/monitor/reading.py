@@ -32,6 +32,12 @@ class Row:
         self.grounded_ff = 0.0  # coupling to other rows, tied to ground here
         self.launched = f"r{index}_launched"
 
+    def lines(self):
+        """The row's devices and capacitors as netlist lines, on the deck's node names."""
+        found = [" ".join([words[0]] + [node(each) for each in words[1:5]] + words[5:]) for words in self.devices]
+        found += [" ".join([words[0]] + [node(each) for each in words[1:3]] + words[3:]) for words in self.capacitors]
+        return found
+
 
 def statements(text):
     """The netlist's lines with continuations joined, comments and blanks left out."""
@@ -138,10 +144,7 @@ def deck(row, header, vdd, period, read_ps, title):
     if not header.is_file():
         raise FileNotFoundError(f"no model header at {header}")
     lines = [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}", budget.clock(vdd, period)]
-    for words in row.devices:
-        lines.append(" ".join([words[0]] + [node(each) for each in words[1:5]] + words[5:]))
-    for words in row.capacitors:
-        lines.append(" ".join([words[0]] + [node(each) for each in words[1:3]] + words[3:]))
+    lines += row.lines()
     half = vdd / 2
     launches = list(range(SETTLING + 1, SETTLING + 3))
     stop = budget.FIRST_PS + launches[-1] * period + read_ps + AFTER_READ_PS

@@ -17,9 +17,15 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python venv in .venv, then builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog), errff_1's window datasheet and the monitor's timing budget (build/datasheets) |
-| `make check` | runs `make`, `make block`, `make compare` and `make monitor`, the tests (pytest), `signoff run signoff/orcanary.toml` and `signoff run signoff/monitor.toml`, and fails when any fails |
+| `make margin` | the weekly reading: makes a Python venv in .venv, builds every cell from source, places and extracts the 8x4 monitor macro, then reads every row at tt and ss at the timing budget's period and bisects one tap's flip period over 24 mismatch samples at tt (doc/monitor.rst, Weekly reading). It prints the reading and writes build/margin/report.csv, build/margin/flagged.png and build/margin/spread.png |
+| `make check` | builds everything (`make`, `make block`, `make compare` and `make monitor`), runs the tests (pytest), `signoff run signoff/orcanary.toml` and `signoff run signoff/monitor.toml`, and fails when any fails |
 
+`make` alone builds every cell from source: GDS (build/gds), Magic views (build/mag), LEF (build/lef), extracted
+netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog),
+errff_1's window datasheet and the monitor's timing budget (build/datasheets).
+`orcanary margin --help` lists the reading's options: one row (`--row`), another period (`--period`), more samples
+(`--samples`), mismatch at ss as well (`--mismatch-corners tt ss`), and the tap and edge to bisect. On 8 cores the
+default reading takes about a quarter of an hour after the build, on 2 cores about an hour.
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
 `make budget` runs `orcanary monitor budget`, which sets the monitor row's untapped offset and clock period from a
@@ -31,7 +37,9 @@ row transient at tt, ss and ff. `make monitor` places the 8x4 monitor macro with
 build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
 Liberty, Verilog, datasheets and comparison over the committed copies in lef/, lib/, verilog/ and doc/ after a cell
 changes. `orcanary characterise CELL --corners tt` characterises one cell while working on it.
-CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last.
+CI runs `bash .ci/run`, which installs what is missing, runs `make check` and prints signoff/pending last. CI does
+not run `make margin`, whose samples take about 100 CPU minutes; its tests do run (tests/test_margin.py and
+tests/test_margin_hand.py).
 
 ## Tools
 
@@ -39,7 +47,7 @@ The project needs these on the machine: Magic, netgen, KLayout, ngspice, Yosys, 
 OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT/sky130A`, and the sign-off command
 `signoff`. Python 3.11 or newer with venv and ssl is
 needed for the package, which takes numpy, klayout, ortools (the macro's placer) and z3-solver (its wiring check)
-from PyPI, and pytest for its tests.
+from PyPI, matplotlib for the weekly reading's plots, and pytest for its tests.
 
 ## Sign-off
 
