@@ -142,6 +142,11 @@ def test_the_launch_after_the_settling_one_carries_the_edge(edge, start):
     assert launch in (2, 3) and rises == (edge == "rise")
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_an_undecided_start_runs_to_the_later_launch(edge):
+    assert margin.launch_for(edge, 1)["undecided"] == 3
+
+
 # STAND-IN ROW IN NGSPICE
 class StandIn:
     """A row of digital models that the deck takes in place of the extracted one."""
@@ -187,11 +192,18 @@ def test_the_deck_bisects_a_stand_in_row_to_its_known_flip(tmp_path, start, edge
     assert found[0]["arrivals"] == pytest.approx([300, 600, 1000, 1400, 1800], abs=0.5)
 
 
-def test_a_stand_in_whose_transient_starts_other_than_its_operating_point_fails(tmp_path):
-    # the set pulse raises Q just after the start while the model's ic keeps the operating point low
+# The set pulse raises Q just after the start while the model's ic keeps the operating point low, so the operating
+# point promises the wrong launch.
+def test_a_transient_that_starts_other_than_its_operating_point_reads_the_right_launch(tmp_path):
     row = StandIn(STANDIN.read_text().replace("d_none d_reset", "d_reset d_none"))
-    with pytest.raises(ValueError, match="left Q at .* not the rise launch that the operating point promised"):
-        run_standin(tmp_path, row, 3, "rise", [None], 1802)
+    found = run_standin(tmp_path, row, 3, "rise", [None], 1802)
+    assert found[0]["flip_ps"] == pytest.approx(1802, abs=1.0)
+
+
+def test_a_transient_too_short_for_the_launch_that_carries_the_edge_fails(tmp_path):
+    row = StandIn(STANDIN.read_text().replace("d_none d_reset", "d_reset d_none"))
+    with pytest.raises(RuntimeError, match="ngspice failed .* out of interval"):
+        run_standin(tmp_path, row, 3, "fall", [None], 1802)
 
 
 def test_samples_that_draw_no_mismatch_fail_on_zero_spread(tmp_path):
@@ -209,7 +221,7 @@ def session_text(samples=2):
         for step in range(8):
             middle = (low + high) / 2
             level = 1.8 if middle < 1802 else 0.0
-            lines.append(f"probe {sample} {step} {middle:g} {level} 1.8")
+            lines.append(f"probe {sample} {step} {middle:g} {level} 1.8 2")
             low, high = (middle, high) if level else (low, middle)
             if step == 0:
                 lines += [f"arrival {sample} r0_{node} {time}" for node, time in
@@ -234,7 +246,9 @@ def test_a_canned_session_reads():
     (lambda text: text.replace("arrival 1 r0_tap_2 1400\n", ""), "sample 1: ngspice printed no arrival at r0_tap_2"),
     (lambda text: text.replace("arrival 0 r0_tap_2 1400", "arrival 0 r0_tap_2 900"), "sample 0: .* out of order"),
     (lambda text: text.replace("probe 0 2 ", "probe 0 5 "), "unreadable ngspice line 'probe 0 5"),
-    (lambda text: text.replace("probe 0 0 1802 0.0 1.8", "probe 0 0 1802 0.0 0.0"), "sample 0: launch 2 left Q at 0 V"),
+    (lambda text: text.replace("probe 0 0 1802 0.0 1.8 2", "probe 0 0 1802 0.0 0.0 2"),
+     "sample 0: launch 2 left Q at 0 V"),
+    (lambda text: text.replace("probe 0 4 1794 1.8 1.8 2", "probe 0 4 1794 1.8 1.8"), "unreadable ngspice line"),
 ])
 def test_a_garbled_session_fails(damage, message):
     text = session_text()

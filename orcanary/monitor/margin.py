@@ -143,14 +143,18 @@ class Bisection:
         return (low + high) / 2
 
 
+UNDECIDED = 0.2  # share of VDD from either rail within which Q before the first launch counts as settled
+
+
 def launch_for(edge, settling):
-    """The launch that carries the chosen edge, by Q's level before the first: Q low makes launch 1 rise."""
+    """The launch that carries the chosen edge, by Q's level before the first: Q low makes launch 1 rise. A Q
+    that the operating point leaves between the rails takes the later of the two."""
     first, second = settling + 1, settling + 2
     rises_when_low = first if first % 2 == 1 else second
     falls_when_low = second if rises_when_low == first else first
     if edge == "rise":
-        return {"low": rises_when_low, "high": falls_when_low}
-    return {"low": falls_when_low, "high": rises_when_low}
+        return {"low": rises_when_low, "high": falls_when_low, "undecided": second}
+    return {"low": falls_when_low, "high": rises_when_low, "undecided": second}
 
 
 def line_nodes(row, offset, taps):
@@ -160,28 +164,46 @@ def line_nodes(row, offset, taps):
             + [f"{prefix}tap_{k}" for k in range(1, taps + 1)])
 
 
-def sample_start(sample, seed, launched, launches, half):
-    """Control lines that draw a sample, find Q before the first launch and pick the launch to read."""
+def sample_start(sample, seed, launched, launches, vdd):
+    """Control lines that draw a sample and find from Q before the first launch how far to simulate."""
     lines = [f"setseed {seed}", "mc_source"] if seed is not None else []
-    return lines + ["op", f"let before = v({launched})", f"if before > {half}", f"set launch = {launches['high']}",
-                    "else", f"set launch = {launches['low']}", "end", f'echo "start {sample} $&before $launch"']
+    return lines + ["op", f"let before = v({launched})", f"set reach = {launches['undecided']}",
+                    f"if before < {UNDECIDED * vdd:.4g}", f"set reach = {launches['low']}", "end",
+                    f"if before > {(1 - UNDECIDED) * vdd:.4g}", f"set reach = {launches['high']}", "end",
+                    f'echo "start {sample} $&before $reach"']
 
 
 def tran(launches, stop_of):
-    """The transient that reaches the picked launch's last measure."""
+    """The transient that reaches the last measure of the launch that the operating point promised."""
     lines = []
     for number in sorted(set(launches.values())):
-        lines += [f"if $launch = {number}", f"tran 1p {stop_of(number):.0f}p 0 {MAX_STEP_PS}p", "end"]
+        lines += [f"if $reach = {number}", f"tran 1p {stop_of(number):.0f}p 0 {MAX_STEP_PS}p", "end"]
     return lines
 
 
+def pick_launch(edge, settling, launched, half):
+    """Control lines that read Q after the first launch past the settling ones and pick the launch that carries
+    the chosen edge. A launch past the transient's end then fails its measures."""
+    first = settling + 1
+    when_high, when_low = (first, first + 1) if edge == "rise" else (first + 1, first)
+    return [f"meas tran first_at when v(clk)={half} rise={first}",
+            f"let settled = first_at + {SETTLED_PS * 1e-12:.6e}",
+            f"meas tran first_q find v({launched}) at=$&settled",
+            f"if first_q > {half}", f"set launch = {when_high}", "else", f"set launch = {when_low}", "end",
+            f"meas tran launch_at when v(clk)={half} rise=$launch",
+            f"let settled = launch_at + {SETTLED_PS * 1e-12:.6e}",
+            f"meas tran after find v({launched}) at=$&settled"]
+
+
 def arrival_lines(sample, nodes, launched, half):
-    """Control lines that print each node's arrival after Q's edge at the picked launch."""
-    lines = [f"meas tran q_at when v({launched})={half} cross=$launch"]
+    """Control lines that print each node's arrival after Q's edge at the picked launch. Each node's crossing is
+    the first after its input's, so that an edge still on the line from the launch before, or a crossing of Q as
+    its start-up settles, is never counted."""
+    lines = [f"meas tran q_at when v({launched})={half} cross=1 td=$&launch_at", "let from = q_at"]
     for node in nodes:
-        lines += [f"meas tran at_{node} when v({node})={half} cross=$launch",
+        lines += [f"meas tran at_{node} when v({node})={half} cross=1 td=$&from",
                   f"let arrival = (at_{node} - q_at) * 1e12",
-                  f'echo "arrival {sample} {node} $&arrival"']
+                  f'echo "arrival {sample} {node} $&arrival"', f"let from = at_{node}"]
     return lines
 
 
@@ -203,9 +225,9 @@ def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds,
     """One row that bisects the flip period of a tap, sample after sample.
 
     `seeds` holds one seed per mismatch sample, each drawn afresh by mc_source, or None for the models as loaded.
-    ngspice finds Q's level before the first launch in an operating point, which picks the launch that carries the
-    chosen edge, because the launch flop can start either way. The first step also prints every line node's
-    arrival after Q's edge."""
+    The launch flop can start either way, so an operating point of Q sets how far each transient runs, and Q after
+    the first launch past the settling one picks the launch that carries the chosen edge. The first step also
+    prints every line node's arrival after Q's edge."""
     if not 1 <= tap <= len(row.bits):
         raise ValueError(f"row {row.index} has taps 1 to {len(row.bits)}, not {tap}")
     launched = reading.node(row.launched)
@@ -217,7 +239,7 @@ def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds,
     delay, ramp = budget.FIRST_PS - budget.RAMP_PS / 2, budget.RAMP_PS
     control = control_lines(["clk", err] + nodes)
     for sample, seed in enumerate(seeds):
-        control += sample_start(sample, seed, launched, launches, half)
+        control += sample_start(sample, seed, launched, launches, vdd)
         control += [f"set low = {bisection.low:.4f}", f"set high = {bisection.high:.4f}"]
         for step in range(bisection.steps):
             control += ["let mid = ($low + $high) / 2", "set mid = $&mid",
@@ -226,12 +248,10 @@ def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds,
                         "$&width $&period ]"]
             control += tran(launches, lambda number: budget.FIRST_PS + number * bisection.high + read_ps
                             + AFTER_READ_PS)
-            control += [f"meas tran launch_at when v(clk)={half} rise=$launch",
-                        f"let settled = launch_at + {SETTLED_PS * 1e-12:.6e}",
-                        f"meas tran after find v({launched}) at=$&settled",
-                        f"let read = launch_at + ($mid + {read_ps}) * 1e-12",
+            control += pick_launch(edge, settling, launched, half)
+            control += [f"let read = launch_at + ($mid + {read_ps}) * 1e-12",
                         f"meas tran level find v({err}) at=$&read",
-                        f'echo "probe {sample} {step} $mid $&level $&after"']
+                        f'echo "probe {sample} {step} $mid $&level $&after $launch"']
             if step == 0:
                 control += arrival_lines(sample, nodes[1:], launched, half)
             control += [f"if level > {half}", "set low = $mid", "else", "set high = $mid", "end"]
@@ -251,20 +271,18 @@ def arrivals_deck(row, header, vdd, offset, tap, edge, period, until_ps, seeds, 
     launches = launch_for(edge, settling)
     control = control_lines(["clk"] + nodes)
     for sample, seed in enumerate(seeds):
-        control += sample_start(sample, seed, launched, launches, half)
+        control += sample_start(sample, seed, launched, launches, vdd)
         control += tran(launches, lambda number: budget.FIRST_PS + (number - 1) * period + until_ps)
-        control += [f"meas tran launch_at when v(clk)={half} rise=$launch",
-                    f"let settled = launch_at + {SETTLED_PS * 1e-12:.6e}",
-                    f"meas tran after find v({launched}) at=$&settled",
-                    f'echo "launched {sample} $&after"']
+        control += pick_launch(edge, settling, launched, half)
+        control += [f'echo "launched {sample} $&after $launch"']
         control += arrival_lines(sample, nodes[1:], launched, half)
     control += ['echo "done"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def printed(text):
-    """What a session echoes: {sample: (Q before, launch)}, {sample: [(period, level, Q after)]},
-    {sample: Q after} and {sample: {node: arrival}}."""
+    """What a session echoes: {sample: (Q before, launch reached)}, {sample: [(period, level, Q after, launch)]},
+    {sample: (Q after, launch)} and {sample: {node: arrival}}."""
     lines = [line.split() for line in text.splitlines()]
     if ["done"] not in lines:
         raise ValueError("ngspice output ends before the session finished")
@@ -278,17 +296,17 @@ def printed(text):
                     raise ValueError
                 starts[int(words[1])] = (float(words[2]), int(words[3]))
             elif words[0] == "probe":
-                if len(words) != 6:
+                if len(words) != 7:
                     raise ValueError
                 sample, step = int(words[1]), int(words[2])
                 found = probes.setdefault(sample, [])
                 if step != len(found):
                     raise ValueError
-                found.append(tuple(float(word) for word in words[3:]))
+                found.append((float(words[3]), float(words[4]), float(words[5]), int(words[6])))
             elif words[0] == "launched":
-                if len(words) != 3:
+                if len(words) != 4:
                     raise ValueError
-                launches[int(words[1])] = float(words[2])
+                launches[int(words[1])] = (float(words[2]), int(words[3]))
             else:
                 if len(words) != 4:
                     raise ValueError
@@ -309,10 +327,10 @@ def sample_arrivals(sample, nodes, arrivals):
     return values
 
 
-def check_edge(sample, start, after, edge, vdd):
+def check_edge(sample, launch, after, edge, vdd):
     if (after > vdd / 2) != (edge == "rise"):
-        raise ValueError(f"sample {sample}: launch {start[1]} left Q at {after:.3g} V, which is not the {edge} "
-                         "launch that the operating point promised")
+        raise ValueError(f"sample {sample}: launch {launch} left Q at {after:.3g} V, which is not the {edge} launch "
+                         "that was picked")
 
 
 def read_session(text, row, offset, edge, bisection, samples, vdd):
@@ -324,10 +342,10 @@ def read_session(text, row, offset, edge, bisection, samples, vdd):
         if sample not in starts:
             raise ValueError(f"sample {sample}: ngspice printed no operating point; a measure failed")
         own = probes.get(sample, [])
-        for _, _, after in own:
-            check_edge(sample, starts[sample], after, edge, vdd)
+        for _, _, after, launch in own:
+            check_edge(sample, launch, after, edge, vdd)
         try:
-            flip = bisection.result([(period, level) for period, level, _ in own], vdd)
+            flip = bisection.result([(period, level) for period, level, _, _ in own], vdd)
         except ValueError as error:
             raise ValueError(f"sample {sample}: {error}") from None
         result.append({"flip_ps": flip, "arrivals": sample_arrivals(sample, nodes, arrivals)})
@@ -342,7 +360,8 @@ def read_arrivals(text, row, offset, tap, edge, samples, vdd):
     for sample in range(samples):
         if sample not in starts or sample not in launches:
             raise ValueError(f"sample {sample}: ngspice printed no operating point or launch; a measure failed")
-        check_edge(sample, starts[sample], launches[sample], edge, vdd)
+        after, launch = launches[sample]
+        check_edge(sample, launch, after, edge, vdd)
         result.append(sample_arrivals(sample, nodes, arrivals))
     return result
 
