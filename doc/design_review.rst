@@ -15,7 +15,8 @@ sets. Rows F1 to F5 came from characterising the flip-flops against signoff's ``
 setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mismatch study. Rows Y1 to Y5 came
 from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, rows B1 and B2 from the
 monitor's timing budget, and rows P1 to P6 from placing, checking and reading the monitor macro. Row K7 came from
-a clean-clone CI run.
+a clean-clone CI run. Rows J1 to J3 came from a review of the monitor, which ran mutations of its judging code and
+read its outline and make targets, and rows N1 to N4 from writing the weekly reading.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,8 @@ a clean-clone CI run.
        moved in about 6 % of samples, by one tap at most.
      - medium
      - The weekly reading bisects, per sample, the period at which a chosen tap's ERR flips, to 1 ps.
-     - test of ``orcanary margin`` against a hand calculation (not built yet)
+     - tests/test_margin_hand.py (tap 7's arrival spread over 16 samples against the root sum of squares of
+       the study's stage sigmas); ``orcanary margin`` (doc/monitor.rst, Weekly reading)
    * - R11
      - At T = 1.24 ns the ss corner moves a mid-ruler edge about 3.9 taps toward tap 1, off the ruler from
        tap 4.
@@ -458,9 +460,9 @@ a clean-clone CI run.
        119.1 ps, 19.1 ps over its margin. Mismatch moves a tap by a few ps (sigma about 7 ps at tap 4 in a probe),
        and the budget runs on the plain corners only.
      - medium
-     - Open: the budget does not sample mismatch. The weekly reading's mismatch spread is to show how far it
-       moves the arrivals.
-     - doc/monitor.rst; the weekly reading (not built yet)
+     - Open: the budget does not sample mismatch. The weekly reading's mismatch spread shows how far it moves
+       one tap's flip period at tt (doc/monitor.rst, Weekly reading); it does not sample ff or the race.
+     - doc/monitor.rst; ``orcanary margin``
    * - P1
      - The launch flop and eight untapped stages fill 61 sites ahead of tapped stage 1. With the line running left
        to right and the macro at its least width, every tapped stage lies about one errff_1 pitch along from its
@@ -519,3 +521,58 @@ a clean-clone CI run.
      - high
      - Each part of a flop writes its header in a folder of its own.
      - tests/test_sequential.py (the two parts include different headers; it fails with the shared one)
+   * - J1
+     - A seeded draw of 45 single-site mutations of orcanary/monitor/check.py and reading.py at c2beb15 (review of
+       the monitor): 30 caught, three that cannot change a result, and twelve real survivors. Ten of these sat in
+       ``check.tap_capacitance``, ``reading.simulate`` and ``reading.figures``, which only signoff's benches
+       called, so a tap capacitor read at twice its value or a figure taken from no row passed every test.
+     - medium
+     - Tests of those functions on small netlists and canned results, with the least, most and nearest each
+       given unequal values in both orders, and a four-point OASIS polygon for the reader's polygon branch. The
+       twelve survivors were applied again, each to a copy, and every one is caught. The other 33 mutants of the
+       draw are not listed in the project and were not run again. Two faults found on the way are fixed: a budget
+       with no row failed as "the rows disagree", and a tap net missing from the netlist named no file.
+     - tests/test_monitor_check.py, tests/test_monitor_reading.py
+   * - J2
+     - The LEF of monitor_8x4 stated 194.40 by 26.64 um, but the leaf cells' end rails reached 0.24 um (met1) and
+       0.085 um (li1) past it, the ERR and CLK wires 0.07 um, the power straps' via pads up to 0.25 um, and one
+       met3 pad 0.01 um past the right edge. A neighbour placed against the outline could meet them.
+     - high
+     - The outline runs along the outer edges of the end rails (194.40 by 27.12 um), the macro is written 0.24 um
+       up, the ERR and CLK wires end at the outline, and the end rails' power pads lie inside it.
+     - tests/test_monitor_outline.py, which finds the planted overhang of tests/faults/power_pad_overhang.patch in
+       a copy; signoff drc, lvs and lef of monitor_8x4
+   * - J3
+     - ``make test`` on a clean clone at c2beb15 built only ``all``, and tests/test_monitor_second.py stopped with
+       "build/extracted/monitor_8x4.spice is missing" after 300 tests.
+     - low
+     - ``test`` builds the routed block and the macro as well, as ``check`` does.
+     - ``make test`` on a clean clone (doc/ci.rst)
+   * - N1
+     - Under tt_mm the launch flop's operating point differs by sample. A probe deck that read a fixed launch with
+       ``.nodeset`` on Q saw the other edge in one of two samples, and with ``.ic`` on Q alone, which set Q against
+       the flop's latches so that it flipped at the start, the taps saw no edge in three of four. In one sample of
+       24 the operating point left Q at 0.85 V, and the crossings counted from the start were one off.
+     - high
+     - The operating point only sets how far each transient runs, Q after the second launch picks the launch
+       that carries the chosen edge, and every arrival is the first crossing after its input's. Python checks Q
+       after the launch in every step.
+     - tests/test_margin.py (a stand-in started low and high, both edges; a stand-in whose operating point
+       promises the other launch reads right for one edge and fails for the other); the run of doc/monitor.rst
+   * - N2
+     - A row of XSPICE digital models, the bisection's stand-in, saw no edge in its second transient: XSPICE stops
+       once any plot is destroyed.
+     - low
+     - The deck keeps every plot and saves only the nodes that it measures.
+     - tests/test_margin.py (eight bisections of the stand-in row)
+   * - N3
+     - Row 0's tap 7 at tt flips at 4082.5 ps, 20 ps before the estimate from its arrival and the ruler rows' open
+       edge (4102.9 ps), as in P6. A bracket of 40 ps, as the bench's open edge has, would miss it in some samples.
+     - medium
+     - The bracket is 128 ps either side, eight steps to 1 ps, and a flip outside it fails.
+     - tests/test_margin.py (a flip above and below the bracket fail)
+   * - N4
+     - A step limit of 20 ps put the same flip at 4085.5 ps, 3 ps from the 4082.5 ps found with 2, 5 and 10 ps.
+     - low
+     - The reading keeps the bench's 10 ps.
+     - the recorded runs in doc/monitor.rst (Weekly reading, Method checks)

@@ -402,14 +402,31 @@ are square, so that a net's length is the sum of its rectangles' long sides less
      - from the stage's Y at 2.775 um up on met2 to met3 at 4.07 or 4.81 um, along to the errff_1's D column and up
        to D at 4.995 um
    * - CLK
-     - met2 from each clock pin to a met3 spine at 6.29 um, and a met2 trunk at x = 0.24 um from the macro's lower
+     - met2 from each clock pin to a met3 spine at 6.29 um, and a met2 trunk at x = 0.24 um from the outline's lower
        edge through every spine
    * - ERR
-     - met2 from ERR at 6.105 um straight to the nearer of the macro's lower and upper edges; the two rows nearest
+     - met2 from ERR at 6.105 um straight to the nearer of the outline's lower and upper edges; the two rows nearest
        an edge use the ERR pin's two columns
    * - VPWR, VGND
      - a met4 strap each over the reserved taps at the right end, with via1, via2 and via3 stacks on every rail of
        its supply
+
+The leaf cells' met1 rails are centred on the row boundaries, so the bottom and top rails of the macro (both VGND)
+lie half outside its rows. The outline therefore runs along their outer edges, 0.24 um past the rows at the bottom
+and at the top, and the macro is written 0.24 um up so that the outline starts at the origin: 194.40 by 27.12 um
+for the 8x4 macro. Every wire of the macro's own stays inside it. The ERR and CLK wires run on met2 to the
+outline's edge, where their pins lie, and the met3 pads of the power straps on the end rails are 0.48 by 0.52 um
+and moved inward, where a square 0.50 um pad had reached 0.01 um past the right edge and 0.01 um past the rails.
+tests/test_monitor_outline.py reads the GDS and the LEF and finds no drawn li1 or metal past the outline, on the
+built macro and on a 2x2 macro. The deliberate test bug tests/faults/power_pad_overhang.patch centres the power
+pads on their rails again, and the same test, applied to a copy of the package, finds them 0.02 um past the bottom
+and the top.
+
+A neighbouring row that abuts the outline puts its own rail, 0.48 um wide and centred on its row boundary, over
+the outer half of the macro's end rail. That joins the two where the neighbour's rail there is VGND. Where it is
+VPWR it is a short, so such a row is flipped to bring VGND to the macro, or kept one rail (0.24 um) and the met1
+spacing (0.14 um) away. The LEF's met1 obstruction covers the whole outline, and a router therefore keeps its own
+met1 off the rails as well. This is the geometry; no block with the macro and its neighbours was drawn or checked.
 
 Wiring check
 ------------
@@ -540,6 +557,21 @@ arrival to the budget's row transient within 5 %. A factor of 2, swapped launche
 as Y4's probe puts a stage without its link, each fail it. In the bench's run above, row 0 lay 0.2 to 2.5 % behind
 the budget, and rows 1 to 3, which the ERR wires of the other rows cross, 0.6 to 3.8 % (up to 48 ps).
 
+Tests of the judging code
+-------------------------
+
+A seeded draw of 45 single-site mutations of orcanary/monitor/check.py and reading.py at commit c2beb15 (seed
+20261222), run against tests/test_monitor_check.py, test_monitor_place.py, test_monitor_reading.py and
+test_monitor_second.py, left twelve real survivors, ten of them in functions that only signoff's benches called
+(design review J1). The tests now give ``check.tap_capacitance`` small netlists of its own (one tap capacitor, read
+as 1.0 fF, a capacitor on CLK only, a garbled line, a capacitor continued on the next line), read a tap net drawn
+as a four-point polygon in OASIS, and give ``reading.figures``, ``reading.simulate`` and ``reading.periods``
+canned results, with the least, the most and the nearest each given unequal values in both orders. The twelve
+survivors were applied again one at a time, each to a copy of the tree, and all twelve are caught; with the tests
+of c2beb15 all twelve survive. Five more mutants of the picks in ``figures`` are caught as well. The other 33
+mutants of the draw, 30 that the old tests caught and three that cannot change a result (the two raises after
+z3's length answer and the path shortcut in ``find``), are not listed in the project and were not run again.
+
 Sign-off
 --------
 
@@ -557,7 +589,8 @@ Sign-off
    * - pex
      - 1449 fF of wiring
    * - lef
-     - 35 pins, 194.4 by 26.64 um, no metal outside a pin or an obstruction
+     - 35 pins, 194.4 by 26.64 um, no metal outside a pin or an obstruction (194.4 by 27.12 um since the outline
+       covers the end rails, design review J2)
    * - monitor_reading rows
      - every row at tt, ss and ff, as above
    * - monitor_tap_length_spread
@@ -566,10 +599,158 @@ Sign-off
      - caught: the copy's placer packs the ruler, the width falls to 389 sites, the tap nets spread by 40 um, and
        the check prints a length fault
    * - area
-     - 5286.3 um2, with no bound
+     - 5286.3 um2, with no bound then; 5282.4 um2 with the outline over the end rails, against the locked goal of at
+       most 3,900 um2, which stays open until the dense floorplan (signoff/pending)
 
 Beside the routed block (doc/block.rst), which holds one row of the same cells, the global placer's tap nets run
 2.22 to 15.60 um, a spread of 13.4 um, where the CP-SAT placer draws every tap net 27.18 um long.
+
+Weekly reading
+--------------
+
+``orcanary margin`` (``make margin``, orcanary/monitor/margin.py) is the reading that the macro is built for. It
+splits the extracted macro into rows as the reading bench does, and runs every row, or the one that ``--row``
+names, at tt and ss at the timing budget's period (4020 ps) or at ``--period``. Each row is the reading bench's
+deck in its own ngspice session: a settling launch, then one launch of each edge, with every tap's arrival and its
+ERR at the read time in the same transient. The command prints, per row, launched edge and corner, the late and
+the flagged taps and what the corner has eaten against tt:
+
+- in taps, the flagged taps less tt's;
+- in ps, the time between the first flagged taps of the two readings, on tt's arrivals of the same launched edge.
+  A row that flags taps 7 and 8 at tt and taps 3 to 8 at ss has lost tap 7's arrival less tap 3's. Where a
+  reading flags no tap the edge lies past the ruler and there is no ps figure. Where one flags every tap the
+  figure is a least value.
+
+Mismatch is read more finely than a tap. In each sample the command bisects the clock period at which one tap's
+ERR flips, to 1 ps: the tap is flagged below that period and clear above it, so a longer flip period is a slower
+path. The tap and launched edge are the ones whose flip period at tt, estimated from the tap's arrival and its
+open edge, lies nearest the reading's period (tap 7 with a rising Q on row 0), unless ``--tap`` and ``--edge``
+name others. The samples run on row 0, or on the row of ``--row``.
+
+- The session loads the kit's ``tt_mm`` section, and the command fails unless it sets MC_MM_SWITCH to 1.
+- Sample k is drawn by ``setseed`` with the seed plus k and ``mc_source``, so every sample is the same whatever
+  the number of sessions. The samples of a session run one after another on one row. A netlist of two rows cost
+  2.1 times one row in a probe here (45.1 against 21.2 CPU s for one 7 ns step, load included, with a build
+  running beside it), and ``mc_source`` draws a sample
+  again in a few seconds against 7 to 10 s for a new session, so no sample gets a session of its own.
+- The launch flop can start either way, and in one sample of the run below its operating point left Q at 0.85 V.
+  The operating point sets how far each transient runs (the second or third launch), and Q after the second
+  launch picks the one that carries the chosen edge. Python checks Q after that launch in every step.
+- The bracket is 128 ps either side of the estimate, eight steps. Python replays every probe against the
+  bisection, and a probe on the wrong side or a flip outside the bracket fails.
+- The same bisection on the plain ``tt`` section gives the nominal flip period.
+
+It prints the mean, sigma, spread and worst sample of the flip periods and how far the worst lies past the nominal
+one, and fails when the spread is zero. Every line node's arrival after Q's edge in each sample's first step is
+kept too, and the spread of the chosen tap's arrival is printed.
+
+The output is build/margin/report.csv, one figure a line (section, row, corner, edge, tap, sample, figure, value,
+unit, note), so that one week's file can be read beside another's, and two plots: build/margin/flagged.png, the
+flagged and late taps per row, edge and corner, and build/margin/spread.png, a histogram of the flip periods with
+the nominal and the worst one. A line on standard error counts the sessions and samples as they finish.
+
+``make margin`` in a clean clone of commit c38b7c6, with an empty HOME on 8 cores, printed the reading below. Every
+row reads the same at tt (taps 7 and 8 flagged and late, for both edges) and at ss (taps 3 to 8), so ss has eaten
+four taps on every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - flagged at tt, both edges
+     - flagged at ss, both edges
+     - eaten at ss, rising Q
+     - eaten at ss, falling Q
+   * - 0
+     - 2
+     - 6
+     - 4 taps, 1353.3 ps
+     - 4 taps, 1341.0 ps
+   * - 1
+     - 2
+     - 6
+     - 4 taps, 1362.2 ps
+     - 4 taps, 1355.6 ps
+   * - 2
+     - 2
+     - 6
+     - 4 taps, 1359.0 ps
+     - 4 taps, 1352.7 ps
+   * - 3
+     - 2
+     - 6
+     - 4 taps, 1362.1 ps
+     - 4 taps, 1355.6 ps
+
+Late and flagged taps were equal in every row, edge and corner. Over 24 samples at tt (seed 20261221), tap 7 of
+row 0 with a rising Q gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ps
+   * - nominal flip period (plain tt)
+     - 4082.5
+   * - mean, sigma
+     - 4085.1, 31.8
+   * - spread (least to worst)
+     - 147.0 (4041.5 to 4188.5)
+   * - worst sample (12) against nominal
+     - +106.0
+   * - sigma of tap 7's arrival after Q's edge
+     - 14.4
+   * - sigma of the flip period less that arrival
+     - 25.8
+
+Most of the spread is not the line. The flip period less the tap's arrival holds the launch flop's clock to Q and
+tap 7's errff_1 setup at the ruler's slew, and its sigma is nearly twice the arrival's. Sample 12 is 3.5 of those
+sigmas out: its tap arrives 14 ps later than nominal, but its flip period less that arrival is 499 ps against a
+mean of 409 ps, so its launch flop's clock to Q and its flop's setup together take 90 ps more. The two were not
+measured apart, and no probe of that flop alone was run. The samples follow the
+order of the devices in the extracted netlist, so a macro extracted again with its devices in another order draws
+other samples from the same seeds.
+
+Method checks
+~~~~~~~~~~~~~
+
+- Step limit. Row 0's tap 7 at tt, rising Q, bisected on the plain section with a bracket of 4066 to 4098 ps, flips
+  at 4082.5 ps with a largest time step of 2, 5 and 10 ps, and at 4085.5 ps with 20 ps. The reading keeps the
+  bench's 10 ps. The 2 ps run took 534 CPU s against 124 s.
+- Settling launch. Tap 7's arrival after Q in the first launch after power-up lay 1.4 ps later than in the third
+  launch of the same edge (3818.35 against 3816.93 ps at tt), so the bisection reads a launch after a settling
+  one, as the bench does, although that costs about a third more per step.
+- Bisection. tests/test_margin.py bisects a stand-in whose flip period is known. In Python the replay finds flips
+  of 4123.4, 3996.01 and 4249.6 ps in a bracket of 3995 to 4251 ps within 0.5 ps, and a flip in the bracket's last
+  ps reads as a miss, because it cannot be told from one past the bracket. In ngspice the same deck runs on a row
+  of XSPICE digital models (tests/cases/margin/digital_row.spice), with Q started low and high and both edges,
+  and finds taps 2 and 3 within 1 ps of 1402 and 1802 ps, with every arrival exact. XSPICE models stop after a
+  plot is destroyed, so the deck keeps every plot and saves only the nodes that it measures.
+- Zero spread. The stand-in row drawn by ``mc_source`` under three seeds gives one flip period three times, and
+  the spread fails. The plain section in place of the mismatch one fails on MC_MM_SWITCH.
+
+Hand check
+~~~~~~~~~~
+
+tests/test_margin_hand.py draws 16 samples of row 0 at tt (seeds 4321 to 4336, in two sessions) and takes the
+sigma of tap 7's arrival after Q's rising edge, in the first launch that carries it, since only the spread is
+wanted. The mismatch study reports a sigma over mean of 0.884 % for dlyinv_2's tap delay at 1x and tt (doc/
+mismatch.rst, at ac85d12). That delay is the mean of two stages', so one stage's is 1.25 %, and the root sum of
+squares of 1.25 % of each of the line's 15 stage delays up to tap 7 (139 to 408 ps, the mean over the samples)
+is the hand figure. In a run of the test at c38b7c6 the samples gave 13.33 ps against 12.73 ps. The test holds the
+two within 40 %, which a factor of 2 either way fails, and 16 samples put about 18 % on the measured sigma. The
+study's stages carry 6.8 fF and the untapped stages of a row about a third of that; the hand figure takes the same
+relative sigma for both.
+
+Cost
+~~~~
+
+The clean-clone ``make margin`` above took 20 min 23 s of wall time and 108.5 CPU minutes (user plus system) on 8
+cores, the build of the cells and the macro included, of which the reading used nearly all. Each bisection is
+eight transients of 11 or 15 ns and costs about 4 CPU minutes, so the 24 samples and the nominal bisection come to
+about 100. On 2 cores it was not run; by its CPU time it would take close to an hour. CI therefore does not run
+``orcanary margin``. It runs tests/test_margin.py (a few seconds, the stand-in row included) and the hand check,
+about 4 CPU minutes.
 
 What is not done
 ----------------
@@ -580,3 +761,8 @@ What is not done
   measured here, at T = 4020 ps. It is not derived, and a change of cells or layout can outgrow it; the reading
   bench is what holds it.
 - The routed block is clocked at T. OpenSTA on the Liberty sees fewer late taps than the transient, because of B1.
+- The weekly reading samples mismatch at tt only, unless ``--mismatch-corners`` asks for ss as well, and on one row.
+  ``make margin-full``, with more samples and every corner, is a later release's and stands in signoff/pending.
+- At a period other than T the reading takes errff_1's open edges at T, as the bench does, so its late counts and
+  its flip estimates carry that error; the bisected flip periods do not.
+- The spread of the flip period was not split into the launch flop's clock to Q and the flop's setup.

@@ -262,6 +262,24 @@ def test_a_session_with_one_sample_short_fails():
         read(session_text(), 3)
 
 
+def test_the_last_probe_of_a_sample_counts_as_its_end():
+    text = session_text(1).splitlines()
+    assert [margin.finishes_sample(line, 7) for line in text if line.startswith("probe")] == [False] * 7 + [True]
+    assert not margin.finishes_sample("arrival 0 r0_tap_1 1000", 7)
+
+
+def test_the_session_passes_every_line_as_it_comes(tmp_path):
+    seen = []
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    bisection = margin.Bisection(1802 - 128, 1802 + 128)
+    row = standin("low")
+    deck = margin.session_deck(row, header, VDD, 2, 3, "rise", 1000, bisection, [None], "stand-in row")
+    output = margin.run(deck, tmp_path / "session", "session", seen.append)
+    assert "".join(seen) == output
+    assert sum(margin.finishes_sample(line, bisection.steps - 1) for line in seen) == 1
+
+
 # SPREAD
 @pytest.mark.parametrize("flips, worst", [([4100.5, 4120.5], (1, 4120.5)), ([4120.5, 4100.5], (0, 4120.5)),
                                           ([4100.5, 4120.5, 4120.5], (1, 4120.5))])
@@ -339,7 +357,7 @@ def result():
         "mismatch": [{"corner": "tt", "row": 0, "tap": 3, "edge": "rise", "seed": 7, "nominal_flip_ps": 1802.5,
                       "nominal_arrivals": [], "samples": samples,
                       "figures": margin.spread([each["flip_ps"] for each in samples]),
-                      "arrival_sigmas": margin.arrival_sigmas(samples),
+                      "arrival_sigmas": margin.arrival_sigmas(samples), "rest_sigma_ps": margin.rest_sigma(samples, 4),
                       "nodes": ["r0_delay_1", "r0_delay_2", "r0_tap_1", "r0_tap_2", "r0_tap_3"]}],
     }
 
@@ -358,6 +376,16 @@ def test_the_report_holds_every_figure(tmp_path):
 def test_the_table_names_the_worst_sample():
     text = margin_report.table(result(), "monitor_1x1")
     assert "past the ruler" in text and "worst sample 1, +9.0 ps against nominal" in text
+
+
+def test_the_table_puts_tt_first():
+    lines = margin_report.table(result(), "monitor_1x1").splitlines()
+    assert lines[2].split()[2] == "tt" and lines[3].split()[2] == "ss"
+
+
+def test_the_rest_of_the_flip_is_its_spread_less_the_arrivals():
+    # flips 1801.5, 1811.5, 1795.5 less tap 3's arrivals 1800, 1804, 1798: 1.5, 7.5, -2.5
+    assert margin.rest_sigma(result()["mismatch"][0]["samples"], 4) == pytest.approx(5.033, abs=0.001)
 
 
 def test_the_plots_are_written(tmp_path):

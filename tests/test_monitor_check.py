@@ -18,7 +18,7 @@ ENDLIB = bytes.fromhex("00040400")
 
 # DRAWING A CASE
 def draw(case, folder, reverse=False):
-    path = Path(folder, "case.gds")
+    path = Path(folder, "case.oas" if case.get("format") == "oasis" else "case.gds")
     if case.get("damage") == "missing":
         return path
     layout = db.Layout()
@@ -46,6 +46,8 @@ def draw(case, folder, reverse=False):
             put(child, db.Box(*map(unit, each["corners"])), each)
         top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
     layout.write(str(path))
+    if path.suffix == ".oas":
+        return path
 
     # DAMAGE
     data = path.read_bytes()
@@ -99,6 +101,17 @@ def test_tap_lengths_are_the_cases_segments(tmp_path):
     path = draw(CASES["spread 0.47 um over met2 and met3"], tmp_path)
     # r0.tap_1: 1.00 um of met2 and 1.00 um of met3, its pad, met1 and met4 counting nothing
     assert check.tap_lengths_nm(path) == {"r0.tap_1": 2000, "r0.tap_2": 2470}
+
+
+def test_a_four_point_polygon_reads_as_its_rectangle(tmp_path):
+    path = draw(CASES["tap net drawn as a four-point polygon, in OASIS"], tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    drawn = layout.top_cell().shapes(layout.find_layer(*check.LAYERS["met2"]))
+    # one box, one polygon
+    assert sorted((shape.is_box(), shape.is_polygon()) for shape in drawn.each()) == [(False, True), (True, False)]
+    assert sorted(check.read(path), key=lambda shape: shape.net) == [
+        check.Shape("met2", "r0.tap_1", -70, -70, 2070, 70), check.Shape("met2", "r0.tap_2", -70, 1930, 2540, 2070)]
 
 
 def test_a_segment_is_its_rectangle_less_its_width():
@@ -217,3 +230,40 @@ def test_one_pair_1_nm_close_in_a_macro_is_found(tmp_path):
     report = check.check(macro(tmp_path, 1, under_nm=1))
     assert sorted(fault.query for fault in report.faults) == sorted(check.SPACING)
     assert {fault.nets for fault in report.faults} == {("ERR[46]", "ERR[47]")}
+
+
+# EXTRACTED LOADS
+NETLIST = ROOT / "tests/cases/monitor_check/one_tap.spice"
+
+
+def netlist(folder, damage=lambda text: text):
+    path = Path(folder, "monitor_8x4.spice")
+    path.write_text(damage(NETLIST.read_text()))
+    return path
+
+
+def test_a_tap_capacitor_is_read_in_ff(tmp_path):
+    assert check.tap_capacitance(netlist(tmp_path)) == {"r0.tap_1": 1.0}
+
+
+def test_a_capacitor_continued_on_the_next_line_is_read(tmp_path):
+    path = netlist(tmp_path, lambda text: text.replace("C0 r0_tap_1 VGND 1e-15", "C0 r0_tap_1\n+ VGND 1e-15"))
+    assert check.tap_capacitance(path) == {"r0.tap_1": 1.0}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("C0 r0_tap_1 VGND", "C0 CLK VGND"), "no capacitor on a tap net"),
+    (lambda text: text.replace("1e-15", "one"), "unreadable capacitor 'C0 r0_tap_1 VGND one'"),
+    (lambda text: text.replace(" 1e-15", ""), "unreadable capacitor 'C0 r0_tap_1 VGND'"),
+    (lambda text: text.replace(".subckt monitor_8x4", ".subckt monitor_2x2"), "no .subckt monitor_8x4"),
+    (lambda text: text.replace("\n.ends", "C1 r0_tap_3 VGND 1e-15\n.ends"),
+     "monitor_8x4.spice: row 0 has no tap net r0.tap_2"),
+])
+def test_a_garbled_netlist_fails(damage, message, tmp_path):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        check.tap_capacitance(netlist(tmp_path, damage))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no extracted netlist at"):
+        check.tap_capacitance(tmp_path / "monitor_8x4.spice")

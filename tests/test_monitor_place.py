@@ -98,7 +98,9 @@ def test_the_macro_is_as_wide_as_its_rows_cells(small, written):
     layout = db.Layout()
     layout.read(str(written))
     top = layout.cell("monitor_2x2")
-    in_row = [layout.cell(each.cell_index).name for each in top.each_inst() if each.trans.disp.y == 0]
+    # the macro is written half a rail up, so that its outline starts at the origin
+    in_row = [layout.cell(each.cell_index).name for each in top.each_inst()
+              if each.trans.disp.y == macro.RAIL_HALF]
     assert sum(widths[name] for name in in_row) == found.width
     assert top.bbox_per_layer(layout.layer(81, 4)).width() == found.width * place.SITE
 

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from orcanary import library
+from orcanary import layout, library
 from orcanary.cli import main
 from orcanary.monitor import row
 
@@ -23,8 +23,15 @@ def sound_entries(description):
 
 
 # DESCRIPTION
-def test_row_uses_every_library_cell():
-    assert sorted(row.load(DESCRIPTION).cells()) == sorted(library.cells(ROOT))
+def test_row_uses_every_drawn_library_cell():
+    assert sorted(row.load(DESCRIPTION).cells()) == sorted(set(library.cells(ROOT)) & set(layout.cell_names(ROOT)))
+
+
+def test_every_library_cell_the_row_lacks_is_pending():
+    # the release 2 cells join the row as they are drawn; until then each is a rowset row of signoff/pending
+    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
+    missing = set(library.cells(ROOT)) - set(row.load(DESCRIPTION).cells())
+    assert {f"rowset:{cell}" for cell in missing} <= pending
 
 
 def test_row_wiring():

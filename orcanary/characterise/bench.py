@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -214,10 +215,11 @@ def kit_init(folder):
     return path
 
 
-def run(deck, folder, name="deck", init=None):
+def run(deck, folder, name="deck", init=None, on_line=None):
     """Runs one ngspice session in its own folder, on one thread, and returns what it printed.
 
     `init` is a folder whose .spiceinit ngspice reads at start-up in place of the one the environment names.
+    `on_line` is given every line that ngspice prints, as it comes.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -225,15 +227,31 @@ def run(deck, folder, name="deck", init=None):
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     if init is not None:
         environment["SPICE_USERINIT_DIR"] = str(Path(init).resolve())
+    command = ["ngspice", "-b", f"{name}.sp"]
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+        if on_line is None:
+            result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+            code, printed, errors = result.returncode, result.stdout, result.stderr
+        else:
+            # ngspice writes a pipe in blocks, and stdbuf makes it write each line as it comes
+            if shutil.which("stdbuf"):
+                command = ["stdbuf", "-oL"] + command
+            with open(folder / f"{name}.err", "w+") as error_file:
+                process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                           stderr=error_file, text=True)
+                lines = []
+                for line in process.stdout:
+                    lines.append(line)
+                    on_line(line)
+                code = process.wait()
+                error_file.seek(0)
+                printed, errors = "".join(lines), error_file.read()
     except FileNotFoundError:
         raise FileNotFoundError("ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
+    output = printed + errors
     (folder / f"{name}.log").write_text(output)
-    errors = re.findall(r"^\s*error.*$", output, re.M | re.I)
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit {result.returncode}"
+    found = re.findall(r"^\s*error.*$", output, re.M | re.I)
+    if code != 0 or found:
+        first = found[0].strip() if found else f"exit {code}"
         raise RuntimeError(f"ngspice failed in {folder} ({first}); see {name}.log")
-    return result.stdout
+    return printed

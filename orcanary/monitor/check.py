@@ -307,5 +307,8 @@ def tap_capacitance(netlist, top=TOP):
                 found[name] = found.get(name, 0.0) + value * 1e15
     if not found:
         raise ValueError(f"{netlist}: no capacitor on a tap net")
-    tap_nets(found)
+    try:
+        tap_nets(found)
+    except ValueError as error:
+        raise ValueError(f"{netlist}: {error}") from None
     return found

@@ -30,7 +30,12 @@ MET1_PAD = (320, 260)
 MET2_PAD = 320  # under a via1
 MET2_VIA2_PAD = 2 * p.MET2_HALF_PAD
 MET3_PAD = 2 * p.MET3_HALF_PAD
-POWER_MET3_PAD = 500  # alone between via2 and via3, so it meets met3's minimum area by itself
+POWER_MET3_PAD = (480, 520)  # alone between via2 and via3, so it meets met3's minimum area by itself
+
+# OUTLINE
+# The leaf cells' met1 rails lie half outside their rows, so the outline runs along the outer edge of the bottom
+# and top rails, and the macro is written shifted up by half a rail to put the outline's corner at the origin.
+RAIL_HALF = round(t.RAIL_MET1_WIDTH * 1000) // 2
 
 class MacroError(ValueError):
     pass
@@ -49,6 +54,7 @@ class Macro:
         self.name = f"monitor_{row.taps}x{rows}"
         self.width = placement.width * p.SITE
         self.height = rows * p.PAIR
+        self.bottom, self.top_edge = -RAIL_HALF, self.height + RAIL_HALF  # the outline, before the shift
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(self.name)
@@ -228,17 +234,18 @@ class Macro:
                 column = x(f"errff_{k}", column_offset)
                 y = flop_y(local)
                 self.pin_stack(net, column, y)
-                edge = 0 if lower else self.height
-                self.segment("met2", net, column, y, column, edge, MET2_WIDTH)
+                edge = self.bottom if lower else self.top_edge
+                self.rect("met2", net, column - MET2_WIDTH // 2, y, column + MET2_WIDTH // 2, edge)
                 inner = edge + (MET2_WIDTH if lower else -MET2_WIDTH)
                 self.rect("met2.pin", net, column - MET2_WIDTH // 2, min(edge, inner), column + MET2_WIDTH // 2,
                           max(edge, inner))
                 self.label("met2.label", net, column, (edge + inner) // 2)
 
         # CLOCK TRUNK
-        self.segment("met2", "CLK", TRUNK, 0, TRUNK, max(clock_columns), MET2_WIDTH)
-        self.rect("met2.pin", "CLK", TRUNK - MET2_WIDTH // 2, 0, TRUNK + MET2_WIDTH // 2, MET2_WIDTH)
-        self.label("met2.label", "CLK", TRUNK, MET2_WIDTH // 2)
+        self.rect("met2", "CLK", TRUNK - MET2_WIDTH // 2, self.bottom, TRUNK + MET2_WIDTH // 2, max(clock_columns))
+        self.rect("met2.pin", "CLK", TRUNK - MET2_WIDTH // 2, self.bottom, TRUNK + MET2_WIDTH // 2,
+                  self.bottom + MET2_WIDTH)
+        self.label("met2.label", "CLK", TRUNK, self.bottom + MET2_WIDTH // 2)
 
         # POWER
         # A met4 strap per supply at the right end, over the reserved taps, tied to every rail of its supply.
@@ -249,15 +256,22 @@ class Macro:
                 self.square("via", net, column, y, VIA1)
                 self.square("met2", net, column, y, MET2_VIA2_PAD)
                 self.square("via2", net, column, y, VIA2)
-                self.square("met3", net, column, y, POWER_MET3_PAD)
+                self.power_pad(net, column, y)
                 self.square("via3", net, column, y, VIA3)
             self.segment("met4", net, column, min(rails), column, max(rails), MET4_WIDTH)
             self.rect("met4.pin", net, column - MET4_WIDTH // 2, min(rails), column + MET4_WIDTH // 2, max(rails))
             self.label("met4.label", net, column, (min(rails) + max(rails)) // 2)
 
+    def power_pad(self, net, x, y):
+        """A met3 pad between via2 and via3, moved inside the outline on the bottom and top rails."""
+        width, height = POWER_MET3_PAD
+        low = min(max(y - height // 2, self.bottom), self.top_edge - height)
+        self.rect("met3", net, x - width // 2, low, x + width // 2, low + height)
+
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
+        self.top.transform(db.Trans(0, -self.bottom))
         self.layout.write(str(path))
         return path
 

@@ -42,7 +42,9 @@ def records(result):
                                                                              - each["nominal_flip_ps"]),
                    "unit": "ps"},
                   {**where, "figure": "arrival_sigma", "value": number(each["arrival_sigmas"][chosen], 2),
-                   "unit": "ps", "note": "after Q's edge"}]
+                   "unit": "ps", "note": "after Q's edge"},
+                  {**where, "figure": "rest_sigma", "value": number(each["rest_sigma_ps"], 2), "unit": "ps",
+                   "note": "the flip period less the arrival"}]
     return found
 
 
@@ -60,7 +62,9 @@ def write_csv(path, result):
 # TERMINAL
 def table(result, top):
     rows = [("row", "edge", "corner", "late", "flagged", "eaten taps", "eaten ps")]
-    for each in result["readings"]:
+    order = sorted(result["readings"], key=lambda each: (each["row"], each["edge"], each["corner"] != margin.REFERENCE,
+                                                          each["corner"]))
+    for each in order:
         ps = number(each["eaten_ps"])
         if each["eaten_ps"] is None:
             ps = "past the ruler"
@@ -83,7 +87,8 @@ def table(result, top):
             f"  spread {figures['spread_ps']:.1f} ps ({figures['least_ps']:.1f} to {figures['worst_ps']:.1f}), "
             f"worst sample {figures['worst_sample']}, {figures['worst_ps'] - each['nominal_flip_ps']:+.1f} ps "
             "against nominal",
-            f"  tap {each['tap']} arrives {each['arrival_sigmas'][chosen]:.1f} ps sigma after Q's edge",
+            f"  tap {each['tap']}'s arrival after Q's edge has a sigma of {each['arrival_sigmas'][chosen]:.1f} ps, "
+            f"the rest of the flip period (Q's delay and the flop's setup) {each['rest_sigma_ps']:.1f} ps",
         ]
     return "\n".join(lines)
 

@@ -6,7 +6,8 @@
 # Such a case gives the spread in um and its faults, each as query, kind and the two nets in name order. A case that
 # must fail gives a part of its error message. A case may also set the rlimit, the name of the top cell (top), the
 # database unit in um (dbu), a damage to the file (missing, truncated or no_endlib), the rectangles of a cell placed
-# once in the top cell (child), and shapes that are not rectangles (polygons, paths).
+# once in the top cell (child), shapes drawn as polygons or paths (polygons, paths), and OASIS in place of GDS
+# (format = "oasis").
 
 # LENGTH SPREAD
 [[case]]
@@ -66,6 +67,19 @@ rectangles = [
     {layer = "met2", net = "r0.tap_2", corners = [-0.07, 0.93, 2.54, 1.07]},  # 2.47
     {layer = "met2", net = "r1.tap_1", corners = [-0.07, 1.93, 2.07, 2.07]},  # 2.00
     {layer = "met2", net = "r1.tap_2", corners = [-0.07, 2.93, 2.27, 3.07]},  # 2.20
+]
+
+# KLayout reads a rectangular GDS boundary back as a box, but OASIS keeps it a polygon of four points.
+[[case]]
+name = "tap net drawn as a four-point polygon, in OASIS"
+format = "oasis"
+spread = 0.47
+faults = []
+rectangles = [
+    {layer = "met2", net = "r0.tap_1", corners = [-0.07, -0.07, 2.07, 0.07]},  # 2.00
+]
+polygons = [
+    {layer = "met2", net = "r0.tap_2", points = [[-0.07, 1.93], [-0.07, 2.07], [2.54, 2.07], [2.54, 1.93]]},  # 2.47
 ]
 
 # SHORTS

@@ -24,8 +24,9 @@ Two commands do all the set-up on a fresh machine, from a clone of this reposito
 netlists (build/extracted), characterisation (build/char), Liberty (build/lib), Verilog models (build/verilog),
 errff_1's window datasheet and the monitor's timing budget (build/datasheets).
 `orcanary margin --help` lists the reading's options: one row (`--row`), another period (`--period`), more samples
-(`--samples`), mismatch at ss as well (`--mismatch-corners tt ss`), and the tap and edge to bisect. On 8 cores the
-default reading takes about a quarter of an hour after the build, on 2 cores about an hour.
+(`--samples`), mismatch at ss as well (`--mismatch-corners tt ss`), and the tap and edge to bisect. In a clean clone
+on 8 cores `make margin` took 20 minutes and 108.5 CPU minutes, nearly all of it the mismatch samples
+(doc/monitor.rst, Weekly reading); it was not run on 2 cores.
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
 `make budget` runs `orcanary monitor budget`, which sets the monitor row's untapped offset and clock period from a
