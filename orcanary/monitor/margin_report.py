@@ -103,6 +103,15 @@ def pyplot():
     return plt
 
 
+def save(plt, figure, path):
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
 def plot_spread(path, result):
     """A histogram of each mismatch corner's flip periods, with the nominal one and the reading's period."""
     plt = pyplot()
@@ -121,12 +130,7 @@ def plot_spread(path, result):
         axis.set_title(f"row {each['row']} at {each['corner']}, {each['edge']} launched, {len(flips)} samples, "
                        f"sigma {each['figures']['sigma_ps']:.1f} ps")
         axis.legend(fontsize="small")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return save(plt, figure, path)
 
 
 def plot_flagged(path, result, taps):
@@ -148,9 +152,4 @@ def plot_flagged(path, result, taps):
     axis.set_ylabel("taps")
     axis.set_title(f"flagged taps at {result['period_ps']} ps")
     axis.legend(fontsize="small", ncols=len(corners) + 1)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return save(plt, figure, path)
