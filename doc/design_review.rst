@@ -16,7 +16,10 @@ setting the central cells beside sky130_fd_sc_hd, and rows S1 and S2 from the mi
 from a fourth review, which simulated one row of the extracted cells at tt, ss and ff, rows B1 and B2 from the
 monitor's timing budget, and rows P1 to P6 from placing, checking and reading the monitor macro. Row K7 came from
 a clean-clone CI run. Rows J1 to J3 came from a review of the monitor, which ran mutations of its judging code and
-read its outline and make targets, and rows N1 to N4 from writing the weekly reading.
+read its outline and make targets, and rows N1 to N4 from writing the weekly reading. Rows V1 to V5 came from a
+fresh review of the dense floorplan before its model was written: the reviewer read the specification, the plan,
+the cells' LEF and the kit's rules, and placed one row pair with a CP-SAT model of its own (one worker, a fixed
+seed, deterministic limits).
 
 .. list-table::
    :header-rows: 1
@@ -576,3 +579,47 @@ read its outline and make targets, and rows N1 to N4 from writing the weekly rea
      - low
      - The reading keeps the bench's 10 ps.
      - the recorded runs in doc/monitor.rst (Weekly reading, Method checks)
+   * - V1
+     - The plan's constraints hold no met2 column: at 243 sites a placement that meets them all puts errff_1 0 in
+       the lower row at site 6 and its stage in the upper row at site 5, so the flop's only CLK column (x = 3.60 um)
+       is the stage's Y column, and the clock drop from y = 1.665 um to the spine at 6.29 um runs over the tap
+       net's met2 from 3.33 to 4.255 um. A lower-row flop at site e beside an upper-row flop at e - 41 puts the
+       first's CLK on the second's ERR column. The optimum has none of these, but a solve stopped early can.
+     - medium
+     - Open: the model is to hold every vertical segment as a column, a y interval and a net, with different nets
+       on one column apart, and the ERR columns over the whole pair; the z3 check stays the independent one.
+     - not built yet (unit cases of these three placements)
+   * - V2
+     - Without the length constraint the dense optimum at 243 sites gives tap nets of 2.22 um and seven of
+       3.25 um, a spread of 1.03 um, so the fault build is caught; with it, 3.07 and seven of 3.25 um. Seven of
+       eight stages sit beside their own flop, not few as the plan expects, and only the first stage is stacked
+       on its flop's D column, because the launch flop sits at the right end. With the launch flop kept to the
+       left 60 sites the optimum without the constraint has eight equal tap nets, and the fault would not be
+       caught.
+     - medium
+     - Open: the design is kept, and a placer test is to solve without the constraint and name the nets whose
+       spread exceeds 0.48 um; if a change makes them equal, the miss is listed.
+     - not built yet (placer test; length_match_dropped)
+   * - V3
+     - Each errff_1 has two ERR access columns (20.40 and 20.88 um into the cell). Straight met2 ERR wires serve
+       at most two row pairs per edge, so an 8x8 macro cannot bring out its 64 ERR outputs as planned.
+     - low
+     - Open: jog ERR on a met3 track of its own pair to a column kept free below, or refuse more than four rows
+       with the cause named.
+     - not built yet (``orcanary monitor build --taps 8 --rows 8``)
+   * - V4
+     - A via2 needs a met3 pad of 0.33 by 0.35 um, so two nets that end on one met3 track one column apart are
+       0.15 um apart against m3.2's 0.30 um; and a tap net whose two columns coincide leaves a met3 island of
+       0.116 um2 against m3.6's 0.24 um2.
+     - low
+     - Open: runs on one track keep their end columns at least two apart, and a stacked tap net is drawn in met2
+       alone.
+     - not built yet (z3 spacing case one column apart; DRC of a stacked tap net)
+   * - V5
+     - The budget's wires are the first placement's: dense tap nets are about 3.25 um, not 27.18 um, links 13.7
+       to 14.2 um, and in every 243-site optimum one untapped link crosses the pair (about 90 um, 7.8 fF). The
+       area count takes N = 8 where a budget might give 9 (246 sites). The plan's 5,179 um2 is at the old
+       26.64 um height; the outline is 27.12 um.
+     - low
+     - Open: the budget runs on the dense placement's wires, the untapped ones included, with one N for both.
+     - not built yet (``orcanary monitor budget`` after the placement)
