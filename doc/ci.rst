@@ -113,6 +113,27 @@ minutes) on 2 cores in a clean clone of commit 28f4549, with nothing else runnin
 configurations at SIGNOFF PASS and 540 tests passed. The monitor's sign-off took 373 s for its spec check and 37 s
 for its fault there.
 
+With the weekly reading's tests, the macro's outline over its end rails and the lock's release 2 rows, the whole of
+``bash .ci/run`` took 39 min 25 s of wall time (174.72 CPU minutes) on all cores in a clean clone of commit db5fdd9,
+with an empty HOME and CI=true, and 59 min 35 s (108.40 CPU minutes) on 2 cores (``taskset -c 0,1``) in a clean
+clone of commit f5b42c3, which adds documents and one refactor of the plot code. Both exited 0 with signoff/orcanary.toml and signoff/monitor.toml at
+SIGNOFF OPEN, every open item on the pending list: the release 2 cells and rows that the lock gained, and the
+monitor's area goal. In the all-core run pytest took 344 s (657 passed, and the listed miss of design review K5
+passed), of which the weekly reading's hand check is about 4 CPU minutes in two sessions, and the cells' spec
+check 723 s; on 2 cores pytest took 286 s and the cells' spec check 1019 s. A review helper's CP-SAT probes, one
+process at a time, shared the machine during the all-core run, and its CPU time is high against the 2-core run's
+because ``make -j`` runs stages side by side that each start parallel sessions of their own, as noted above. The
+2-core run ended 25 s inside the 60 minutes that CI allows, with cores 2 to 7 running a clean clone's ``make test``
+for its first 19 minutes.
+A clean clone's ``make test`` of commit f5b42c3, on cores 2 to 7 while the 2-core run held cores 0 and 1, built
+the cells, the block and the macro and passed in 18 min 36 s (66.0 CPU minutes), with the same 657 tests passed.
+``make margin`` is not part of CI (doc/monitor.rst, Weekly reading).
+
+These runs took more than twice the CPU time of the runs of 28f4549 and 49548a0 above. The cells' spec check, which
+this work did not change, took 723 s of wall time on all cores against 159 s at ac85d12, so we take this machine to
+be one of the slower ones of its kind, on which a clean clone of c2beb15 has taken 138.6 CPU minutes on 2 cores. No
+clean clone of c2beb15 was run on this machine in this sitting, so the ratio to it was not measured.
+
 With the macro placed and signed off without its reading bench, the whole of ``bash .ci/run`` took 2185 s of wall
 time (68.21 CPU minutes) on 2 cores in a clean clone of commit c51cc58, and ended with signoff/orcanary.toml at
 SIGNOFF PASS and signoff/monitor.toml at SIGNOFF OPEN, every open item on the pending list. Cores 2 to 7 ran the
