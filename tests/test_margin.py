@@ -89,6 +89,11 @@ def test_the_nearer_of_two_flips_is_chosen_in_either_edge(rising, falling, chose
     assert margin.choose(found_with(rising, falling), 0, 8, STATED, 4020, 8)[:2] == chosen
 
 
+def test_a_given_tap_takes_its_own_nearer_edge():
+    # tap 6 flips at 3745.4 + 69.2 ps with a rising Q and at 3744.6 + 88.5 ps with a falling one
+    assert margin.choose(found_with(RISING, FALLING), 0, 8, STATED, 4020, 8, 6) == (6, "fall", pytest.approx(3833.1))
+
+
 # BISECTION
 def bisect(flip, low, high):
     bisection = margin.Bisection(low, high)

@@ -95,12 +95,13 @@ def flip_estimate(arrivals, edge, offset, stated, tap):
     return arrivals[tap - 1] - opening
 
 
-def choose(found, row, offset, stated, period, taps):
-    """The tap and launched edge whose flip period at the reference corner lies nearest the reading's period."""
+def choose(found, row, offset, stated, period, taps, only=None):
+    """The tap and launched edge whose flip period at the reference corner lies nearest the reading's period, among
+    every tap or the one given."""
     options = []
     for edge in budget.EDGES:
         arrivals = found[(row, REFERENCE, edge)]["arrivals"]
-        for tap in range(1, taps + 1):
+        for tap in [only] if only else range(1, taps + 1):
             flip = flip_estimate(arrivals, edge, offset, stated, tap)
             options.append((abs(flip - period), tap, edge, flip))
     _, tap, edge, flip = min(options)
@@ -499,11 +500,11 @@ def measure(rows, offset, corners, stated, period, folder, jobs, mismatch_corner
     # MISMATCH
     row = by_index[mismatch_row]
     taps = len(row.bits)
-    chosen_tap, chosen_edge, _ = choose(found, mismatch_row, offset, stated[REFERENCE], period, taps)
+    if tap is not None and not 1 <= tap <= taps:
+        raise ValueError(f"tap {tap} is not on a ruler of {taps} taps")
+    chosen_tap, chosen_edge, _ = choose(found, mismatch_row, offset, stated[REFERENCE], period, taps, tap)
     tap = tap or chosen_tap
     edge = edge or chosen_edge
-    if not 1 <= tap <= taps:
-        raise ValueError(f"tap {tap} is not on a ruler of {taps} taps")
 
     def session(name, label, seeds, plain):
         corner = corners[name]
