@@ -51,7 +51,7 @@ def test_a_bad_reading_fails(arrivals, reference, flagged, message):
 
 
 def reading(corner, edge, flagged, arrivals):
-    return {"late": flagged, "flagged": flagged, "nearest_ps": 50.0, "arrivals": arrivals}
+    return {"late": flagged, "flagged": flagged, "arrivals": arrivals}
 
 
 def test_each_corner_is_read_against_tt_of_the_same_row_and_edge():

@@ -69,10 +69,9 @@ def readings(results, offset, stated, period, vdd_of):
     found = {}
     for (index, corner), edges in sorted(results.items()):
         for edge, each in sorted(edges.items()):
-            late, flagged, nearest = reading.counts(each["arrivals"], each["levels"], edge, offset, stated[corner],
-                                                    period, vdd_of[corner])
-            found[(index, corner, edge)] = {"late": late, "flagged": flagged, "nearest_ps": nearest,
-                                            "arrivals": each["arrivals"]}
+            late, flagged, _ = reading.counts(each["arrivals"], each["levels"], edge, offset, stated[corner], period,
+                                              vdd_of[corner])
+            found[(index, corner, edge)] = {"late": late, "flagged": flagged, "arrivals": each["arrivals"]}
     return found
 
 
@@ -201,14 +200,6 @@ def arrival_lines(sample, nodes, launched, half):
     return lines
 
 
-def deck_lines(row, header, vdd, period, title):
-    header = Path(header)
-    if not header.is_file():
-        raise FileNotFoundError(f"no model header at {header}")
-    return [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}", budget.clock(vdd, period)] + \
-        row.lines()
-
-
 def control_lines(saved):
     # Only the measured nodes are kept, and no plot is destroyed: a destroyed plot stops XSPICE models (the
     # stand-in rows of the tests) in every later analysis.
@@ -228,7 +219,7 @@ def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds,
     err = reading.node(f"ERR[{row.bits[tap - 1]}]")
     half = vdd / 2
     nodes = line_nodes(row, offset, len(row.bits))
-    lines = deck_lines(row, header, vdd, (bisection.low + bisection.high) / 2, title)
+    lines = reading.row_lines(row, header, vdd, (bisection.low + bisection.high) / 2, title)
     launches = launch_for(edge, settling)
     delay, ramp = budget.FIRST_PS - budget.RAMP_PS / 2, budget.RAMP_PS
     control = control_lines(["clk", err] + nodes)
@@ -261,7 +252,7 @@ def arrivals_deck(row, header, vdd, offset, tap, edge, period, until_ps, seeds, 
     launched = reading.node(row.launched)
     half = vdd / 2
     nodes = line_nodes(row, offset, len(row.bits))[:offset + tap + 1]
-    lines = deck_lines(row, header, vdd, period, title)
+    lines = reading.row_lines(row, header, vdd, period, title)
     launches = launch_for(edge, settling)
     control = control_lines(["clk"] + nodes)
     for sample, seed in enumerate(seeds):
@@ -405,10 +396,6 @@ def mismatch_header(corner, folder):
     return path
 
 
-def plain_header(corner, folder):
-    return window.header_file(corner, folder)
-
-
 # RUNS
 def run(deck, folder, name, on_line=None):
     """One ngspice session on one thread with the kit's start-up, as every bench runs."""
@@ -454,7 +441,7 @@ def headers(corners, mismatch_corners, folder):
     """Every model header, each in a folder of its own and written before any session starts."""
     found = {}
     for name, corner in corners.items():
-        found[(name, False)] = plain_header(corner, Path(folder, "headers", name))
+        found[(name, False)] = window.header_file(corner, Path(folder, "headers", name))
     for name in mismatch_corners:
         found[(name, True)] = mismatch_header(corners[name], Path(folder, "headers", f"{name}_mm"))
     return found

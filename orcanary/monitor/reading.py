@@ -138,13 +138,18 @@ def node(name):
     return re.sub(r"[\[\]]", "_", name).lower()
 
 
-def deck(row, header, vdd, period, read_ps, title):
-    """One row at one period: its devices and capacitors, the clock, and every tap's arrival and ERR level."""
+def row_lines(row, header, vdd, period, title):
+    """A row deck's title, models, supply, clock, and the row's devices and capacitors."""
     header = Path(header)
     if not header.is_file():
         raise FileNotFoundError(f"no model header at {header}")
-    lines = [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}", budget.clock(vdd, period)]
-    lines += row.lines()
+    return [f"* {title}", f'.include "{header.resolve()}"', f"vpwr vpwr 0 {vdd}", budget.clock(vdd, period)] + \
+        row.lines()
+
+
+def deck(row, header, vdd, period, read_ps, title):
+    """One row at one period: its devices and capacitors, the clock, and every tap's arrival and ERR level."""
+    lines = row_lines(row, header, vdd, period, title)
     half = vdd / 2
     launches = list(range(SETTLING + 1, SETTLING + 3))
     stop = budget.FIRST_PS + launches[-1] * period + read_ps + AFTER_READ_PS
