@@ -146,10 +146,11 @@ Timing
 
 ``make block`` ends with flow/design/report.tcl, which extracts the routed wires with OpenRCX on the flow's sky130
 rules (read in place from $FLOW_HOME/platforms/sky130hd) and runs OpenSTA at tt on our Liberty. The SDC clocks CLK
-at 4.02 ns, the timing budget's period, and a test holds it equal to period_ps in flow/design/row.toml.
+at the timing budget's period, 3.80 ns since the monitor's dense floorplan (4.02 ns before), and a test holds it
+equal to period_ps in flow/design/row.toml.
 
 The timing below comes from ``make block`` at 4.02 ns in the clean-clone CI run of commit 28f4549 on 2 cores, with
-the routed row as above. OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is
+the routed row as above; it was not read again at 3.80 ns. OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is
 +0.40 ns, at errff_8, whose tap arrives 3.57 ns after the launching edge against a setup of 40 ps. The worst hold
 slack is +0.03 ns, at errff_1: tap 1 arrives 1.87 ns after the launching edge, and errff_1's hold is its window's
 close edge for an 80 ps ramp, 1.84 ns. Read this way no tap is late at tt, while the budget's transient reads taps

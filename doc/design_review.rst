@@ -19,7 +19,7 @@ a clean-clone CI run. Rows J1 to J3 came from a review of the monitor, which ran
 read its outline and make targets, and rows N1 to N4 from writing the weekly reading. Rows V1 to V5 came from a
 fresh review of the dense floorplan before its model was written: the reviewer read the specification, the plan,
 the cells' LEF and the kit's rules, and placed one row pair with a CP-SAT model of its own (one worker, a fixed
-seed, deterministic limits).
+seed, deterministic limits). Row V6 came from the reading bench on the dense floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -586,9 +586,12 @@ seed, deterministic limits).
        net's met2 from 3.33 to 4.255 um. A lower-row flop at site e beside an upper-row flop at e - 41 puts the
        first's CLK on the second's ERR column. The optimum has none of these, but a solve stopped early can.
      - medium
-     - Open: the model is to hold every vertical segment as a column, a y interval and a net, with different nets
-       on one column apart, and the ERR columns over the whole pair; the z3 check stays the independent one.
-     - not built yet (unit cases of these three placements)
+     - Every net but ERR keeps its met2 in its own row's band, and each band's met2 columns (its row's pin
+       columns, a D column crossing into it, and every errff_1's ERR columns) are one no-overlap group, "met2
+       columns". A via2's met2 pad is 0.28 um across its column, so neighbouring columns never clash. The z3
+       check stays the independent one.
+     - tests/test_monitor_place.py (a flop 41 sites from another in the other row, a stage on a flop's ERR
+       columns, and the same flops one site further apart); signoff drc of monitor_8x4
    * - V2
      - Without the length constraint the dense optimum at 243 sites gives tap nets of 2.22 um and seven of
        3.25 um, a spread of 1.03 um, so the fault build is caught; with it, 3.07 and seven of 3.25 um. Seven of
@@ -597,29 +600,48 @@ seed, deterministic limits).
        left 60 sites the optimum without the constraint has eight equal tap nets, and the fault would not be
        caught.
      - medium
-     - Open: the design is kept, and a placer test is to solve without the constraint and name the nets whose
-       spread exceeds 0.48 um; if a change makes them equal, the miss is listed.
-     - not built yet (placer test; length_match_dropped)
+     - The dense floorplan as modelled (line left to right, tap nets on the stage's row) gives, without the
+       constraint, 262 sites and tap nets of 21.60 um and one of 29.28 um of met3, a spread of 7.68 um; with it,
+       277 sites and 12.15 to 12.63 um. The constraint binds, and no objective was ranked to make it.
+     - length_match_dropped in signoff/monitor.toml (the copy's wiring check names the length fault)
    * - V3
      - Each errff_1 has two ERR access columns (20.40 and 20.88 um into the cell). Straight met2 ERR wires serve
        at most two row pairs per edge, so an 8x8 macro cannot bring out its 64 ERR outputs as planned.
      - low
-     - Open: jog ERR on a met3 track of its own pair to a column kept free below, or refuse more than four rows
-       with the cause named.
-     - not built yet (``orcanary monitor build --taps 8 --rows 8``)
+     - A lower row's ERR leaves through the bottom edge and an upper row's through the top; the pair j rows from
+       its edge jogs j columns left on its row's ERR track (1.11 um from its rail), and the model keeps as many
+       columns of every errff_1 as the macro has rows. An errff_1 has room for 38; more rows fail with that cause.
+     - ``orcanary monitor build --taps 8 --rows 8 --check`` (built and checked, not in CI); tests/
+       test_monitor_place.py (more rows than the placement keeps columns for fail)
    * - V4
      - A via2 needs a met3 pad of 0.33 by 0.35 um, so two nets that end on one met3 track one column apart are
        0.15 um apart against m3.2's 0.30 um; and a tap net whose two columns coincide leaves a met3 island of
        0.116 um2 against m3.6's 0.24 um2.
      - low
-     - Open: runs on one track keep their end columns at least two apart, and a stacked tap net is drawn in met2
-       alone.
-     - not built yet (z3 spacing case one column apart; DRC of a stacked tap net)
+     - Runs on one track keep their end columns two apart (group "tap-net tracks"), and every met3 run is at
+       least two columns long, so no tap net is stacked and no met3 island is drawn.
+     - signoff drc of monitor_8x4; the z3 check's spacing cases in tests/test_monitor_check.py
    * - V5
      - The budget's wires are the first placement's: dense tap nets are about 3.25 um, not 27.18 um, links 13.7
        to 14.2 um, and in every 243-site optimum one untapped link crosses the pair (about 90 um, 7.8 fF). The
        area count takes N = 8 where a budget might give 9 (246 sites). The plan's 5,179 um2 is at the old
        26.64 um height; the outline is 27.12 um.
      - low
-     - Open: the budget runs on the dense placement's wires, the untapped ones included, with one N for both.
-     - not built yet (``orcanary monitor budget`` after the placement)
+     - The budget runs on the dense placement's wires, the untapped ones and the launch net included: N = 8,
+       T = 3800 ps. In the model the line runs left to right, so no untapped link crosses the pair; the area is
+       the outline's, 3,616.2 um2 at 27.12 um.
+     - tests/test_monitor_place.py (the row description's lengths are the placed ones within one track)
+   * - V6
+     - On the dense floorplan the reading bench read -1 at tt and flagged one tap at the quiet period at ss: the
+       macro's rows ran 5 to 7 % behind the budget's row (117 to 207 ps at tap 8). Each tap net's D drop and run
+       lie over the errff_1 of the tap before, whose D wiring is that tap's net, so neighbouring tap nets couple
+       by 0.69 fF and switch in opposite senses, and each link couples 0.95 fF to CLK; the budget had lumped all
+       of it to ground. With only the neighbour coupling placed between the nets the bench read 0, but its nearest
+       tap was 10.5 ps from an open edge at ss (an untapped link holds 0.92 fF, not the 0.66 fF of its length).
+     - high
+     - The row description carries the macro's line wires as extracted (``check.line_parasitics``), and the
+       budget's row and errff_1's ruler rows lump them, with the couplings between the nets; the ruler rows' next
+       tap holds an errff_1. T went from 4020 to 3800 ps; the rows lie 0.06 to 0.48 % behind the budget, and the
+       nearest tap is 48.7 ps from its open edge.
+     - tests/test_monitor_place.py (every extracted figure within 0.02 fF); tests/test_monitor_second.py; the
+       monitor_reading rows

@@ -24,26 +24,33 @@ timing budget and the macro all read it:
      - 8 untapped stages
      - the timing budget, the least that holds tap 1 past the close edge
    * - period_ps (T)
-     - 4020
+     - 3800
      - the timing budget
    * - tap_met2_um, tap_met3_um
-     - 2.22, 24.96
-     - the placed macro: a rise through the flop row, and a run of about one errff_1 pitch
+     - 3.51, 8.88
+     - the placed macro: the errff_1's D dropping across the shared rail from the other row, and a run of 18 or
+       19 sites on the stage's row
    * - link_met2_um, link_met3_um
-     - 0.74, 22.01
-     - the placed macro: between tapped stages, one errff_1 pitch less the pins' offsets
+     - 2.77, 11.73
+     - the placed macro: between tapped stages, on the line track over the shared rail, half the two-tap pitch
    * - untapped_met2_um, untapped_met3_um
-     - 0.74, 1.44
+     - 2.77, 1.44
      - the placed macro: between packed untapped stages, and into tapped stage 1
    * - launched_met2_um, launched_met3_um
-     - 1.295, 2.40
+     - 5.635, 2.40
      - the placed macro: the launch flop's Q to the inverter and the first stage
+   * - tap_wire_ff, link_wire_ff, untapped_wire_ff, launched_wire_ff
+     - 2.03, 2.49, 0.92, 1.26
+     - the extracted macro: the same wires as capacitance, which the budget lumps (design review V6)
+   * - tap_coupling_ff, untapped_coupling_ff, link_clock_coupling_ff
+     - 0.69, 0.18, 0.95
+     - the extracted macro: the parts of them between neighbouring nets of the line, and to CLK
 
 Wires
 -----
 
-The budget lumps the wires on each stage's output as one capacitance. The figure per um is that of a minimum-width
-wire over the layer below, from the extraction section of the kit's Magic technology file,
+The budget lumps the wires on each stage's output as one capacitance. A first figure comes from the placed lengths:
+per um, that of a minimum-width wire over the layer below, from the extraction section of the kit's Magic technology file,
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in its nominal variant (extract style ngspice()):
 
 .. list-table::
@@ -62,14 +69,55 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in its nominal variant (extract 
      - 86.19 aF/um2, 69.85 aF/um
      - 165.6 aF
 
-A tap net is then 4.47 fF and a link 3.76 fF, 8.23 fF on every tapped stage but the last, which has no link. An
-untapped stage's link is 0.35 fF and the launch net 0.60 fF. The wire to a neighbour on the same layer is left out.
+A tap net is then 2.01 fF and a link 2.37 fF, 4.37 fF on every tapped stage but the last, which has no link. An
+untapped stage's link is 0.66 fF and the launch net 1.26 fF.
+
+These lengths leave out what the layout adds around them, and two of their nets lie against a neighbour that
+switches the other way. The dense floorplan puts each tap net's D drop and run over the errff_1 of the tap before,
+whose own D wiring is that tap's net, and every link over the clock wiring of the two errff_1 cells beside the
+shared rail. On the extracted macro, neighbouring tap nets couple by 0.86 to 0.87 fF (0.69 fF less dlyinv_2's own
+0.16 fF from A to Y), a tap net with its link couples to CLK by about 1.0 fF (0.95 fF less errff_1's own), and
+neighbouring nets ahead of tap 1 couple by 0.18 fF. With the lengths lumped to ground, the macro's rows ran 5 to
+7 % behind the budget's row (117 to 207 ps at tap 8 at tt and ss), and the reading bench read a late tap as clear
+at tt and flagged one at the quiet period at ss (design review V6). With the coupling between the nets and the
+rest lumped, the rows still ran 1.5 to 2.6 % behind (up to 67 ps), mostly ahead of tap 1: an untapped link holds
+0.92 fF in the extraction against 0.66 fF from its length, and tap 1 switches while CLK falls.
+
+The row description therefore carries the extracted wires as well (``*_wire_ff`` and ``*_coupling_ff``), read
+from the extracted macro by ``check.line_parasitics``: each line net's capacitance less what the leaf cells' own
+pins on it hold (their extracted netlists), the mean over the four rows. The budget's row and errff_1's ruler rows
+lump these, with the couplings placed between the nets (to the next net, and from a tap net with its link to CLK)
+and taken out of each net's wire, so that every net keeps its total; the lengths and the per-um figures stand in
+for a row that has no extracted macro yet. tests/test_monitor_place.py holds every figure to the extracted macro
+within 0.02 fF. In fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - from the length
+     - extracted
+   * - tap net (tap 8, which has no link)
+     - 2.01
+     - 2.03
+   * - link of a tap net
+     - 2.37
+     - 2.49
+   * - untapped link
+     - 0.66
+     - 0.92
+   * - launch net
+     - 1.26
+     - 1.26
+   * - of these: neighbouring tap nets, neighbouring nets ahead of tap 1, a tap net with its link to CLK
+     - not modelled
+     - 0.69, 0.18, 0.95
 
 The first budget (commit 05f9718) took the lengths from the plan: a tapped stage under its errff_1, with a tap net
-of 3.33 um on met2 and 2.40 um on met3 (0.91 fF). The placer could not keep that. The untapped stages and the launch
-flop fill 61 sites ahead of tapped stage 1, so with the line running left to right every tapped stage lies about
-one errff_1 pitch along from its flop, and every tap net runs 25 um (design review P1). The lengths in the table
-above are the placed ones, and a test holds each to the mean that the placer gives within one track. The untapped
+of 3.33 um on met2 and 2.40 um on met3 (0.91 fF). The first placement could not keep that: with a line row and a
+flop row, every tapped stage lay about one errff_1 pitch along from its flop, and every tap net ran 27.18 um
+(design review P1). The lengths in the table above are the dense floorplan's, and a test holds each to the mean
+that the placer gives within one track. The untapped
 links and the launch net were left out at first, and the reading bench's row then ran 79 ps behind the budget's at
 tap 1 at tt (design review P5).
 
@@ -79,13 +127,15 @@ Window at the ruler's slew
 The tap edges are three to nine times slower than the 80 ps ramp at which errff_1's window is first stated, and
 the flop flags a slow edge earlier (design review Y2). ``orcanary datasheet`` therefore also states the window with
 D driven as a row drives it: an 80 ps source feeds a dlyinv_2 whose tap holds an errff_1, which drives a second
-dlyinv_2, and that one drives the errff_1 under test and the next stage. Each stage carries a tap net and a link.
+dlyinv_2, and that one drives the errff_1 under test and the next stage, whose tap holds an errff_1 too. Each
+stage carries a tap net and a link as the row description gives them, with the coupling between neighbouring taps
+and to CLK (Wires, above).
 The source is moved so that D crosses half VDD at the wanted time, by the source-to-D delay measured first. The
 search is the same as the ramp rows' (doc/errff.rst), at the row's period and at tt, ss and ff, where ff is process
 ff at 1.95 V and -40 C as in signoff/monitor.limits.toml.
 
 These rows are in doc/datasheets/errff_1.csv with driver ``dlyinv_2``, beside the ramp rows, and come from
-``make datasheet``. Times in ps, CLK ramp 80 ps, period 4020 ps:
+``make datasheet``. Times in ps, CLK ramp 80 ps, period 3800 ps (the ramp rows' 4000 ps):
 
 .. list-table::
    :header-rows: 1
@@ -99,57 +149,59 @@ These rows are in doc/datasheets/errff_1.csv with driver ``dlyinv_2``, beside th
      - read slice
      - read time
    * - tt, rising
-     - 316.5
-     - -69.2
-     - 1781.7
+     - 280.2
+     - -55.1
+     - 1773.9
      - -10.0
      - 1833.3
-     - 2142.8 to 3951.0
-     - 2570
+     - 2130.9 to 3831.6
+     - 2560
    * - tt, falling
-     - 192.1
-     - -88.5
-     - 1757.9
+     - 165.9
+     - -85.6
+     - 1755.1
      - -40.4
      - 1810.4
      -
      -
    * - ss, rising
-     - 434.1
-     - -167.0
-     - 2563.7
+     - 382.7
+     - -144.2
+     - 2543.0
      - -35.1
      - 2680.7
-     - 3192.1 to 4686.5
-     - 3810
+     - 3151.6 to 4410.2
+     - 3740
    * - ss, falling
-     - 299.4
-     - -135.3
-     - 2579.5
+     - 257.9
+     - -131.9
+     - 2532.8
      - -50.4
      - 2665.0
      -
      -
    * - ff, rising
-     - 235.6
-     - -28.1
-     - 1253.1
+     - 208.9
+     - -17.6
+     - 1254.4
      - not stated
      - not stated
-     - 1480.0 to 3344.7
+     - 1478.6 to 3234.3
      - 1790
    * - ff, falling
-     - 132.0
-     - -55.6
-     - 1221.7
+     - 113.9
+     - -53.9
+     - 1224.9
      -
      -
      -
      -
 
-At the ruler's slew both edges move earlier, the open edge by 48 to 132 ps and the close edge by 52 to 117 ps.
-The D edges agree with the tap edges of the budget's row transient within 3 % (313.1 to 319.1 ps rising and 193.3
-to 193.8 ps falling at tt), and tests/test_budget.py holds them within 5 %.
+At the ruler's slew both edges move earlier, the open edge by 45 to 109 ps and the close edge by 55 to 138 ps
+(the close edge partly because the period is shorter). The D edges agree with the tap edges of the budget's row
+transient within 2.5 % (275.0 to 281.8 ps rising and 167.7 to 168.3 ps falling at tt, against 280.2 and 165.9),
+and tests/test_budget.py holds them within 5 %. Before the next stage's tap held an errff_1, that tap switched
+faster than a row's and its coupling slowed D's rising edge 4 to 9 % past the row's.
 
 Timing budget
 -------------
@@ -198,8 +250,8 @@ budget's near taps 7 and 8 at tt, and its errff_1 cells took a D that the ruler 
 tt and 33 ps at ss (design review P6). At 20 ps the bench read one tap short at tt and ss.
 
 ``make budget`` wrote doc/datasheets/monitor_budget.csv as below. CI builds it again and signoff's ``rebuilt``
-check holds the committed copy equal to it. N = 8, T = 4020 ps, which is also the best period, shortest period
-4010 ps, quiet period 6700 ps. Arrivals after the launching edge and margins in ps:
+check holds the committed copy equal to it. N = 8, T = 3800 ps, which is also the best period, shortest period
+3790 ps, quiet period 6500 ps. Arrivals after the launching edge and margins in ps:
 
 .. list-table::
    :header-rows: 1
@@ -215,76 +267,77 @@ check holds the committed copy equal to it. N = 8, T = 4020 ps, which is also th
      - open distance
      - race with N - 1
    * - tt, rising
-     - 1977.1
-     - 4292.8
+     - 2034.0
+     - 4119.0
      - 2
-     - 195.4
-     - 1485.1
-     - 427.2
-     - 342.0
-     - 82.9
-     - 110.5
+     - 260.1
+     - 1436.1
+     - 429.1
+     - 374.1
+     - 104.7
+     - 169.0
    * - tt, falling
-     - 2109.2
-     - 4352.2
+     - 2168.4
+     - 4185.0
      - 2
-     - 327.5
-     - 1425.7
-     - 427.2
-     - 420.7
-     - 176.9
-     - 51.2
+     - 394.5
+     - 1370.1
+     - 429.1
+     - 470.6
+     - 61.3
+     - 107.2
    * - ss, rising
-     - 2956.5
-     - 6380.1
+     - 3047.1
+     - 6128.6
      - 6
-     - 377.0
-     - 203.6
-     - 617.9
-     - 928.2
-     - 75.3
-     - 223.7
+     - 504.1
+     - 204.2
+     - 588.4
+     - 621.0
+     - 77.3
+     - 319.3
    * - ss, falling
-     - 3124.6
-     - 6464.6
+     - 3197.1
+     - 6212.5
      - 6
-     - 545.1
-     - 119.1
-     - 617.9
-     - 728.4
-     - 100.1
-     - 163.2
+     - 654.1
+     - 120.3
+     - 588.4
+     - 458.7
+     - 80.9
+     - 278.3
    * - ff, rising
-     - 1406.8
-     - 3031.9
+     - 1451.7
+     - 2920.7
      - 0
-     - 153.7
-     - 2209.8
-     - 310.0
+     - 197.3
+     - 2104.2
+     - 311.4
      - not read
-     - 950.0
-     - 108.8
+     - 851.7
+     - 132.3
    * - ff, falling
-     - 1499.5
-     - 3065.6
+     - 1529.1
+     - 2944.1
      - 0
-     - 246.4
-     - 2176.1
-     - 310.0
+     - 274.7
+     - 2080.8
+     - 311.4
      - not read
-     - 888.8
-     - 37.2
+     - 792.0
+     - 73.7
 
-Every margin is at least 100 ps, and every tap stays at least 75 ps from its open edge at the three periods. With
-7 stages the race falls short at tt and ff, so N = 8 is the least.
+Every margin is at least 100 ps, and every tap stays at least 61 ps from its open edge at the three periods. With
+7 stages the race falls short at ff, so N = 8 is the least.
 
 The review's probe gave N = 9 against the ramp rows' close edges (design review Y1). The ruler rows close 52 to
 117 ps earlier, so tap 1 clears them with one stage fewer. The tightest margins are the race at ff with a rising Q,
-153.7 ps, and the close margin at ss with a falling Q, 119.1 ps. Mismatch is not applied to the budget, so those
+197.3 ps, and the close margin at ss with a falling Q, 120.3 ps. Mismatch is not applied to the budget, so those
 margins are not yet held over mismatch samples (design review B2).
 
-Between taps 1 and 7 a tapped stage takes 340 ps on average at tt and 505 ps at ss, with its link and errff_1.
-Tap 8 has no link and no next stage, so its stage is shorter (186 to 278 ps at tt). At T the row reads taps 7 and
+Between taps 1 and 7 a tapped stage takes 306.7 ps on average at tt and 454.4 ps at ss, with its link and errff_1
+(341.2 and 504.8 ps in the first placement). Tap 8 has no link and no next stage, so its stage is shorter (174.4 to
+246.6 ps at tt). At T the row reads taps 7 and
 8 as late at tt, and taps 3 to 8 at ss.
 
 Hand check
@@ -316,8 +369,12 @@ Placement
 ---------
 
 ``orcanary monitor build --taps 8 --rows 4`` (``make monitor``, orcanary/monitor/place.py) places one row pair with
-CP-SAT and repeats it, since the rows of the macro share only CLK and the supplies. A row pair is a line row and,
-above it and flipped about the shared VPWR rail, a flop row. The model holds:
+CP-SAT and repeats it, since the rows of the macro share only CLK and the supplies. A row pair is a lower row and,
+above it and flipped about the shared VPWR rail, an upper row, and every instance takes either (the dense
+floorplan). Every net but ERR keeps its met2 inside its own row's band: the line (the launch net and every link)
+runs on the met3 track over the shared rail (3.33 um), which both rows reach without crossing, each row has its
+own clock spine at its outer edge, and a tap net runs on a met3 track of its stage's row (1.11 or 1.85 um from the
+row's rail). Where the errff_1 lies in the other row, its D drops across the rail to that track. The model holds:
 
 .. list-table::
    :header-rows: 1
@@ -325,35 +382,43 @@ above it and flipped about the shared VPWR rail, a flop row. The model holds:
    * - group
      - constraint
    * - sites, no overlap
-     - every instance on the site grid of its row, none overlapping, inside the row's width less the reserved sites
+     - every instance in one of the two rows on the site grid, none overlapping in its row, inside the width less
+       the reserved sites, and within ``--max-width`` where one is given
    * - order
-     - the line runs left to right, from the launch flop through the untapped stages to stage 8, with one free site
-       after the launch flop; the errff_1 cells and the taps keep their order
+     - the line runs left to right whichever rows its cells take, from the launch flop through the untapped stages
+       to stage 8, with one free site after the launch flop; the inverter shares the launch flop's row; the
+       errff_1 cells and each row's spare taps keep their order
    * - tap distance
-     - every point of every cell within 15 um of a tap_1 centre in its row: one tap reaches the whole cell, or the
-       cell lies between two taps no more than 30 um apart
+     - neighbouring tap_1 centres of a row, the reserved ones counted, at most 30 um apart, so that every point of
+       the row lies within 15 um of one
    * - tap-net length
-     - every tap net's met3 run the same length, and at least 0.96 um, so that its met3 meets the minimum area
+     - every tap net's length (met2 with the via2 pads, and met3) within one track (0.48 um) of every other's
    * - tap-net tracks
-     - tap nets on one met3 track keep the met3 spacing between their pads; on the upper track, two met2 tracks from
-       every errff_1 clock and D column but their own
+     - every met3 run at least two columns long (m3.6), and runs on one track, the toggle and the ERR jogs among
+       them, two columns apart at their ends (m3.2 between via2 pads)
+   * - met2 columns
+     - in each row's band, every met2 column used once: the pin columns of that row's cells, a D column that
+       crosses into it, and the ERR columns of every errff_1 in either row, which the ERR wires of the other pairs
+       take over the whole pair (design review V1)
    * - link length
-     - the links between tapped stages equal within one track (0.48 um) on the reserved link track
-   * - ERR columns, clock column
-     - no line-row pin on the met2 columns that ERR wires run down, and the launch flop's clock rise off every
-       errff_1 pin column
+     - the links between tapped stages equal within one track, and every link at least two columns long
+   * - pattern
+     - past 8 taps, taps 3 on repeat taps 1 and 2 one pitch along, in the same rows and on the same tracks
 
 Site 0 of every row holds a tap_1 under the clock trunk, and the last three hold tap_1 under the power straps. The
-objective is lexicographic, as three solves: the width, then the ruler's wire (the sum of the links of the line),
-then the tap nets' wire, each with the one before held. The solver runs one worker with a fixed seed and stops
-at 20 deterministic units per stage, never at a time. A stage that ends feasible but not optimal is reported with
-its bound. An infeasible model fails with the constraint groups that the solver's assumptions name, and no layout
-is written. The CLI prints each better solution as it comes.
+objective is lexicographic, as three solves: the width, then the tap nets' total length, then the ruler's wire
+(the launch net and every link) with the count of spare tap_1 cells as the last tie. Tap-net wire loads every
+tapped stage, while a long link only moves the offset, which the budget absorbs. Each solve starts from the one
+before. The solver runs one worker with a fixed seed and stops at 20 deterministic units per stage, never at a
+time. A stage that ends feasible but not optimal is reported with its bound. An infeasible model fails with the
+constraint groups that the solver's assumptions name, and no layout is written; a cell wider than the tap distance
+allows between two taps fails before the solve, naming the tap distance.
 
-The specification allows one track of difference between tap nets. The placer draws them equal: at a spread of one
-track the ruler was one link a site shorter and the length check sat exactly on its limit.
+A via2's met2 pad is drawn 0.28 um across its column and 0.37 um along it (the kit's enclosures, 0.04 and
+0.085 um), so that pads in neighbouring columns keep m2.2 whatever their heights, and met2 conflicts reduce to the
+column groups above.
 
-``make monitor`` in the working tree of commit c51cc58 gave, and commit 28f4549 places the same macro:
+``make monitor`` on the working tree of this change (issue 28) gave:
 
 .. list-table::
    :header-rows: 1
@@ -364,57 +429,148 @@ track the ruler was one link a site shorter and the length check sat exactly on 
      - bound
    * - width
      - optimal
-     - 405 sites
-     - 405
-   * - ruler wire
-     - optimal
-     - 165.60 um
-     - 165.60
+     - 277 sites
+     - 277
    * - tap-net wire
      - optimal
-     - 199.68 um
-     - 199.68
+     - 99.12 um
+     - 99.12
+   * - ruler wire
+     - optimal
+     - 96.00 um and 10 spare tap_1
+     - the same
 
-The row pair is 194.40 um wide, against 186.72 um (389 sites) for the flop row alone. The macro is 194.40 um by
-26.64 um. Every tap net is 27.18 um long, 2.22 um of met2 and 24.96 um of met3, and the links are 21.60 and
-22.08 um of met3.
+The three solves took 31 s on one core. The row pair is 132.96 um wide. Odd taps have their stage in the lower row
+and even taps in the upper one, and each errff_1 lies in the other row from its stage, starting 20 or 21 sites to
+its left, so that it overlaps the untapped stages or the errff_1 of the tap before. The pattern repeats every 53 sites
+(two taps). Every tap net is 3.51 um of met2 (3.15 um of it the D drop across the rail) and 8.64 or 9.12 um of met3,
+12.15 to 12.63 um in all, and the links are 11.52 and 12.00 um of met3.
+
+Without the length constraint (the deliberate test bug tests/faults/length_match_dropped.patch) the optimum is
+15 sites narrower, 262 sites, and its tap nets run 21.60 um of met3 and one 29.28 um: a spread of 7.68 um. The
+constraint binds in the dense floorplan, so the fault is caught by the design's own need, not by the objective
+(design review V2).
+
+Side by side
+~~~~~~~~~~~~
+
+The first placement kept a line row and a flop row (commit 66f64cb; figures from doc/monitor.rst at that commit,
+made by ``make monitor`` and ``signoff run signoff/monitor.toml`` in the CI runs it names). The dense floorplan's
+come from ``make monitor``, the budget and ``signoff run signoff/monitor.toml`` on the working tree of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first placement
+     - dense floorplan
+   * - row pair width
+     - 405 sites, 194.40 um
+     - 277 sites, 132.96 um
+   * - macro area (outline over the end rails)
+     - 5,282.4 um2
+     - 3,616.2 um2 (goal at most 3,900)
+   * - fill_1 per row pair
+     - 1,232 in the macro, 308 a pair
+     - 240 in the macro, 60 a pair
+   * - tap net, met2 and met3
+     - 27.18 um (2.22 and 24.96)
+     - 12.15 to 12.63 um (3.51 and 8.64 or 9.12)
+   * - link between tapped stages
+     - 22.75 um (0.74 and 22.01 mean)
+     - 14.29 to 14.77 um (2.77 and 11.52 or 12.00)
+   * - wiring capacitance (pex)
+     - 1449 fF
+     - 1297 fF
+   * - tapped stage at tt, taps 1 to 7 in the budget's row, mean of both edges
+     - 341.2 ps
+     - 306.7 ps
+   * - timing budget N, T
+     - 8, 4020 ps
+     - 8, 3800 ps (extracted wires, design review V6)
+   * - reading at tt, ss and ff at T (flagged taps, reading error)
+     - 2, 6 and 0; error 0
+     - 2, 6 and 0; error 0
+   * - nearest tap to its open edge in the reading bench, tt, ss and ff
+     - 100.7, 38.4 and 860.6 ps
+     - 48.7, 64.1 and 784.9 ps
+
+Other sizes
+~~~~~~~~~~~
+
+A user tiles the macro to the paths they test, with ``--taps`` and ``--rows``. The placement depends on the rows,
+because every errff_1 keeps one ERR column for each row of its side (design review V3). Past 8 taps the model places
+the pattern of two taps and its pitch (group "pattern"), which the 8x4 optimum already is. Each size below was
+built with ``orcanary monitor build ... --check`` on the working tree of this change, one core, and passed the z3
+check; their full sign-off is not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - row pair
+     - solves
+     - wall time, build and check
+     - shapes checked
+   * - 8x4
+     - 277 sites, 3,616.2 um2
+     - all three optimal
+     - 33 s
+     - 1585
+   * - 8x8
+     - 277 sites, 7,147.9 um2
+     - all three optimal
+     - 67 s
+     - 3213
+   * - 32x2
+     - 913 sites, 6,047.7 um2
+     - all three optimal
+     - 40 s
+     - 2355
+
+An errff_1 has room for 38 ERR columns between its D and ERR pins, so a macro of more than 38 rows fails before
+the solve, naming that cause. Before the dense floorplan, 8x8 stopped at "each errff_1 has 2 ERR columns, which
+serve at most 4 rows", and 32x2 ran 497 s and stopped at "width: no placement within 20.0 deterministic units
+(UNKNOWN)"; without the pattern the dense model of 32x2 stops the same way.
 
 Layout
 ------
 
 orcanary/monitor/macro.py writes build/monitor/monitor_8x4.gds with instances of the leaf cells read from
-build/gds, fill_1 in every free site, and the wires as rectangles in the top cell. Each wire rectangle carries its
-net's name as GDS property 1, which the wiring check reads. Pins are reached at track points that the template
-keeps free for a via, and the macro checks each against the drawn cell before it draws. Met2 and met3 landing pads
-are square, so that a net's length is the sum of its rectangles' long sides less their short sides.
+build/gds, fill_1 in every free site of both rows, and the wires as rectangles in the top cell. Each wire rectangle
+carries its net's name as GDS property 1, which the wiring check reads. Pins are reached at track points that the
+template keeps free for a via, and the macro checks each against the drawn cell before it draws. Met3 pads and the
+met2 pads under a via1 are square, and a via2's met2 pad is 0.28 by 0.37 um, long along its column, so that a
+net's length is the sum of its rectangles' long sides less their short sides (0.09 um for each via2).
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - route (y in a row pair)
+     - route (y from the row's own rail, or in the pair)
    * - launched, toggle
-     - the launch flop's Q to the inverter's A and the first stage on the met3 link track (1.11 um), the inverter's Y
-       back to D on met3 at 1.85 um
+     - the launch flop's Q and the inverter's A at 1.665 um and the first stage's A at 1.295 um to the line track
+       over the shared rail (3.33 um in the pair); the inverter's Y back to D on the launch flop's row at 1.85 um
    * - ruler links
-     - each stage's Y at 0.555 um to the next stage's A at 0.925 um, on the met3 link track
+     - each stage's Y at 2.775 um to the next stage's A at 1.295 um, on the line track
    * - tap nets
-     - from the stage's Y at 2.775 um up on met2 to met3 at 4.07 or 4.81 um, along to the errff_1's D column and up
-       to D at 4.995 um
+     - from the stage's Y at 0.925 or 1.665 um up on met2 to met3 at 1.11 or 1.85 um in the stage's row, along to
+       the errff_1's D column, and on met2 to D at 1.665 um in the errff_1's row, across the shared rail where that
+       is the other row
    * - CLK
-     - met2 from each clock pin to a met3 spine at 6.29 um, and a met2 trunk at x = 0.24 um from the outline's lower
-       edge through every spine
+     - met2 from each clock pin down to its row's spine at 0.37 um, and a met2 trunk at x = 0.24 um from the
+       outline's lower edge through every spine
    * - ERR
-     - met2 from ERR at 6.105 um straight to the nearer of the outline's lower and upper edges; the two rows nearest
-       an edge use the ERR pin's two columns
+     - a lower row's ERR at 0.555 um to the outline's lower edge, an upper row's to its upper edge, on met2; the
+       pair j rows from that edge jogs j columns to the left on met3 at 1.11 um first (design review V3)
    * - VPWR, VGND
      - a met4 strap each over the reserved taps at the right end, with via1, via2 and via3 stacks on every rail of
        its supply
 
 The leaf cells' met1 rails are centred on the row boundaries, so the bottom and top rails of the macro (both VGND)
 lie half outside its rows. The outline therefore runs along their outer edges, 0.24 um past the rows at the bottom
-and at the top, and the macro is written 0.24 um up so that the outline starts at the origin: 194.40 by 27.12 um
-for the 8x4 macro. Every wire of the macro's own stays inside it. The ERR and CLK wires run on met2 to the
+and at the top, and the macro is written 0.24 um up so that the outline starts at the origin: 132.96 by 27.12 um
+for the 8x4 macro (194.40 by 27.12 um in the first placement). Every wire of the macro's own stays inside it. The ERR and CLK wires run on met2 to the
 outline's edge, where their pins lie, and the met3 pads of the power straps on the end rails are 0.48 by 0.52 um
 and moved inward, where a square 0.50 um pad had reached 0.01 um past the right edge and 0.01 um past the rails.
 tests/test_monitor_outline.py reads the GDS and the LEF and finds no drawn li1 or metal past the outline, on the
@@ -503,7 +659,7 @@ signoff's extracted netlist of the macro and splits it into rows by connectivity
 rows share only CLK and the supplies. A capacitor between two rows (4.5 to 8.9 fF per row) is tied to ground at its
 full value in each. A device that joins two rows' ERR bits, or a row that is missing, fails the split. Each row runs
 in its own ngspice session, on one thread, at each of three periods from doc/datasheets/monitor_budget.csv: the
-budget's (4020 ps), the quiet one (6700 ps) and the shortest (4010 ps). The sessions of a corner run side by side
+budget's (3800 ps), the quiet one (6500 ps) and the shortest (3790 ps). The sessions of a corner run side by side
 on a third of the cores, since signoff runs the corners together.
 
 Each session has a settling launch and then one launch of each edge. In the same transient as the flags, every
@@ -513,32 +669,38 @@ direction at that launch, and flagged when ERR is above VDD/2. The bench prints,
 edges, reading_error (flagged less late, the largest magnitude, the negative of two equal ones), flagged_least and
 flagged_most at the budget's period, flagged_long_period, and the least distance of a tap from its open edge.
 
-``signoff run signoff/monitor.toml`` in the clean-clone CI run of commit 28f4549 on 2 cores, which gave the same
-figures as the working tree:
+``signoff run signoff/monitor.toml`` on the working tree of the dense floorplan (issue 28), with the extracted
+wires in the budget:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - reading error
-     - flagged at 4020 ps, least and most
-     - flagged at 6700 ps
+     - flagged at 3800 ps, least and most
+     - flagged at 6500 ps
      - nearest open edge, any period
    * - tt
      - 0
      - 2, 2
      - 0
-     - 100.7 ps
+     - 48.7 ps
    * - ss
      - 0
      - 6, 6
      - 0
-     - 38.4 ps
+     - 64.1 ps
    * - ff
      - 0
      - 0, 0
      - 0
-     - 860.6 ps
+     - 784.9 ps
+
+With the coupling lumped to ground, the same macro read -1 at tt (a late tap clear, 4.4 ps past its open edge at
+the shortest period) and flagged one tap at the quiet period at ss, and with only the coupling placed between the
+nets it read 0 everywhere with the nearest tap 10.5 ps from its open edge at ss, short of the plan's 20 ps (design
+review V6). In the first placement (commit 28f4549, clean-clone CI run on 2 cores) the bench read 0 at every corner
+with the nearest tap 100.7, 38.4 and 860.6 ps from its open edge at tt, ss and ff.
 
 Before the budget lumped the untapped wires and asked for 60 ps from the open edges, T was 4120 ps and the bench
 read one tap short at tt and ss: tap 7's falling D in three rows arrived 16 to 24 ps after its stated open edge at
@@ -554,8 +716,9 @@ Second simulation
 
 tests/test_monitor_second.py runs row 0 of the extracted macro at tt at the budget's period and holds every tap's
 arrival to the budget's row transient within 5 %. A factor of 2, swapped launches, and tapped stages a sixth faster,
-as Y4's probe puts a stage without its link, each fail it. In the bench's run above, row 0 lay 0.2 to 2.5 % behind
-the budget, and rows 1 to 3, which the ERR wires of the other rows cross, 0.6 to 3.8 % (up to 48 ps).
+as Y4's probe puts a stage without its link, each fail it. In the bench's run above every row lay 0.06 to 0.48 %
+behind the budget at every corner (at most 27.9 ps, at ss); in the first placement row 0 lay 0.2 to 2.5 % behind,
+and rows 1 to 3, which the ERR wires of the other rows cross, 0.6 to 3.8 % (up to 48 ps).
 
 Tests of the judging code
 -------------------------
@@ -575,7 +738,7 @@ z3's length answer and the path shortcut in ``find``), are not listed in the pro
 Sign-off
 --------
 
-``signoff run signoff/monitor.toml`` ended SIGNOFF PASS in the same CI run:
+``signoff run signoff/monitor.toml`` on the working tree of the dense floorplan:
 
 .. list-table::
    :header-rows: 1
@@ -587,30 +750,29 @@ Sign-off
    * - lvs
      - 2024 devices and 35 ports match
    * - pex
-     - 1449 fF of wiring
+     - 1297 fF of wiring (1449 fF in the first placement)
    * - lef
-     - 35 pins, 194.4 by 26.64 um, no metal outside a pin or an obstruction (194.4 by 27.12 um since the outline
-       covers the end rails, design review J2)
+     - 35 pins, 132.96 by 27.12 um, no metal outside a pin or an obstruction
    * - monitor_reading rows
      - every row at tt, ss and ff, as above
    * - monitor_tap_length_spread
-     - 0 um (at most 0.48), at tt, ss and ff
+     - 0.48 um (at most 0.48), at tt, ss and ff
    * - length_match_dropped
-     - caught: the copy's placer packs the ruler, the width falls to 389 sites, the tap nets spread by 40 um, and
-       the check prints a length fault
+     - caught: the copy's placer narrows the pair to 262 sites, its tap nets spread by 7.68 um (r0.tap_1 29.83 um,
+       r0.tap_2 22.15 um), and the check prints a length fault
    * - area
-     - 5286.3 um2, with no bound then; 5282.4 um2 with the outline over the end rails, against the locked goal of at
-       most 3,900 um2, which stays open until the dense floorplan (signoff/pending)
+     - 3616.2 um2, against the locked goal of at most 3,900 um2 (5282.4 um2 in the first placement)
 
 Beside the routed block (doc/block.rst), which holds one row of the same cells, the global placer's tap nets run
-2.22 to 15.60 um, a spread of 13.4 um, where the CP-SAT placer draws every tap net 27.18 um long.
+2.22 to 15.60 um, a spread of 13.4 um, where the CP-SAT placer draws them 12.15 to 12.63 um long (27.18 um in the
+first placement).
 
 Weekly reading
 --------------
 
 ``orcanary margin`` (``make margin``, orcanary/monitor/margin.py) is the reading that the macro is built for. It
 splits the extracted macro into rows as the reading bench does, and runs every row, or the one that ``--row``
-names, at tt and ss at the timing budget's period (4020 ps) or at ``--period``. Each row is the reading bench's
+names, at tt and ss at the timing budget's period (3800 ps) or at ``--period``. Each row is the reading bench's
 deck in its own ngspice session: a settling launch, then one launch of each edge, with every tap's arrival and its
 ERR at the read time in the same transient. The command prints, per row, launched edge and corner, the late and
 the flagged taps and what the corner has eaten against tt:
@@ -649,7 +811,8 @@ unit, note), so that one week's file can be read beside another's, and two plots
 flagged and late taps per row, edge and corner, and build/margin/spread.png, a histogram of the flip periods with
 the nominal and the worst one. A line on standard error counts the sessions and samples as they finish.
 
-``make margin`` in a clean clone of commit c38b7c6, with an empty HOME on 8 cores, printed the reading below. Every
+``make margin`` in a clean clone of commit c38b7c6, with an empty HOME on 8 cores, printed the reading below. That
+was the first placement at its period of 4020 ps; the weekly reading was not run again on the dense floorplan. Every
 row reads the same at tt (taps 7 and 8 flagged and late, for both edges) and at ss (taps 3 to 8), so ss has eaten
 four taps on every row:
 

@@ -80,7 +80,8 @@ def build_datasheet(args):
     bench.subckt_ports(args.netlist, window.CELL)
     description = row.load(args.row)
     wires = budget.loads(description, kit_root(args))
-    ruler = window.Ruler(Path(args.netlist).parent / f"{window.RULER}.spice", wires["tap"] + wires["link"])
+    ruler = window.Ruler(Path(args.netlist).parent / f"{window.RULER}.spice", wires["tap"] + wires["link"],
+                         wires["tap_coupling"], wires["link_clock_coupling"])
     runs = [(library.corner(args.root, name), None) for name in args.corners]
     runs += [(library.corner(args.root, name, budget.LIMITS), ruler) for name in args.ruler_corners]
     jobs = max(1, round(args.jobs / len(runs)))
@@ -165,8 +166,9 @@ def run_monitor_build(args):
     description = replace(row.load(args.row), taps=args.taps)
     description.check(args.root)
     widths = place.cell_widths(args.lef, description.cells())
-    placement = place.place(description, widths, report=lambda line: print(f"cp-sat {line}", flush=True),
-                            limit=args.limit or place.DETERMINISTIC_TIME)
+    placement = place.place(description, widths, args.rows, report=lambda line: print(f"cp-sat {line}", flush=True),
+                            limit=args.limit or place.DETERMINISTIC_TIME,
+                            most=None if args.max_width is None else int(args.max_width * 1000 // place.SITE))
     print(f"row pair: {placement.width} sites, {placement.width * place.SITE / 1000:g} um")
     taps, links, untapped, launched = placement.wires()
     for kind, wires in (("tap nets", taps), ("links", links), ("untapped links", untapped),
@@ -438,6 +440,7 @@ def main(argv=None):
     build.add_argument("--lef", default="lef", help="cell widths")
     build.add_argument("--gds", default="build/gds", help="the leaf cells")
     build.add_argument("--limit", type=float, help="deterministic time of each solver stage (default: place.py's)")
+    build.add_argument("--max-width", type=float, help="the widest the macro may be, in um")
     build.add_argument("--out", help="default: build/monitor/monitor_TAPSxROWS.gds")
     build.add_argument("--check", action="store_true", help="run the wiring check on what was written")
     build.set_defaults(run=run_monitor_build)

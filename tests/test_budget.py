@@ -1,5 +1,6 @@
 import csv
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -238,12 +239,47 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_the_deck_holds_the_row(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
-    wires = {"tap": 1e-15, "link": 4e-15, "untapped": 3e-16, "launched": 6e-16}
+    wires = {"tap": 1e-15, "link": 4e-15, "untapped": 3e-16, "launched": 6e-16, "tap_coupling": 0,
+             "untapped_coupling": 0, "link_clock_coupling": 0}
     text = budget.deck(a_row(), header, ROOT / "tests/cases/budget", wires, VDD, "t")
     assert text.count(" dlyinv_2\n") == 16 and text.count(" errff_1\n") == 8
     assert "cwire_1 tap_1 0 5.000000e-15" in text and "cwire_8 tap_8 0 1.000000e-15" in text
     assert "xlaunch clk toggle 0 0 vpwr vpwr launched dff_1" in text
     assert "cwire_delay_8 delay_8 0 3.000000e-16" in text and "cwire_launched launched 0 6.000000e-16" in text
+    assert "ccouple" not in text and "cclock" not in text
+
+
+def test_the_coupling_between_neighbours_comes_out_of_their_wire():
+    wires = {"tap": 1e-15, "link": 4e-15, "untapped": 3e-16, "launched": 6e-16, "tap_coupling": 4e-16,
+             "untapped_coupling": 1e-16, "link_clock_coupling": 1e-15}
+    lines = budget.line_capacitors(a_row(), wires)
+    # tap 1 couples to delay_8 (untapped), tap 2 and CLK; tap 8 only to tap 7
+    assert "cwire_1 tap_1 0 3.500000e-15" in lines and "cwire_8 tap_8 0 6.000000e-16" in lines
+    assert "cwire_4 tap_4 0 3.200000e-15" in lines and "cwire_delay_3 delay_3 0 1.000000e-16" in lines
+    assert "cwire_launched launched 0 5.000000e-16" in lines
+    assert "ccouple_tap_3 tap_3 tap_4 4.000000e-16" in lines and "ccouple_delay_8 delay_8 tap_1 1.000000e-16" in lines
+    assert sum(1 for line in lines if line.startswith("ccouple_")) == 8 + 8
+    assert "cclock_tap_7 tap_7 clk 1.000000e-15" in lines and not any("cclock_tap_8" in line for line in lines)
+
+
+def test_the_extracted_wires_replace_the_per_um_estimate(tmp_path):
+    extracted = replace(a_row(), tap_wire_ff=2.0, link_wire_ff=2.5, untapped_wire_ff=0.9, launched_wire_ff=1.3,
+                        tap_coupling_ff=0.7, untapped_coupling_ff=0.2, link_clock_coupling_ff=0.95)
+    wires = budget.loads(extracted, tmp_path)  # no tech file is read
+    assert wires == pytest.approx({"tap": 2e-15, "link": 2.5e-15, "untapped": 9e-16, "launched": 1.3e-15,
+                                   "tap_coupling": 7e-16, "untapped_coupling": 2e-16, "link_clock_coupling": 9.5e-16})
+
+
+def test_extracted_wires_given_in_part_fail():
+    with pytest.raises(ValueError, match="the extracted wires come together"):
+        replace(a_row(), tap_wire_ff=2.0, link_wire_ff=2.5).check(ROOT)
+
+
+def test_a_coupling_larger_than_its_wire_fails():
+    wires = {"tap": 1e-15, "link": 4e-15, "untapped": 3e-16, "launched": 6e-16, "tap_coupling": 6e-16,
+             "untapped_coupling": 1.6e-16, "link_clock_coupling": 0}
+    with pytest.raises(ValueError, match="the coupling on delay_1, .*delay_8 is more than its wire"):
+        budget.line_capacitors(a_row(), wires)
 
 
 def test_a_missing_datasheet_fails(tmp_path, capsys):

@@ -8,7 +8,7 @@ import pytest
 
 from orcanary import cli
 from orcanary import layout as gds_layout
-from orcanary.monitor import check
+from orcanary.monitor import check, row
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = {case["name"]: case for case in tomllib.loads((ROOT / "tests/cases/monitor_check.toml").read_text())["case"]}
@@ -267,3 +267,74 @@ def test_a_garbled_netlist_fails(damage, message, tmp_path):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="no extracted netlist at"):
         check.tap_capacitance(tmp_path / "monitor_8x4.spice")
+
+
+# LINE PARASITICS
+# One row of three taps behind one untapped stage, with leaf cells whose pins hold round figures.
+LINE = """.subckt monitor_8x4 CLK VGND VPWR
+C0 r0_launched r0_delay_1 0.3e-15
+C1 r0_launched VGND 3e-15
+C2 r0_delay_1 r0_tap_1 0.5e-15
+C3 r0_delay_1 VGND 2e-15
+C4 r0_tap_1 r0_tap_2 1.2e-15
+C5 r0_tap_2 r0_tap_3 0.8e-15
+C6 r0_tap_1 VGND 10e-15
+C7 r0_tap_2 VGND 10e-15
+C8 r0_tap_3 VGND 7e-15
+C9 r0_tap_1 CLK 1.05e-15
+C10 r0_tap_2 CLK 0.85e-15
+.ends
+"""
+LEAVES = {
+    "dlyinv_2": ".subckt dlyinv_2 A VGND VNB VPB VPWR Y\nC0 A Y 0.1e-15\nC1 A VGND 0.4e-15\nC2 Y VGND 0.2e-15\n.ends\n",
+    "errff_1": ".subckt errff_1 CLK D VGND VNB VPB VPWR ERR Q\nC0 D CLK 0.05e-15\nC1 D VGND 3.95e-15\n.ends\n",
+    "dff_1": ".subckt dff_1 CLK D VGND VNB VPB VPWR Q\nC0 Q VGND 0.3e-15\n.ends\n",
+    "inv_1": ".subckt inv_1 A VGND VNB VPB VPWR Y\nC0 A VGND 0.4e-15\n.ends\n",
+}
+
+
+def parasitics(tmp_path, damage=lambda text: text, leaves=LEAVES):
+    (tmp_path / "monitor_8x4.spice").write_text(damage(LINE))
+    for cell, text in leaves.items():
+        (tmp_path / f"{cell}.spice").write_text(text)
+    return check.line_parasitics(tmp_path / "monitor_8x4.spice", tmp_path, row.Row(taps=3, offset=1))
+
+
+def test_the_line_parasitics_are_the_macros_less_the_leaf_pins(tmp_path):
+    found = parasitics(tmp_path)
+    # pins: A 0.5, Y 0.3, D 4.0, Q 0.3, the inverter's A 0.4 fF
+    assert found["tap_wire"] == pytest.approx(7 + 0.8 - 0.3 - 4.0)
+    assert found["link_wire"] == pytest.approx(((10 + 1.2 + 1.05 + 0.5) + (10 + 1.2 + 0.8 + 0.85)) / 2 - 4.8 - 3.5)
+    assert found["untapped_wire"] == pytest.approx(2 + 0.3 + 0.5 - 0.8)
+    assert found["launched_wire"] == pytest.approx(3 + 0.3 - 1.2)
+    assert found["tap_coupling"] == pytest.approx((1.1 + 0.7) / 2)
+    assert found["untapped_coupling"] == pytest.approx((0.2 + 0.4) / 2)
+    assert found["link_clock_coupling"] == pytest.approx((1.0 + 0.8) / 2)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("C5 r0_tap_2 r0_tap_3", "C5 r0_tap_2 VGND"), "no capacitor from r0_tap_2 to r0_tap_3"),
+    (lambda text: text.replace("C0 r0_launched", "C0 r0_toggle"), "no capacitor from r0_launched to r0_delay_1"),
+    (lambda text: text.replace("r0_launched", "r0_toggle"), "no capacitor on r0_launched"),
+    (lambda text: text.replace("0.8e-15", "0.8f F"), "unreadable capacitor 'C5 r0_tap_2 r0_tap_3 0.8f F'"),
+])
+def test_a_missing_or_garbled_macro_capacitor_fails(damage, message, tmp_path):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        parasitics(tmp_path, damage)
+
+
+@pytest.mark.parametrize("cell, damage, message", [
+    ("dlyinv_2", lambda text: text.replace("C0 A Y", "C0 A VGND"), "no capacitor from A to Y"),
+    ("dff_1", lambda text: text.replace("C0 Q", "C0 D"), "no capacitor on Q"),
+    ("inv_1", lambda text: text.replace(".subckt inv_1", ".subckt inv_2"), "no .subckt inv_1"),
+])
+def test_a_leaf_without_its_pin_fails(cell, damage, message, tmp_path):
+    leaves = {**LEAVES, cell: damage(LEAVES[cell])}
+    with pytest.raises(ValueError, match=re.escape(message)):
+        parasitics(tmp_path, leaves=leaves)
+
+
+def test_a_missing_leaf_fails(tmp_path):
+    leaves = {cell: text for cell, text in LEAVES.items() if cell != "errff_1"}
+    with pytest.raises(FileNotFoundError, match="errff_1.spice"):
+        parasitics(tmp_path, leaves=leaves)

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import klayout.db as db
 import pytest
 
@@ -14,20 +16,20 @@ def small():
     """The 2x2 macro: a row pair of two taps, placed and written once."""
     described = row.Row(taps=2, offset=row.load(ROOT / "flow/design/row.toml").offset)
     widths = place.cell_widths(ROOT / "lef", described.cells())
-    found = place.place(described, widths, report=lambda line: None)
+    found = place.place(described, widths, 2, report=lambda line: None)
     return described, widths, found
 
 
 def test_the_small_macro_is_proven_optimal(small):
     _, _, found = small
-    assert [stage for stage, _, _, _ in found.stages] == ["width", "ruler wire", "tap-net wire"]
+    assert [stage for stage, _, _, _ in found.stages] == ["width", "tap-net wire", "ruler wire"]
     for stage, status, objective, bound in found.stages:
         assert (status, objective) == ("OPTIMAL", bound), stage
 
 
 def test_the_small_macro_keeps_its_rules(small):
     described, widths, found = small
-    for cells in (found.line, found.flop):
+    for cells in found.by_row().values():
         spans = sorted((site, site + widths[master]) for _, master, site in cells)
         assert all(end <= start for (_, end), (start, _) in zip(spans, spans[1:]))
         assert spans[0][0] >= place.LEFT and spans[-1][1] <= found.width - place.RIGHT
@@ -38,14 +40,15 @@ def test_the_small_macro_keeps_its_rules(small):
             for x in range(site * place.SITE, (site + widths[master]) * place.SITE + 1, 10):
                 assert min(abs(x - centre) for centre in centres) <= t.TAP_DISTANCE * 1000
     taps, _, _, _ = found.wires()
-    runs = [each["met3"] for each in taps.values()]
-    assert max(runs) - min(runs) <= place.TRACK and min(runs) >= place.MIN_RUN
+    lengths = [each["met2"] + each["met3"] for each in taps.values()]
+    assert max(lengths) - min(lengths) <= place.TAP_SPREAD
+    assert min(each["met3"] for each in taps.values()) >= place.MIN_RUN * place.SITE
 
 
 def test_a_tap_rule_that_no_placement_meets_names_it(small):
     described, widths, _ = small
-    with pytest.raises(place.PlacementError, match="infeasible; the solver names .*tap distance"):
-        place.place(described, widths, report=lambda line: None, tap_distance=1.0)
+    with pytest.raises(place.PlacementError, match="infeasible by its tap distance: errff_1 .47 sites."):
+        place.place(described, widths, 2, report=lambda line: None, tap_distance=1.0)
 
 
 def test_an_infeasible_macro_writes_no_layout(tmp_path, monkeypatch, capsys):
@@ -61,7 +64,7 @@ def test_an_infeasible_macro_writes_no_layout(tmp_path, monkeypatch, capsys):
 def test_a_limit_too_small_finds_nothing(small):
     described, widths, _ = small
     with pytest.raises(place.PlacementError, match="no placement within"):
-        place.place(described, widths, report=lambda line: None, limit=1e-9)
+        place.place(described, widths, 2, report=lambda line: None, limit=1e-9)
 
 
 def test_a_missing_lef_fails(tmp_path):
@@ -69,10 +72,56 @@ def test_a_missing_lef_fails(tmp_path):
         place.cell_widths(tmp_path, ["dff_1"])
 
 
-def test_too_many_rows_for_the_err_columns_fail(small):
+def test_more_rows_than_the_placement_keeps_err_columns_for_fail(small):
     described, _, found = small
-    with pytest.raises(macro.MacroError, match="at most 4 rows"):
-        macro.Macro(described, found, 5, GDS)
+    with pytest.raises(macro.MacroError, match="at most 2 rows"):
+        macro.Macro(described, found, 3, GDS)
+
+
+def test_one_more_errff_past_the_width_bound_names_the_sites(small):
+    described, widths, found = small
+    place.place(described, widths, 2, report=lambda line: None, most=found.width)
+    with pytest.raises(place.PlacementError, match="infeasible; the solver names .*sites"):
+        place.place(replace(described, taps=3), widths, 2, report=lambda line: None, most=found.width)
+
+
+@pytest.mark.parametrize("case, where", [
+    # design review V1: a flop in the other row 41 sites to the left puts its ERR columns on this flop's CLK column
+    ("an errff_1's ERR columns on another's CLK", {"errff_1": (0, 10), "errff_2": (1, 51)}),
+    # a stage in the other row with its A and Y on a flop's ERR columns
+    ("a stage's pins on an errff_1's ERR columns", {"errff_1": (0, 10), "stage_1": (1, 49)}),
+])
+def test_a_met2_column_taken_twice_names_the_columns(small, case, where):
+    described, widths, _ = small
+    model = place.Model(described, widths, 4)
+    model.groups_by_index = {group.Index(): name for name, group in model.groups.items()}
+    for name, (upper, site) in where.items():
+        model.model.Add(model.upper[name] == upper)
+        model.model.Add(model.start[name] == site)
+    with pytest.raises(place.PlacementError, match="infeasible; the solver names .*met2 columns"):
+        place.solve(model, model.width, "width", lambda line: None)
+
+
+def test_the_same_cells_apart_by_one_more_site_are_placed(small):
+    described, widths, _ = small
+    model = place.Model(described, widths, 4)
+    model.groups_by_index = {group.Index(): name for name, group in model.groups.items()}
+    for name, (upper, site) in {"errff_1": (0, 10), "errff_2": (1, 52)}.items():
+        model.model.Add(model.upper[name] == upper)
+        model.model.Add(model.start[name] == site)
+    place.solve(model, model.width, "width", lambda line: None)
+
+
+def test_a_tap_in_the_pattern_repeats_the_one_two_taps_before(tmp_path):
+    """Past FREE_TAPS the model places two taps' pattern and its pitch."""
+    described = row.Row(taps=place.FREE_TAPS + 2, offset=row.load(ROOT / "flow/design/row.toml").offset)
+    found = place.place(described, place.cell_widths(ROOT / "lef", described.cells()), 1, report=lambda line: None)
+    pitch = found.site("stage_3") - found.site("stage_1")
+    for k in range(3, described.taps + 1):
+        for name in ("stage", "errff"):
+            assert found.site(f"{name}_{k}") - found.site(f"{name}_{k - 2}") == pitch
+            assert found.upper(f"{name}_{k}") == found.upper(f"{name}_{k - 2}")
+        assert (found.tap_track[k], found.d_access[k]) == (found.tap_track[k - 2], found.d_access[k - 2])
 
 
 # HAND CHECKS
@@ -91,6 +140,35 @@ def test_a_tap_net_as_read_back_is_the_sum_of_its_placed_segments(small, written
     for pair in range(2):
         for k, segments in taps.items():
             assert read[f"r{pair}.tap_{k}"] == segments["met2"] + segments["met3"]
+
+
+def test_every_wire_as_read_back_is_the_placers(small, written):
+    _, _, found = small
+    taps, links, untapped, launched = found.wires()
+    read = check.lengths(check.read(written, "monitor_2x2"))
+    for pair in range(2):
+        for name, wires in (("tap", taps), ("link", links), ("delay", untapped)):
+            for k, segments in wires.items():
+                assert read[f"r{pair}.{name}_{k}"] == segments["met2"] + segments["met3"], f"r{pair}.{name}_{k}"
+        assert read[f"r{pair}.launched"] == launched["met2"] + launched["met3"]
+
+
+def test_every_instance_lies_in_the_row_that_the_placer_gave_it(small, written):
+    """Read back from the GDS: a flipped instance stands in the upper row, its origin on the pair's top edge."""
+    _, _, found = small
+    layout = db.Layout()
+    layout.read(str(written))
+    placed = {}
+    for each in layout.cell("monitor_2x2").each_inst():
+        upper = each.trans.is_mirror()
+        pair, rest = divmod(each.trans.disp.y - macro.RAIL_HALF - (place.PAIR if upper else 0), place.PAIR)
+        assert rest == 0
+        placed[(pair, int(upper), each.trans.disp.x // place.SITE)] = layout.cell(each.cell_index).name
+    assert {pair for pair, _, _ in placed} == {0, 1}
+    for pair in range(2):
+        for name, (master, which, site) in found.cells.items():
+            assert placed[(pair, which, site)] == master, (pair, name)
+    assert {which for _, which, _ in found.cells.values()} == {0, 1}
 
 
 def test_the_macro_is_as_wide_as_its_rows_cells(small, written):
@@ -131,7 +209,7 @@ def test_a_cell_with_no_schematic_fails(tmp_path):
 def test_the_budget_plans_the_wires_that_the_macro_places():
     """The timing budget lumps the planned wires on its row, so they must be the placed ones within one track."""
     described = row.load(ROOT / "flow/design/row.toml")
-    found = place.place(described, place.cell_widths(ROOT / "lef", described.cells()), report=lambda line: None)
+    found = place.place(described, place.cell_widths(ROOT / "lef", described.cells()), 4, report=lambda line: None)
     taps, links, untapped, launched = found.wires()
     for planned, wires, layer in ((described.tap_met2_um, taps, "met2"), (described.tap_met3_um, taps, "met3"),
                                   (described.link_met2_um, links, "met2"), (described.link_met3_um, links, "met3"),
@@ -141,3 +219,11 @@ def test_the_budget_plans_the_wires_that_the_macro_places():
                                   (described.launched_met3_um, {1: launched}, "met3")):
         mean = sum(each[layer] for each in wires.values()) / len(wires) / 1000
         assert planned == pytest.approx(mean, abs=place.TRACK / 1000), layer
+
+
+def test_the_rows_extracted_wires_are_the_extracted_macros():
+    """The budget lumps the wires that the extracted macro holds (design review V6), within 0.02 fF."""
+    described = row.load(ROOT / "flow/design/row.toml")
+    found = check.line_parasitics(ROOT / "build/extracted/monitor_8x4.spice", ROOT / "build/extracted", described)
+    for name, value in found.items():
+        assert getattr(described, f"{name}_ff") == pytest.approx(value, abs=0.02), name

@@ -386,8 +386,31 @@ def test_a_ruler_copy_drives_d_through_two_loaded_stages(tmp_path):
     assert f"vd_a s_a 0 pulse(1.8 0 {start:.6e}" in text
     assert "x_a_pre s_a 0 0 vpwr vpwr m_a dlyinv_2" in text and "c_a_pre m_a 0 4.500000e-15" in text
     assert "x_a_drive m_a 0 0 vpwr vpwr d_a dlyinv_2" in text and "x_a_next d_a 0 0 vpwr vpwr n_a dlyinv_2" in text
-    assert text.count(" errff_1") == 2 and "x_a_load " in text
+    assert text.count(" errff_1") == 3 and "x_a_load clk m_a " in text and "x_a_after clk n_a " in text
     assert deck.move("a", "rise", "mid")[0] == f"let start = ({window.FIRST_PS + window.PERIOD_PS - 40 - 500.0} + mid) * 1e-12"
+
+
+def test_a_coupled_ruler_takes_the_coupling_out_of_each_nets_wire(tmp_path):
+    ruler = window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15, 1e-15, 0.5e-15)
+    setup = window.Setup(no_models(tmp_path), STANDIN, VDD, "t", ruler=ruler)
+    deck = window.Deck(setup, "ruler")
+    deck.copy("a", "fall", 100)
+    text = "\n".join(deck.lines)
+    assert "c_a_pre m_a 0 2.000000e-15" in text and "c_a_drive d_a 0 2.000000e-15" in text
+    for name, given, taken in (("pre", "s_a", "m_a"), ("drive", "m_a", "d_a"), ("next", "d_a", "n_a")):
+        assert f"cc_a_{name} {given} {taken} 1.000000e-15" in text
+        assert f"ck_a_{name} {taken} clk 5.000000e-16" in text
+
+
+@pytest.mark.parametrize("coupling, clock", [(-1e-16, 0), (2.3e-15, 0), (2e-15, 0.6e-15), (0, -1e-16)])
+def test_couplings_past_the_wire_or_below_zero_fail(coupling, clock):
+    with pytest.raises(ValueError, match="a coupling of"):
+        window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15, coupling, clock)
+
+
+def test_couplings_that_take_the_whole_wire_are_taken():
+    ruler = window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15, 2e-15, 0.5e-15)
+    assert (ruler.coupling, ruler.clock) == (2e-15, 0.5e-15)
 
 
 def test_a_ruler_without_its_stage_fails(tmp_path):

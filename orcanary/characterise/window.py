@@ -103,9 +103,11 @@ class Search:
 
 # DECKS
 class Ruler:
-    """D driven through two ruler stages, each loaded with the planned tap wire and link, in farads."""
+    """D driven through two ruler stages, each loaded with the planned tap wire and link, in farads, of which
+    `coupling` lies between a stage's input and output nets as between neighbouring taps of a row, and `clock`
+    between each stage's output and CLK."""
 
-    def __init__(self, netlist, wire):
+    def __init__(self, netlist, wire, coupling=0.0, clock=0.0):
         self.netlist = Path(netlist)
         self.ports = bench.subckt_ports(self.netlist, RULER)
         for port in ("A", "Y"):
@@ -114,13 +116,28 @@ class Ruler:
         self.wire = float(wire)
         if not self.wire >= 0:
             raise ValueError(f"a wire of {wire} F")
+        self.coupling, self.clock = float(coupling), float(clock)
+        if not (self.coupling >= 0 and self.clock >= 0 and 2 * self.coupling + self.clock <= self.wire * (1 + 1e-9)):
+            raise ValueError(f"a coupling of {coupling} F and {clock} F to CLK on a wire of {wire} F")
+
+    def coupled(self, name, given, taken):
+        """A stage whose input is a ruler net as well: the coupling between the two, out of both nets' wire."""
+        lines = self.stage(name, given, taken)
+        if self.coupling:
+            lines.append(f"cc_{name} {given} {taken} {self.coupling:.6e}")
+        return lines
 
     def stage(self, name, given, taken):
         nodes = {"A": given, "Y": taken, "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
         unknown = [port for port in self.ports if port not in nodes]
         if unknown:
             raise ValueError(f"{self.netlist}: port {', '.join(unknown)} of {RULER} is not known to the window bench")
-        return [f"x_{name} {' '.join(nodes[port] for port in self.ports)} {RULER}", f"c_{name} {taken} 0 {self.wire:.6e}"]
+        # each ruler net but the source's couples to the one before, the one after and CLK
+        ground = max(0.0, self.wire - 2 * self.coupling - self.clock)
+        lines = [f"x_{name} {' '.join(nodes[port] for port in self.ports)} {RULER}", f"c_{name} {taken} 0 {ground:.6e}"]
+        if self.clock:
+            lines.append(f"ck_{name} {taken} clk {self.clock:.6e}")
+        return lines
 
 
 class Setup:
@@ -194,12 +211,14 @@ class Deck:
         self.lines.append(f"vd_{name} {source} 0 pulse({old} {new} {self.s(start)} {self.s(self.ramp)} "
                           f"{self.s(self.ramp)} 1 2)")
         if self.ruler is not None:
-            # two inversions, so D moves as the source does; the first stage's tap holds an errff_1 as well
-            self.lines += self.ruler.stage(f"{name}_pre", source, f"m_{name}")
-            self.lines += self.ruler.stage(f"{name}_drive", f"m_{name}", f"d_{name}")
-            self.lines += self.ruler.stage(f"{name}_next", f"d_{name}", f"n_{name}")
-            load = {**nodes, "D": f"m_{name}", "ERR": f"err_{name}_load", "Q": f"q_{name}_load"}
-            self.lines.append(f"x_{name}_load {' '.join(load[port] for port in self.ports)} {CELL}")
+            # two inversions, so D moves as the source does; the taps before and after hold an errff_1 as well, so
+            # that they switch as slowly as a row's and couple into D as a row's do
+            self.lines += self.ruler.coupled(f"{name}_pre", source, f"m_{name}")
+            self.lines += self.ruler.coupled(f"{name}_drive", f"m_{name}", f"d_{name}")
+            self.lines += self.ruler.coupled(f"{name}_next", f"d_{name}", f"n_{name}")
+            for suffix, tap in (("load", f"m_{name}"), ("after", f"n_{name}")):
+                load = {**nodes, "D": tap, "ERR": f"err_{name}_{suffix}", "Q": f"q_{name}_{suffix}"}
+                self.lines.append(f"x_{name}_{suffix} {' '.join(load[port] for port in self.ports)} {CELL}")
         self.lines.append(f"x_{name} {' '.join(nodes[port] for port in self.ports)} {CELL}")
 
     def move(self, name, direction, arrival):

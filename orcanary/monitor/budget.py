@@ -86,7 +86,14 @@ def per_um(pdk_root):
 
 def loads(row, pdk_root):
     """The lumped wires in farads: a tapped stage's tap net and its link to the next stage, an untapped stage's
-    link, and the launch flop's output to the inverter and the first stage."""
+    link, and the launch flop's output to the inverter and the first stage, with the parts of them that couple to
+    the next net and to CLK. They are the extracted macro's where the row has them, and otherwise the placed
+    lengths times the per-um figures, with no coupling."""
+    coupling = {"tap_coupling": row.tap_coupling_ff * 1e-15, "untapped_coupling": row.untapped_coupling_ff * 1e-15,
+                "link_clock_coupling": row.link_clock_coupling_ff * 1e-15}
+    if row.tap_wire_ff:
+        return {"tap": row.tap_wire_ff * 1e-15, "link": row.link_wire_ff * 1e-15,
+                "untapped": row.untapped_wire_ff * 1e-15, "launched": row.launched_wire_ff * 1e-15, **coupling}
     capacitance = per_um(pdk_root)
 
     def wire(met2, met3):
@@ -94,7 +101,35 @@ def loads(row, pdk_root):
 
     return {"tap": wire(row.tap_met2_um, row.tap_met3_um), "link": wire(row.link_met2_um, row.link_met3_um),
             "untapped": wire(row.untapped_met2_um, row.untapped_met3_um),
-            "launched": wire(row.launched_met2_um, row.launched_met3_um)}
+            "launched": wire(row.launched_met2_um, row.launched_met3_um), **coupling}
+
+
+def line_capacitors(row, wires):
+    """Capacitor lines of the line's nets: each net's wire to ground, less what of it couples to the next net and
+    the one before, which switch in the opposite sense, and, on a tap net with its link, to CLK (design review
+    V6)."""
+    untapped, taps = nodes(row)
+    chain = ["launched"] + untapped + taps
+    ground = {"launched": wires["launched"]}
+    ground.update({net: wires["untapped"] for net in untapped})
+    ground.update({tap: wires["tap"] + (wires["link"] if k < row.taps else 0) for k, tap in enumerate(taps, 1)})
+    lines = []
+    for here, there in zip(chain, chain[1:]):
+        coupling = wires["tap_coupling"] if here in taps else wires["untapped_coupling"]
+        if coupling:
+            lines.append(f"ccouple_{here} {here} {there} {coupling:.6e}")
+            ground[here] -= coupling
+            ground[there] -= coupling
+    for k, tap in enumerate(taps[:-1], 1):
+        if wires["link_clock_coupling"]:
+            lines.append(f"cclock_{tap} {tap} clk {wires['link_clock_coupling']:.6e}")
+            ground[tap] -= wires["link_clock_coupling"]
+    short = [net for net, value in ground.items() if value < 0]
+    if short:
+        raise ValueError(f"the coupling on {', '.join(short)} is more than its wire; check the row's *_ff")
+    names = {net: f"cwire_{net}" for net in chain}
+    names.update({tap: f"cwire_{k}" for k, tap in enumerate(taps, 1)})
+    return [f"{names[net]} {net} 0 {ground[net]:.6e}" for net in chain] + lines
 
 
 # DECK
@@ -143,12 +178,7 @@ def deck(row, header, netlists, wires, vdd, title):
         named = " ".join(re.sub(r"[\[\]]", "_", connected[port]).lower() for port in ports[master])
         lines.append(f"x{instance} {named} {master}")
     untapped, taps = nodes(row)
-    for k, tap in enumerate(taps, 1):
-        wire = wires["tap"] + (wires["link"] if k < row.taps else 0)
-        lines.append(f"cwire_{k} {tap} 0 {wire:.6e}")
-    for k, net in enumerate(untapped, 1):
-        lines.append(f"cwire_delay_{k} {net} 0 {wires['untapped']:.6e}")
-    lines.append(f"cwire_launched launched 0 {wires['launched']:.6e}")
+    lines += line_capacitors(row, wires)
 
     # MEASURES
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd

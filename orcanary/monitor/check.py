@@ -280,9 +280,8 @@ def check(gds, top=TOP, rlimit=RLIMIT):
 NETLIST_TAP = re.compile(r"r(\d+)_tap_(\d+)")
 
 
-def tap_capacitance(netlist, top=TOP):
-    """Each tap net's wiring capacitance in fF, the sum of the extracted capacitors on it, from a flat netlist whose
-    nets carry the schematic's names (r0_tap_1 for r0.tap_1)."""
+def capacitors(netlist, top=TOP):
+    """{frozenset of its two nodes: fF} over every capacitor of a flat extracted netlist with .subckt `top`."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"no extracted netlist at {netlist}")
@@ -300,11 +299,21 @@ def tap_capacitance(netlist, top=TOP):
             value = float(words[3])
         except ValueError:
             raise ValueError(f"{netlist}: unreadable capacitor {line.strip()!r}") from None
-        for node in words[1:3]:
+        nodes = frozenset(words[1:3])
+        found[nodes] = found.get(nodes, 0.0) + value * 1e15
+    return found
+
+
+def tap_capacitance(netlist, top=TOP):
+    """Each tap net's wiring capacitance in fF, the sum of the extracted capacitors on it, from a flat netlist whose
+    nets carry the schematic's names (r0_tap_1 for r0.tap_1)."""
+    found = {}
+    for nodes, value in capacitors(netlist, top).items():
+        for node in nodes:
             match = NETLIST_TAP.fullmatch(node)
             if match:
                 name = f"r{match.group(1)}.tap_{match.group(2)}"
-                found[name] = found.get(name, 0.0) + value * 1e15
+                found[name] = found.get(name, 0.0) + value
     if not found:
         raise ValueError(f"{netlist}: no capacitor on a tap net")
     try:
@@ -312,3 +321,61 @@ def tap_capacitance(netlist, top=TOP):
     except ValueError as error:
         raise ValueError(f"{netlist}: {error}") from None
     return found
+
+
+def pin_capacitance(netlist, cell, pin):
+    """The capacitance in fF on one pin of an extracted leaf cell, the sum of its capacitors."""
+    found = capacitors(netlist, cell)
+    total = sum(value for nodes, value in found.items() if pin in nodes)
+    if not any(pin in nodes for nodes in found):
+        raise ValueError(f"{netlist}: no capacitor on {pin}")
+    return total
+
+
+def line_parasitics(netlist, cells, row, top=TOP):
+    """The macro's wires on the line, in fF, as the timing budget lumps them: each net's capacitance in the
+    extracted macro less what the leaf cells' own pins on it hold, the mean over every row. tap_wire is the last
+    tap net, which has no link, and link_wire what a link adds to the others. Of these, tap_coupling and
+    untapped_coupling lie between neighbouring nets (ahead of tap 1 for untapped), less dlyinv_2's own coupling
+    from A to Y, and link_clock_coupling between a tap net with its link and CLK, less errff_1's own from D to
+    CLK. `cells` holds the leaf cells' extracted netlists, `row` is the row description."""
+    def leaf(cell, pin):
+        return pin_capacitance(Path(cells, f"{cell}.spice"), cell, pin)
+
+    stage = capacitors(Path(cells, f"{row.stage}.spice"), row.stage).get(frozenset(("A", "Y")))
+    if stage is None:
+        raise ValueError(f"{Path(cells, row.stage + '.spice')}: no capacitor from A to Y")
+    flop = capacitors(Path(cells, f"{row.errff}.spice"), row.errff).get(frozenset(("D", "CLK")), 0.0)
+    a, y, d = leaf(row.stage, "A"), leaf(row.stage, "Y"), leaf(row.errff, "D")
+    launched = leaf(row.launch, "Q") + leaf(row.feedback, "A") + a
+    found = capacitors(netlist, top)
+
+    def total(net):
+        if not any(net in nodes for nodes in found):
+            raise ValueError(f"{netlist}: no capacitor on {net}")
+        return sum(value for nodes, value in found.items() if net in nodes)
+
+    def between(here, there):
+        if frozenset((here, there)) not in found:
+            raise ValueError(f"{netlist}: no capacitor from {here} to {there}")
+        return found[frozenset((here, there))]
+
+    rows = {}
+    for net in tap_nets(tap_capacitance(netlist, top)):
+        index, tap = TAP.fullmatch(net).groups()
+        rows.setdefault(int(index), []).append(int(tap))
+    figures = {name: [] for name in ("tap_wire", "link_wire", "untapped_wire", "launched_wire", "tap_coupling",
+                                     "untapped_coupling", "link_clock_coupling")}
+    for index, every in rows.items():
+        taps = [f"r{index}_tap_{k}" for k in sorted(every)]
+        untapped = [f"r{index}_delay_{k}" for k in range(1, row.offset + 1)]
+        ahead = [f"r{index}_launched"] + untapped + taps[:1]
+        last = total(taps[-1]) - y - d
+        figures["tap_wire"].append(last)
+        figures["link_wire"] += [total(net) - y - d - a - last for net in taps[:-1]]
+        figures["untapped_wire"] += [total(net) - y - a for net in untapped]
+        figures["launched_wire"].append(total(ahead[0]) - launched)
+        figures["tap_coupling"] += [between(here, there) - stage for here, there in zip(taps, taps[1:])]
+        figures["untapped_coupling"] += [between(here, there) - stage for here, there in zip(ahead, ahead[1:])]
+        figures["link_clock_coupling"] += [found.get(frozenset((net, "CLK")), 0.0) - flop for net in taps[:-1]]
+    return {name: sum(values) / len(values) for name, values in figures.items() if values}

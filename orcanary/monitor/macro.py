@@ -28,7 +28,7 @@ VIA2 = 200
 VIA3 = 200
 MET1_PAD = (320, 260)
 MET2_PAD = 320  # under a via1
-MET2_VIA2_PAD = 2 * p.MET2_HALF_PAD
+POWER_MET2_PAD = 370  # under a power via2, square
 MET3_PAD = 2 * p.MET3_HALF_PAD
 POWER_MET3_PAD = (480, 520)  # alone between via2 and via3, so it meets met3's minimum area by itself
 
@@ -45,9 +45,9 @@ class Macro:
     def __init__(self, row, placement, rows, gds_folder):
         if rows < 1:
             raise MacroError(f"a macro needs at least one row, not {rows}")
-        if rows > 2 * len(p.ERRFF_ERR):
-            raise MacroError(f"{rows} rows: each errff_1 has {len(p.ERRFF_ERR)} ERR columns, which serve at most "
-                             f"{2 * len(p.ERRFF_ERR)} rows")
+        if rows > placement.rows:
+            raise MacroError(f"{rows} rows: the placement keeps ERR columns for at most {placement.rows} rows; place "
+                             f"the row pair for {rows}")
         self.row = row
         self.placement = placement
         self.rows = rows
@@ -107,7 +107,8 @@ class Macro:
         self.square("met2", net, x, y, MET2_PAD)
 
     def via2(self, net, x, y):
-        self.square("met2", net, x, y, MET2_VIA2_PAD)
+        across, along = p.MET2_VIA2_PAD
+        self.rect("met2", net, x - across // 2, y - along // 2, x + across // 2, y + along // 2)
         self.square("via2", net, x, y, VIA2)
         self.square("met3", net, x, y, MET3_PAD)
 
@@ -125,20 +126,20 @@ class Macro:
 
     # PLACEMENT
     def place(self):
-        """Every row pair's instances, the reserved taps, and fill_1 in every free site."""
+        """Every row pair's instances in both rows, the reserved taps, and fill_1 in every free site."""
         for pair in range(self.rows):
             base = pair * p.PAIR
-            for instances, flipped in ((self.placement.line, False), (self.placement.flop, True)):
+            for each, instances in self.placement.by_row().items():
                 taken = set()
                 cells = list(instances) + [("reserved_left", self.row.tap, 0)]
                 cells += [(f"reserved_right_{k}", self.row.tap, self.placement.width - p.RIGHT + k)
                           for k in range(p.RIGHT)]
                 for name, master, site in cells:
-                    self.instance(master, site, base, flipped)
+                    self.instance(master, site, base, each == 1)
                     taken.update(range(site, site + self.sites(master)))
                 for site in range(self.placement.width):
                     if site not in taken:
-                        self.instance(self.row.fill, site, base, flipped)
+                        self.instance(self.row.fill, site, base, each == 1)
 
     def sites(self, master):
         source, cell = self.source[master]
@@ -158,11 +159,11 @@ class Macro:
     def check_access(self):
         """Every access point that the macro uses is a free track point of its pin in the drawn cell."""
         wanted = {
-            (self.row.stage, "A"): [p.STAGE_A], (self.row.stage, "Y"): [p.STAGE_Y_LINK, p.STAGE_Y_TAP],
+            (self.row.stage, "A"): [p.STAGE_A], (self.row.stage, "Y"): [p.STAGE_Y_LINK, *p.STAGE_Y_TAP.values()],
             (self.row.feedback, "A"): [p.INV_A], (self.row.feedback, "Y"): [p.INV_Y],
             (self.row.launch, "CLK"): [p.DFF_CLK], (self.row.launch, "D"): [p.DFF_D], (self.row.launch, "Q"): [p.DFF_Q],
             (self.row.errff, "CLK"): [p.ERRFF_CLK], (self.row.errff, "D"): list(p.ERRFF_D),
-            (self.row.errff, "ERR"): list(p.ERRFF_ERR),
+            (self.row.errff, "ERR"): [p.ERRFF_ERR],
         }
         for (master, pin), points in wanted.items():
             free = free_points(*self.source[master], pin)
@@ -173,70 +174,88 @@ class Macro:
     # WIRES
     def wire(self):
         row, placement = self.row, self.placement
-        site = placement.site
         clock_columns = []
         for pair in range(self.rows):
             base = pair * p.PAIR
             prefix = f"r{pair}."
-            flop_y = lambda local: base + p.PAIR - local  # noqa: E731
-            line_y = lambda local: base + local  # noqa: E731
-            x = lambda instance, offset: site(instance) * p.SITE + offset  # noqa: E731
+            x = placement.x
+            y = lambda instance, local: base + placement.y(instance, local)  # noqa: E731
+            line = base + p.LINE_TRACK
 
             # LAUNCH FLOP
-            launched = [(x("launch", p.DFF_Q[0]), p.DFF_Q[1]), (x("feedback", p.INV_A[0]), p.INV_A[1])]
-            first = "offset_1" if row.offset else "stage_1"
-            launched.append((x(first, p.STAGE_A[0]), p.STAGE_A[1]))
-            for column, local in launched:
-                self.drop(prefix + "launched", column, line_y(local), line_y(p.LINK_TRACK))
-            self.run(prefix + "launched", line_y(p.LINK_TRACK), [column for column, _ in launched])
-            toggle = [(x("feedback", p.INV_Y[0]), p.INV_Y[1]), (x("launch", p.DFF_D[0]), p.DFF_D[1])]
-            for column, local in toggle:
-                self.drop(prefix + "toggle", column, line_y(local), line_y(p.TOGGLE_TRACK))
-            self.run(prefix + "toggle", line_y(p.TOGGLE_TRACK), [column for column, _ in toggle])
+            chain = placement.chain()
+            launched = [(x("launch", p.DFF_Q[0]), y("launch", p.DFF_Q[1])),
+                        (x("feedback", p.INV_A[0]), y("feedback", p.INV_A[1])),
+                        (x(chain[0], p.STAGE_A[0]), y(chain[0], p.STAGE_A[1]))]
+            for column, at in launched:
+                self.drop(prefix + "launched", column, at, line)
+            self.run(prefix + "launched", line, [column for column, _ in launched])
+            toggle_track = base + placement.y("launch", p.TOGGLE_TRACK)
+            toggle = [(x("feedback", p.INV_Y[0]), y("feedback", p.INV_Y[1])),
+                      (x("launch", p.DFF_D[0]), y("launch", p.DFF_D[1]))]
+            for column, at in toggle:
+                self.drop(prefix + "toggle", column, at, toggle_track)
+            self.run(prefix + "toggle", toggle_track, [column for column, _ in toggle])
 
             # RULER LINKS
-            chain = [f"offset_{k}" for k in range(1, row.offset + 1)] + [f"stage_{k}" for k in range(1, row.taps + 1)]
             for index, (here, there) in enumerate(zip(chain, chain[1:]), 1):
                 net = prefix + (f"delay_{index}" if index <= row.offset else f"link_{index - row.offset}")
-                start = (x(here, p.STAGE_Y_LINK[0]), p.STAGE_Y_LINK[1])
-                end = (x(there, p.STAGE_A[0]), p.STAGE_A[1])
-                for column, local in (start, end):
-                    self.drop(net, column, line_y(local), line_y(p.LINK_TRACK))
-                self.run(net, line_y(p.LINK_TRACK), [start[0], end[0]])
+                start = (x(here, p.STAGE_Y_LINK[0]), y(here, p.STAGE_Y_LINK[1]))
+                end = (x(there, p.STAGE_A[0]), y(there, p.STAGE_A[1]))
+                for column, at in (start, end):
+                    self.drop(net, column, at, line)
+                self.run(net, line, [start[0], end[0]])
 
             # TAP NETS
             for k in range(1, row.taps + 1):
                 net = f"{prefix}tap_{k}"
-                track = placement.tap_track[k]
-                stage = (x(f"stage_{k}", p.STAGE_Y_TAP[0]), line_y(p.STAGE_Y_TAP[1]))
+                stage, flop = f"stage_{k}", f"errff_{k}"
+                local = placement.tap_track[k]
+                track = base + placement.y(stage, local)
+                access = p.STAGE_Y_TAP[local]
                 d = p.ERRFF_D[placement.d_access[k]]
-                errff = (x(f"errff_{k}", d[0]), flop_y(d[1]))
-                for column, y in (stage, errff):
-                    self.drop(net, column, y, line_y(track))
-                self.run(net, line_y(track), [stage[0], errff[0]])
+                ends = [(x(stage, access[0]), y(stage, access[1])), (x(flop, d[0]), y(flop, d[1]))]
+                for column, at in ends:
+                    self.drop(net, column, at, track)
+                self.run(net, track, [column for column, _ in ends])
 
             # CLOCK
-            drops = [(x("launch", p.DFF_CLK[0]), line_y(p.DFF_CLK[1]))]
-            drops += [(x(f"errff_{k}", p.ERRFF_CLK[0]), flop_y(p.ERRFF_CLK[1])) for k in range(1, row.taps + 1)]
-            spine = line_y(p.CLOCK_TRACK)
-            for column, y in drops:
-                self.drop("CLK", column, y, spine)
-            self.via2("CLK", TRUNK, spine)
-            self.run("CLK", spine, [TRUNK] + [column for column, _ in drops])
-            clock_columns.append(spine)
+            # Each row's clock pins drop to the spine at its outer edge, which the trunk joins.
+            for upper in (False, True):
+                drops = [(x(name, offset), y(name, local))
+                         for name, offset, local in self.clock_pins() if placement.upper(name) == upper]
+                if not drops:
+                    continue
+                spine = base + p.pair_y(p.CLOCK_TRACK, upper)
+                for column, at in drops:
+                    self.drop("CLK", column, at, spine)
+                self.via2("CLK", TRUNK, spine)
+                self.run("CLK", spine, [TRUNK] + [column for column, _ in drops])
+                clock_columns.append(spine)
 
             # ERR
-            lower = pair < (self.rows + 1) // 2
-            order = pair if lower else self.rows - 1 - pair
-            column_offset, local = p.ERRFF_ERR[order]
+            # A lower row's ERR leaves through the macro's bottom edge and an upper row's through its top. The wire
+            # of the pair j rows from that edge jogs j columns to the left on its row's ERR track, so that it passes
+            # every pair nearer the edge on a column of its own.
             for k in range(1, row.taps + 1):
+                flop = f"errff_{k}"
                 net = f"ERR[{pair * row.taps + k - 1}]"
-                column = x(f"errff_{k}", column_offset)
-                y = flop_y(local)
-                self.pin_stack(net, column, y)
-                edge = self.bottom if lower else self.top_edge
-                self.rect("met2", net, column - MET2_WIDTH // 2, y, column + MET2_WIDTH // 2, edge)
-                inner = edge + (MET2_WIDTH if lower else -MET2_WIDTH)
+                upper = placement.upper(flop)
+                steps = self.rows - 1 - pair if upper else pair
+                pin = (x(flop, p.ERRFF_ERR[0]), y(flop, p.ERRFF_ERR[1]))
+                column = pin[0] - steps * p.SITE
+                edge = self.top_edge if upper else self.bottom
+                if steps:
+                    track = base + p.pair_y(p.ERR_TRACK, upper)
+                    self.drop(net, pin[0], pin[1], track)
+                    self.run(net, track, [pin[0], column])
+                    self.via2(net, column, track)
+                    start = track
+                else:
+                    self.pin_stack(net, *pin)
+                    start = pin[1]
+                self.rect("met2", net, column - MET2_WIDTH // 2, start, column + MET2_WIDTH // 2, edge)
+                inner = edge + (-MET2_WIDTH if upper else MET2_WIDTH)
                 self.rect("met2.pin", net, column - MET2_WIDTH // 2, min(edge, inner), column + MET2_WIDTH // 2,
                           max(edge, inner))
                 self.label("met2.label", net, column, (edge + inner) // 2)
@@ -254,13 +273,19 @@ class Macro:
                                    ("VPWR", power, range(p.ROW, self.height, p.PAIR))):
             for y in rails:
                 self.square("via", net, column, y, VIA1)
-                self.square("met2", net, column, y, MET2_VIA2_PAD)
+                self.square("met2", net, column, y, POWER_MET2_PAD)
                 self.square("via2", net, column, y, VIA2)
                 self.power_pad(net, column, y)
                 self.square("via3", net, column, y, VIA3)
             self.segment("met4", net, column, min(rails), column, max(rails), MET4_WIDTH)
             self.rect("met4.pin", net, column - MET4_WIDTH // 2, min(rails), column + MET4_WIDTH // 2, max(rails))
             self.label("met4.label", net, column, (min(rails) + max(rails)) // 2)
+
+    def clock_pins(self):
+        """(instance, cell-local x, cell-local y) of every clock pin of the row pair."""
+        pins = [("launch", *p.DFF_CLK)]
+        pins += [(f"errff_{k}", *p.ERRFF_CLK) for k in range(1, self.row.taps + 1)]
+        return pins
 
     def power_pad(self, net, x, y):
         """A met3 pad between via2 and via3, moved inside the outline on the bottom and top rails."""
