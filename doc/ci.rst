@@ -129,6 +129,19 @@ A clean clone's ``make test`` of commit f5b42c3, on cores 2 to 7 while the 2-cor
 the cells, the block and the macro and passed in 18 min 36 s (66.0 CPU minutes), with the same 657 tests passed.
 ``make margin`` is not part of CI (doc/monitor.rst, Weekly reading).
 
+With the dense floorplan of the monitor (issue 28), the whole of ``bash .ci/run`` took 22 min 55 s of wall time
+(114.88 CPU minutes) on all cores in a clean clone of commit e8f1df0, with an empty HOME, CI=true and nothing else
+running, and 55 min 47 s (99.69 CPU minutes) on 2 cores (``taskset -c 0,1``) in another clean clone of the same
+commit, while a review helper used cores 6 and 7 for most of the run. Both exited 0 with 685 tests passed and the
+listed miss of design review K5 passed, signoff/orcanary.toml at SIGNOFF OPEN on pending rows only and
+signoff/monitor.toml at SIGNOFF PASS. pytest took 175 s on all cores and 208 s on 2 cores, the monitor's spec
+check 186 and 799 s, and its fault 86 and 119 s. The 2-core run ended 4 min 13 s inside the 60 minutes; the last
+2-core run before it, of f5b42c3, took 59 min 35 s and 108.40 CPU minutes, and the last all-core runs 85.96
+(a53ea67) and 96.29 CPU minutes (66f64cb), so runs of nearly the same code differ by about a tenth here. The work adds to CI: a CP-SAT placement of about 30 CPU s in
+``make monitor`` and again in the fault (the dense model, against about 5 s), a third errff_1 in every copy of the
+ruler rows of errff_1's window datasheet, and tests of the placer (the 8x4 placement that the test of the row's
+lengths ran, 28 CPU s, was replaced after e8f1df0 by reading the built macro's GDS).
+
 These runs took more than twice the CPU time of the runs of 28f4549 and 49548a0 above. The cells' spec check, which
 this work did not change, took 723 s of wall time on all cores against 159 s at ac85d12, so we take this machine to
 be one of the slower ones of its kind, on which a clean clone of c2beb15 has taken 138.6 CPU minutes on 2 cores. No

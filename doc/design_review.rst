@@ -19,7 +19,9 @@ a clean-clone CI run. Rows J1 to J3 came from a review of the monitor, which ran
 read its outline and make targets, and rows N1 to N4 from writing the weekly reading. Rows V1 to V5 came from a
 fresh review of the dense floorplan before its model was written: the reviewer read the specification, the plan,
 the cells' LEF and the kit's rules, and placed one row pair with a CP-SAT model of its own (one worker, a fixed
-seed, deterministic limits). Row V6 came from the reading bench on the dense floorplan.
+seed, deterministic limits). Row V6 came from the reading bench on the dense floorplan, and rows V7 to V11 from a
+fresh review of the built dense floorplan, which read the specification and the plan, ran random placements that
+the model accepts through z3 and the kit's KLayout deck, built other sizes, and ran the budget for 10 taps.
 
 .. list-table::
    :header-rows: 1
@@ -645,3 +647,45 @@ seed, deterministic limits). Row V6 came from the reading bench on the dense flo
        nearest tap is 48.7 ps from its open edge.
      - tests/test_monitor_place.py (every extracted figure within 0.02 fF); tests/test_monitor_second.py; the
        monitor_reading rows
+   * - V7
+     - ``orcanary monitor build --taps 2 --rows 1`` wrote a GDS whose VPWR via3 had no met4: one pair has one VPWR
+       rail, so the strap between its end rails had no length (m4.3_a at (51.12, 3.57) on 2x1 in the kit's deck),
+       and the build stopped at "label VPWR on met4 lies on no pin shape", which names the symptom.
+     - medium
+     - A supply with one rail gets a met4 pad of 0.48 by 0.52 um (0.25 um2, m4.4a); 2x1 is clean in the kit's
+       KLayout deck.
+     - tests/test_monitor_place.py (2x1 builds, its LEF has VPWR, its least met4 is 0.24 um2 or more)
+   * - V8
+     - ``--taps`` other than the row description's builds a macro with the 8-tap row's N, T and wires. For 10
+       taps ``orcanary monitor budget`` finds no period from 1 to 20 ns that meets every condition (best 4720 ps,
+       count margin 70.5 ps at tt against 100), and at 3800 ps taps 9 and 10 close 720 and 791 ps after the shadow
+       latch at ss: late, never flagged, the reading 2 short.
+     - medium
+     - Not fixed in the budget: the build says which taps the row description was budgeted for, and doc/monitor.rst
+       (Other sizes) and the README say that only the 8-tap row has a budget. Refusing other sizes would block the
+       layout builds that issue 28 asks for.
+     - tests/test_monitor_place.py (the build of 2x1 prints the note); the 10-tap budget is the review's run only
+   * - V9
+     - No command wrote the row description's extracted wires; ``check.line_parasitics`` was called from tests
+       only. errff_1's ruler rows record their wire but not the couplings, so ``orcanary monitor budget`` run by
+       hand on a datasheet of older couplings would not notice.
+     - low
+     - ``orcanary monitor wires`` prints the lines and says whether the row description holds them within 0.02 fF.
+       The couplings are not recorded in the ruler rows: ``make budget`` always states the ruler rows again first,
+       and CI's rebuilt check compares both datasheets with the committed ones.
+     - tests/test_monitor_check.py (the command's lines and a stale row named)
+   * - V10
+     - 8x38, the most rows the model takes, left the check's met2 query undecided at its default rlimit, and
+       ``monitor build`` had no ``--rlimit``.
+     - low
+     - ``monitor build --rlimit``; doc/monitor.rst gives 100,000,000 for 8x38 (8 min 46 s on one core).
+     - not in CI (a build of 8x38 is the review's run)
+   * - V11
+     - doc/monitor.rst's wiring-check table gave the first placement's figures (1429 shapes, spread 0, 11.8 to
+       12.4 fF), and ``--max-width`` floored the site count of a width given in um to the next lower site for 13
+       of the first 2000 site counts (131.04 um gave 272 sites, not 273).
+     - low
+     - The table gives the dense macro's figures beside the first placement's, and the width is rounded to nm
+       before it is divided into sites.
+     - tests/test_monitor_place.py (131.04 um holds 273 sites; a width bound one site short of the least width
+       fails, naming the sites)

@@ -529,7 +529,23 @@ check; their full sign-off is not run:
      - 2355
 
 An errff_1 has room for 38 ERR columns between its D and ERR pins, so a macro of more than 38 rows fails before
-the solve, naming that cause. Before the dense floorplan, 8x8 stopped at "each errff_1 has 2 ERR columns, which
+the solve, naming that cause. A review probe built 8x12, 8x16, 8x24 and 8x38 as well, all clean in z3 and in the
+kit's KLayout deck. From 8x16 on the ERR columns push the tap nets apart: 8x16 stopped feasible at 379 sites
+(bound 273) in 483 s, with tap nets of 20.16 to 24 um of met3. 8x38 needs ``--rlimit 100000000`` for the check's
+met2 query (8 min 46 s on one core). A one-pair macro (``--rows 1``) has a single VPWR rail, so its strap is a
+met4 pad of 0.48 by 0.52 um (design review V7); a 2x1 macro is clean in the kit's KLayout deck.
+
+Only the 8-tap row has a timing budget. ``--taps`` other than the row description's builds and checks the layout,
+and the command says that the row description was budgeted for its own taps: the reading of such a macro means
+nothing until a row description of its taps has its own budget. In the review's probe ``orcanary monitor budget``
+found no period from 1 to 20 ns that meets every condition for 10 taps (the best, 4720 ps, leaves 70.5 ps of count
+margin at tt against 100), and at 3800 ps taps 9 and 10 arrive after the shadow latch closes at ss, late but never
+flagged (design review V8). The placement also moves with the rows, so a macro of another size has other wires
+than flow/design/row.toml's.
+
+``orcanary monitor wires`` prints the extracted-wire lines of the row description from an extracted macro and says
+whether flow/design/row.toml holds them within 0.02 fF; after the layout changes, its lines go into the row
+description and ``make budget`` runs again (design review V9). Before the dense floorplan, 8x8 stopped at "each errff_1 has 2 ERR columns, which
 serve at most 4 rows", and 32x2 ran 497 s and stopped at "width: no placement within 20.0 deterministic units
 (UNKNOWN)"; without the pattern the dense model of 32x2 stops the same way.
 
@@ -592,12 +608,13 @@ the placer's data, and builds z3 models. On each of met1 to met4, a point inside
 each grown by half the kit's spacing (m1.2 and m2.2 0.14 um, m3.2 and m4.2 0.30 um, read again from the kit's
 KLayout deck by a test), is a short or spacing fault. Two tap nets whose lengths differ by more than one track
 (0.48 um) are a length fault. Unsat is clean, sat prints the witness with its coordinates, and unknown fails. Each
-query has its own z3 context and a resource limit (rlimit 20,000,000), never a time-out. The link of tap k carries
+query has its own z3 context and a resource limit (rlimit 20,000,000 unless ``--rlimit`` gives another), never a
+time-out. The link of tap k carries
 the name r.link_k, because it meets the tap net only through stage k's li1 pin, and the check counts only the tap
 net's own wire.
 
 When signoff runs the check as its monitor_wiring bench, it also reads signoff's extracted netlist of the macro and
-sums the capacitors on each tap net. On the macro above:
+sums the capacitors on each tap net. On the dense macro (the first placement's figures in brackets):
 
 .. list-table::
    :header-rows: 1
@@ -605,15 +622,15 @@ sums the capacitors on each tap net. On the macro above:
    * - figure
      - value
    * - shapes in the top cell
-     - 1429
+     - 1585 (1429)
    * - tap nets
      - 32
    * - length_spread_um
-     - 0
+     - 0.48 (0)
    * - tap net wiring, taps 1 to 7
-     - 11.8 to 12.4 fF (with the cells' own pin wiring)
+     - 9.65 to 9.83 fF, with the cells' own pin wiring (11.8 to 12.4 fF)
    * - tap net wiring, tap 8 (no link)
-     - 7.9 to 8.0 fF
+     - 6.35 to 6.40 fF (7.9 to 8.0 fF)
 
 tests/test_monitor_check.py holds the check to GDS cases that it writes from tests/cases/monitor_check.toml: a
 spread of 0.47 um (clean) and 0.49 um (fault), in both orders; a short; met2 at 0.135 and 0.139 um (faults), 0.140

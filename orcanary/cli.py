@@ -8,6 +8,8 @@ from orcanary.monitor import check as monitor_check
 from orcanary.monitor import margin as margin_defaults
 from orcanary.study import mismatch as study_mismatch
 
+WIRE_TOLERANCE_FF = 0.02  # the most by which the row description's extracted wires may differ from the macro's
+
 
 def build_cells(args):
     cells = layout.draw_all(args.root, args.cells or None)
@@ -163,12 +165,17 @@ def run_monitor_build(args):
 
     from orcanary.monitor import macro, place, row, schematic, views
 
-    description = replace(row.load(args.row), taps=args.taps)
+    described = row.load(args.row)
+    description = replace(described, taps=args.taps)
     description.check(args.root)
+    if args.taps != described.taps:
+        print(f"note: {args.row} was budgeted for {described.taps} taps (offset {described.offset}, period "
+              f"{described.period_ps} ps); a macro of {args.taps} taps needs a row description of its own and "
+              "orcanary monitor budget on it before its reading means anything", flush=True)
     widths = place.cell_widths(args.lef, description.cells())
     placement = place.place(description, widths, args.rows, report=lambda line: print(f"cp-sat {line}", flush=True),
                             limit=args.limit or place.DETERMINISTIC_TIME,
-                            most=None if args.max_width is None else int(args.max_width * 1000 // place.SITE))
+                            most=None if args.max_width is None else place.sites_in(args.max_width))
     print(f"row pair: {placement.width} sites, {placement.width * place.SITE / 1000:g} um")
     taps, links, untapped, launched = placement.wires()
     for kind, wires in (("tap nets", taps), ("links", links), ("untapped links", untapped),
@@ -184,8 +191,25 @@ def run_monitor_build(args):
     abstract = views.write_lef(target, name, target.with_suffix(".lef"))
     print(f"{name}: {target}, {netlist}, {abstract}")
     if args.check:
-        args.gds, args.top, args.rlimit = target, name, monitor_check.RLIMIT
+        args.gds, args.top = target, name
         run_monitor_check(args)
+
+
+def run_monitor_wires(args):
+    from orcanary.monitor import row
+
+    described = row.load(args.row)
+    found = monitor_check.line_parasitics(args.netlist, args.cells, described, args.top)
+    print(f"# EXTRACTED WIRES, from {args.netlist} by orcanary monitor wires")
+    for name, value in found.items():
+        print(f"{name}_ff = {value:.2f}")
+    stale = [f"{name}_ff ({getattr(described, name + '_ff'):g} there)" for name, value in found.items()
+             if abs(getattr(described, f"{name}_ff") - value) > WIRE_TOLERANCE_FF]
+    if stale:
+        print(f"# {args.row} differs by more than {WIRE_TOLERANCE_FF} fF on {', '.join(stale)}: copy the lines above "
+              "into it and run make budget again")
+    else:
+        print(f"# {args.row} holds these within {WIRE_TOLERANCE_FF} fF")
 
 
 def run_monitor_check(args):
@@ -443,7 +467,16 @@ def main(argv=None):
     build.add_argument("--max-width", type=float, help="the widest the macro may be, in um")
     build.add_argument("--out", help="default: build/monitor/monitor_TAPSxROWS.gds")
     build.add_argument("--check", action="store_true", help="run the wiring check on what was written")
+    build.add_argument("--rlimit", type=int, default=monitor_check.RLIMIT, help="z3 resource count per query of the "
+                       "check (a macro of many rows needs more)")
     build.set_defaults(run=run_monitor_build)
+    wires = monitors.add_parser("wires", help="the line's wires in an extracted macro, as the row description "
+                                "carries them for the timing budget")
+    wires.add_argument("--netlist", default="build/extracted/monitor_8x4.spice", help="an extracted macro")
+    wires.add_argument("--cells", default="build/extracted", help="the leaf cells' extracted netlists")
+    wires.add_argument("--row", default="flow/design/row.toml")
+    wires.add_argument("--top", default="monitor_8x4")
+    wires.set_defaults(run=run_monitor_wires)
     wiring = monitors.add_parser("check", help="shorts, spacing and the tap nets' length spread of the macro's "
                                  "own wires, decided by z3")
     wiring.add_argument("gds", nargs="?", default=monitor_check.GDS)

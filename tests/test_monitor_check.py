@@ -338,3 +338,20 @@ def test_a_missing_leaf_fails(tmp_path):
     leaves = {cell: text for cell, text in LEAVES.items() if cell != "errff_1"}
     with pytest.raises(FileNotFoundError, match="errff_1.spice"):
         parasitics(tmp_path, leaves=leaves)
+
+
+def test_the_wires_command_prints_the_row_block_and_names_a_stale_row(tmp_path, capsys):
+    parasitics(tmp_path)
+    description = tmp_path / "row.toml"
+    description.write_text("taps = 3\noffset = 1\ntap_wire_ff = 3.5\nlink_wire_ff = 4.5\nuntapped_wire_ff = 2.0\n"
+                           "launched_wire_ff = 2.1\ntap_coupling_ff = 0.9\nuntapped_coupling_ff = 0.3\n"
+                           "link_clock_coupling_ff = 0.85\n")
+    arguments = ["monitor", "wires", "--netlist", str(tmp_path / "monitor_8x4.spice"), "--cells", str(tmp_path),
+                 "--row", str(description)]
+    assert cli.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "tap_wire_ff = 3.50\nlink_wire_ff = 4.50\n" in out and "link_clock_coupling_ff = 0.90\n" in out
+    assert "differs by more than 0.02 fF on link_clock_coupling_ff (0.85 there)" in out
+    description.write_text(description.read_text().replace("0.85", "0.9"))
+    assert cli.main(arguments) == 0
+    assert "holds these within 0.02 fF" in capsys.readouterr().out

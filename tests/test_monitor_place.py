@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 
 import klayout.db as db
@@ -61,6 +62,39 @@ def test_an_infeasible_macro_writes_no_layout(tmp_path, monkeypatch, capsys):
     assert not out.exists() and not out.with_suffix(".spice").exists()
 
 
+def test_a_width_bound_below_the_least_width_writes_no_layout(small, tmp_path, capsys):
+    _, _, found = small
+    out = tmp_path / "monitor_2x2.gds"
+    narrow = (found.width - 1) * place.SITE / 1000
+    arguments = ["monitor", "build", "--root", str(ROOT), "--row", str(ROOT / "flow/design/row.toml"), "--taps", "2",
+                 "--rows", "2", "--lef", str(ROOT / "lef"), "--gds", str(GDS), "--out", str(out),
+                 "--max-width", f"{narrow:g}"]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert "infeasible; the solver names" in error and "sites" in error
+    assert not out.exists() and not out.with_suffix(".spice").exists()
+
+
+def test_a_one_pair_macro_has_a_vpwr_pad_of_the_least_met4_area(tmp_path, capsys):
+    """A one-pair macro has a single VPWR rail, so its strap is a pad (design review V7)."""
+    out = tmp_path / "monitor_2x1.gds"
+    arguments = ["monitor", "build", "--root", str(ROOT), "--row", str(ROOT / "flow/design/row.toml"), "--taps", "2",
+                 "--rows", "1", "--lef", str(ROOT / "lef"), "--gds", str(GDS), "--out", str(out), "--check"]
+    assert cli.main(arguments) == 0
+    # the row description was budgeted for 8 taps, which the build says
+    assert "was budgeted for 8 taps" in capsys.readouterr().out
+    assert "PIN VPWR" in out.with_suffix(".lef").read_text()
+    layout = db.Layout()
+    layout.read(str(out))
+    met4 = db.Region(layout.cell("monitor_2x1").shapes(layout.layer(71, 20))).merged()
+    assert min(polygon.area() for polygon in met4.each()) * 1e-6 >= 0.24
+
+
+@pytest.mark.parametrize("width, sites", [(131.04, 273), (131.039, 272), (0.48, 1), (0.479, 0)])
+def test_a_width_in_um_holds_its_whole_sites(width, sites):
+    assert place.sites_in(width) == sites
+
+
 def test_a_limit_too_small_finds_nothing(small):
     described, widths, _ = small
     with pytest.raises(place.PlacementError, match="no placement within"):
@@ -76,6 +110,19 @@ def test_more_rows_than_the_placement_keeps_err_columns_for_fail(small):
     described, _, found = small
     with pytest.raises(macro.MacroError, match="at most 2 rows"):
         macro.Macro(described, found, 3, GDS)
+
+
+@pytest.mark.parametrize("rows, message", [(39, "39 rows: each errff_1 has room for 38 ERR columns"),
+                                           (0, "at least one row, not 0")])
+def test_a_row_count_past_the_err_columns_or_below_one_fails_before_the_solve(small, rows, message):
+    described, widths, _ = small
+    with pytest.raises(place.PlacementError, match=message):
+        place.place(described, widths, rows, report=lambda line: None)
+
+
+def test_as_many_rows_as_err_columns_are_placed(small):
+    described, widths, _ = small
+    assert place.place(described, widths, 38, report=lambda line: None).rows == 38
 
 
 def test_one_more_errff_past_the_width_bound_names_the_sites(small):
@@ -207,18 +254,22 @@ def test_a_cell_with_no_schematic_fails(tmp_path):
 
 
 def test_the_budget_plans_the_wires_that_the_macro_places():
-    """The timing budget lumps the planned wires on its row, so they must be the placed ones within one track."""
+    """The row description's lengths are the built macro's, read back from its GDS, within one track. The tests
+    above hold the GDS to the placer's own lengths."""
     described = row.load(ROOT / "flow/design/row.toml")
-    found = place.place(described, place.cell_widths(ROOT / "lef", described.cells()), 4, report=lambda line: None)
-    taps, links, untapped, launched = found.wires()
-    for planned, wires, layer in ((described.tap_met2_um, taps, "met2"), (described.tap_met3_um, taps, "met3"),
-                                  (described.link_met2_um, links, "met2"), (described.link_met3_um, links, "met3"),
-                                  (described.untapped_met2_um, untapped, "met2"),
-                                  (described.untapped_met3_um, untapped, "met3"),
-                                  (described.launched_met2_um, {1: launched}, "met2"),
-                                  (described.launched_met3_um, {1: launched}, "met3")):
-        mean = sum(each[layer] for each in wires.values()) / len(wires) / 1000
-        assert planned == pytest.approx(mean, abs=place.TRACK / 1000), layer
+    by_layer = {}
+    for shape in check.read(ROOT / "build/monitor/monitor_8x4.gds", "monitor_8x4"):
+        if shape.layer in check.MEASURED:
+            key = (shape.net, shape.layer)
+            by_layer[key] = by_layer.get(key, 0) + shape.length()
+    kinds = {"tap": rf"r\d+\.tap_\d+", "link": rf"r\d+\.link_\d+", "untapped": rf"r\d+\.delay_\d+",
+             "launched": rf"r\d+\.launched"}
+    for kind, pattern in kinds.items():
+        for layer in check.MEASURED:
+            lengths = [length for (net, on), length in by_layer.items() if on == layer and re.fullmatch(pattern, net)]
+            assert len(lengths) >= 4, (kind, layer)
+            planned = getattr(described, f"{kind}_{layer}_um")
+            assert planned == pytest.approx(sum(lengths) / len(lengths) / 1000, abs=place.TRACK / 1000), (kind, layer)
 
 
 def test_the_rows_extracted_wires_are_the_extracted_macros():
@@ -226,4 +277,4 @@ def test_the_rows_extracted_wires_are_the_extracted_macros():
     described = row.load(ROOT / "flow/design/row.toml")
     found = check.line_parasitics(ROOT / "build/extracted/monitor_8x4.spice", ROOT / "build/extracted", described)
     for name, value in found.items():
-        assert getattr(described, f"{name}_ff") == pytest.approx(value, abs=0.02), name
+        assert getattr(described, f"{name}_ff") == pytest.approx(value, abs=cli.WIRE_TOLERANCE_FF), name

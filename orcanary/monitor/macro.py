@@ -22,6 +22,7 @@ LAYERS = {
 MET2_WIDTH = 140
 MET3_WIDTH = 2 * p.MET3_HALF_PAD  # as wide as a via2's met3 pad, so that a run and its pads leave no notch
 MET4_WIDTH = 480
+MET4_PAD_LENGTH = 40  # the least strap length between its end rails, so that 0.48 by 0.52 um meets 0.24 um2
 MCON = 170
 VIA1 = 150
 VIA2 = 200
@@ -277,9 +278,14 @@ class Macro:
                 self.square("via2", net, column, y, VIA2)
                 self.power_pad(net, column, y)
                 self.square("via3", net, column, y, VIA3)
-            self.segment("met4", net, column, min(rails), column, max(rails), MET4_WIDTH)
-            self.rect("met4.pin", net, column - MET4_WIDTH // 2, min(rails), column + MET4_WIDTH // 2, max(rails))
-            self.label("met4.label", net, column, (min(rails) + max(rails)) // 2)
+            # a supply with one rail (VPWR of a one-pair macro) gets a met4 pad of the minimum area (m4.4a)
+            low, high = min(rails), max(rails)
+            if high - low < MET4_PAD_LENGTH:
+                low, high = (low + high - MET4_PAD_LENGTH) // 2, (low + high + MET4_PAD_LENGTH) // 2
+            self.rect("met4", net, column - MET4_WIDTH // 2, low - MET4_WIDTH // 2, column + MET4_WIDTH // 2,
+                      high + MET4_WIDTH // 2)
+            self.rect("met4.pin", net, column - MET4_WIDTH // 2, low, column + MET4_WIDTH // 2, high)
+            self.label("met4.label", net, column, (low + high) // 2)
 
     def clock_pins(self):
         """(instance, cell-local x, cell-local y) of every clock pin of the row pair."""

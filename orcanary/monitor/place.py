@@ -75,6 +75,11 @@ def column(x):
     return (x - SITE // 2) // SITE
 
 
+def sites_in(width_um):
+    """The whole sites in a width given in um, rounded to the nm first so that 131.04 um holds 273 sites."""
+    return round(width_um * 1000) // SITE
+
+
 def pair_y(local, upper):
     """A row-local y in the pair, for the lower row or the flipped upper one."""
     return PAIR - local if upper else local

@@ -34,7 +34,9 @@ row transient at tt, ss and ff, with the wires of the extracted macro that flow/
 monitor` places the 8x4 monitor macro with CP-SAT (`orcanary monitor build --taps 8 --rows 4`), every instance in
 either row of its pair, writes its GDS, Magic cell, schematic and LEF (lef/monitor/), and checks its wires with z3
 (`orcanary monitor check`); signoff reads it with `orcanary monitor reading` (doc/monitor.rst). Other sizes take
-`--taps` and `--rows` (8x8 and 32x2 build and check in about a minute), and `--max-width` bounds the width in um.
+`--taps` and `--rows` (8x8 and 32x2 build and pass the wiring check in about a minute; only the 8-tap row has a
+timing budget), and `--max-width` bounds the width in um. `orcanary monitor wires` prints the extracted macro's
+line wires as flow/design/row.toml carries them for the budget.
 `orcanary study mismatch` runs the mismatch study of doc/mismatch.rst at one corner, which signoff also runs as its
 `mismatch` bench. `make compare` simulates every central cell beside its nearest sky130_fd_sc_hd cell at tt and ss and writes
 build/compare/compare.rst (`orcanary compare` alone writes doc/compare.rst). `make views` copies the rebuilt LEF,
