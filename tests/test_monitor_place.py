@@ -141,7 +141,6 @@ def test_one_more_errff_past_the_width_bound_names_the_sites(small):
 def test_a_met2_column_taken_twice_names_the_columns(small, case, where):
     described, widths, _ = small
     model = place.Model(described, widths, 4)
-    model.groups_by_index = {group.Index(): name for name, group in model.groups.items()}
     for name, (upper, site) in where.items():
         model.model.Add(model.upper[name] == upper)
         model.model.Add(model.start[name] == site)
@@ -152,7 +151,6 @@ def test_a_met2_column_taken_twice_names_the_columns(small, case, where):
 def test_the_same_cells_apart_by_one_more_site_are_placed(small):
     described, widths, _ = small
     model = place.Model(described, widths, 4)
-    model.groups_by_index = {group.Index(): name for name, group in model.groups.items()}
     for name, (upper, site) in {"errff_1": (0, 10), "errff_2": (1, 52)}.items():
         model.model.Add(model.upper[name] == upper)
         model.model.Add(model.start[name] == site)

@@ -120,23 +120,18 @@ class Ruler:
         if not (self.coupling >= 0 and self.clock >= 0 and 2 * self.coupling + self.clock <= self.wire * (1 + 1e-9)):
             raise ValueError(f"a coupling of {coupling} F and {clock} F to CLK on a wire of {wire} F")
 
-    def coupled(self, name, given, taken):
-        """A stage whose input is a ruler net as well: the coupling between the two, out of both nets' wire."""
-        lines = self.stage(name, given, taken)
-        if self.coupling:
-            lines.append(f"cc_{name} {given} {taken} {self.coupling:.6e}")
-        return lines
-
     def stage(self, name, given, taken):
         nodes = {"A": given, "Y": taken, "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
         unknown = [port for port in self.ports if port not in nodes]
         if unknown:
             raise ValueError(f"{self.netlist}: port {', '.join(unknown)} of {RULER} is not known to the window bench")
-        # each ruler net but the source's couples to the one before, the one after and CLK
+        # each ruler net couples to the one before, the one after and CLK, out of its wire
         ground = max(0.0, self.wire - 2 * self.coupling - self.clock)
         lines = [f"x_{name} {' '.join(nodes[port] for port in self.ports)} {RULER}", f"c_{name} {taken} 0 {ground:.6e}"]
         if self.clock:
             lines.append(f"ck_{name} {taken} clk {self.clock:.6e}")
+        if self.coupling:
+            lines.append(f"cc_{name} {given} {taken} {self.coupling:.6e}")
         return lines
 
 
@@ -213,9 +208,9 @@ class Deck:
         if self.ruler is not None:
             # two inversions, so D moves as the source does; the taps before and after hold an errff_1 as well, so
             # that they switch as slowly as a row's and couple into D as a row's do
-            self.lines += self.ruler.coupled(f"{name}_pre", source, f"m_{name}")
-            self.lines += self.ruler.coupled(f"{name}_drive", f"m_{name}", f"d_{name}")
-            self.lines += self.ruler.coupled(f"{name}_next", f"d_{name}", f"n_{name}")
+            self.lines += self.ruler.stage(f"{name}_pre", source, f"m_{name}")
+            self.lines += self.ruler.stage(f"{name}_drive", f"m_{name}", f"d_{name}")
+            self.lines += self.ruler.stage(f"{name}_next", f"d_{name}", f"n_{name}")
             for suffix, tap in (("load", f"m_{name}"), ("after", f"n_{name}")):
                 load = {**nodes, "D": tap, "ERR": f"err_{name}_{suffix}", "Q": f"q_{name}_{suffix}"}
                 self.lines.append(f"x_{name}_{suffix} {' '.join(load[port] for port in self.ports)} {CELL}")

@@ -120,8 +120,8 @@ def line_capacitors(row, wires):
             lines.append(f"ccouple_{here} {here} {there} {coupling:.6e}")
             ground[here] -= coupling
             ground[there] -= coupling
-    for k, tap in enumerate(taps[:-1], 1):
-        if wires["link_clock_coupling"]:
+    if wires["link_clock_coupling"]:
+        for tap in taps[:-1]:
             lines.append(f"cclock_{tap} {tap} clk {wires['link_clock_coupling']:.6e}")
             ground[tap] -= wires["link_clock_coupling"]
     short = [net for net, value in ground.items() if value < 0]

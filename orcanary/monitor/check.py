@@ -304,16 +304,22 @@ def capacitors(netlist, top=TOP):
     return found
 
 
-def tap_capacitance(netlist, top=TOP):
-    """Each tap net's wiring capacitance in fF, the sum of the extracted capacitors on it, from a flat netlist whose
-    nets carry the schematic's names (r0_tap_1 for r0.tap_1)."""
-    found = {}
-    for nodes, value in capacitors(netlist, top).items():
+def totals(found):
+    """{node: fF}, the sum of the capacitors on each node of `capacitors`' result."""
+    summed = {}
+    for nodes, value in found.items():
         for node in nodes:
-            match = NETLIST_TAP.fullmatch(node)
-            if match:
-                name = f"r{match.group(1)}.tap_{match.group(2)}"
-                found[name] = found.get(name, 0.0) + value
+            summed[node] = summed.get(node, 0.0) + value
+    return summed
+
+
+def tap_names(summed, netlist):
+    """The tap nets among a netlist's nodes, by the check's names (r0.tap_1 for r0_tap_1), every row complete."""
+    found = {}
+    for node, value in summed.items():
+        match = NETLIST_TAP.fullmatch(node)
+        if match:
+            found[f"r{match.group(1)}.tap_{match.group(2)}"] = value
     if not found:
         raise ValueError(f"{netlist}: no capacitor on a tap net")
     try:
@@ -323,13 +329,10 @@ def tap_capacitance(netlist, top=TOP):
     return found
 
 
-def pin_capacitance(netlist, cell, pin):
-    """The capacitance in fF on one pin of an extracted leaf cell, the sum of its capacitors."""
-    found = capacitors(netlist, cell)
-    total = sum(value for nodes, value in found.items() if pin in nodes)
-    if not any(pin in nodes for nodes in found):
-        raise ValueError(f"{netlist}: no capacitor on {pin}")
-    return total
+def tap_capacitance(netlist, top=TOP):
+    """Each tap net's wiring capacitance in fF, the sum of the extracted capacitors on it, from a flat netlist whose
+    nets carry the schematic's names (r0_tap_1 for r0.tap_1)."""
+    return tap_names(totals(capacitors(netlist, top)), netlist)
 
 
 def line_parasitics(netlist, cells, row, top=TOP):
@@ -339,21 +342,28 @@ def line_parasitics(netlist, cells, row, top=TOP):
     untapped_coupling lie between neighbouring nets (ahead of tap 1 for untapped), less dlyinv_2's own coupling
     from A to Y, and link_clock_coupling between a tap net with its link and CLK, less errff_1's own from D to
     CLK. `cells` holds the leaf cells' extracted netlists, `row` is the row description."""
-    def leaf(cell, pin):
-        return pin_capacitance(Path(cells, f"{cell}.spice"), cell, pin)
+    leaves = {cell: capacitors(Path(cells, f"{cell}.spice"), cell) for cell in (row.stage, row.errff, row.launch,
+                                                                                 row.feedback)}
 
-    stage = capacitors(Path(cells, f"{row.stage}.spice"), row.stage).get(frozenset(("A", "Y")))
+    def leaf(cell, pin):
+        summed = totals(leaves[cell])
+        if pin not in summed:
+            raise ValueError(f"{Path(cells, cell + '.spice')}: no capacitor on {pin}")
+        return summed[pin]
+
+    stage = leaves[row.stage].get(frozenset(("A", "Y")))
     if stage is None:
         raise ValueError(f"{Path(cells, row.stage + '.spice')}: no capacitor from A to Y")
-    flop = capacitors(Path(cells, f"{row.errff}.spice"), row.errff).get(frozenset(("D", "CLK")), 0.0)
+    flop = leaves[row.errff].get(frozenset(("D", "CLK")), 0.0)
     a, y, d = leaf(row.stage, "A"), leaf(row.stage, "Y"), leaf(row.errff, "D")
     launched = leaf(row.launch, "Q") + leaf(row.feedback, "A") + a
     found = capacitors(netlist, top)
+    summed = totals(found)
 
     def total(net):
-        if not any(net in nodes for nodes in found):
+        if net not in summed:
             raise ValueError(f"{netlist}: no capacitor on {net}")
-        return sum(value for nodes, value in found.items() if net in nodes)
+        return summed[net]
 
     def between(here, there):
         if frozenset((here, there)) not in found:
@@ -361,7 +371,7 @@ def line_parasitics(netlist, cells, row, top=TOP):
         return found[frozenset((here, there))]
 
     rows = {}
-    for net in tap_nets(tap_capacitance(netlist, top)):
+    for net in tap_names(summed, netlist):
         index, tap = TAP.fullmatch(net).groups()
         rows.setdefault(int(index), []).append(int(tap))
     figures = {name: [] for name in ("tap_wire", "link_wire", "untapped_wire", "launched_wire", "tap_coupling",

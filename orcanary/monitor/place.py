@@ -179,12 +179,13 @@ def cell_widths(lef_folder, masters):
 class Model:
     """The CP-SAT model of one row pair of a macro of `rows` pairs, every instance in either row."""
 
-    def __init__(self, row, widths, rows, tap_distance=None, most=None):
+    def __init__(self, row, widths, rows, tap_distance=None, bound=None):
         self.row = row
         self.widths = widths
         self.rows = rows
         self.model = model = cp_model.CpModel()
         self.groups = {name: model.NewBoolVar(name) for name in GROUPS}
+        self.groups_by_index = {group.Index(): name for name, group in self.groups.items()}
 
         # INSTANCES
         self.line = [("launch", row.launch), ("feedback", row.feedback)]
@@ -199,7 +200,6 @@ class Model:
         if widths[widest] > self.tap_gap - 1:
             raise PlacementError(f"the placement is infeasible by its tap distance: {widest} ({widths[widest]} sites) "
                                  f"does not fit between two tap_1 cells {self.tap_gap} sites apart ({reach} nm each way)")
-        bound = most
         self.most = most = LEFT + RIGHT + total + 2 * (total // self.tap_gap + 2)
         spare = most // self.tap_gap + 1
         self.taps = {each: [(f"tap_{each}_{k}", row.tap) for k in range(1, spare + 1)] for each in ROWS}
@@ -228,12 +228,12 @@ class Model:
             self.groups["no overlap"])
 
         self.order()
-        if row.taps > FREE_TAPS:
-            self.pattern()
         self.tap_distance()
         self.columns = {each: [] for each in ROWS}  # 1-wide intervals of met2 columns that each row's band holds
         self.tracks = {}  # (row, row-local track): intervals of met3 runs, each RUN_GAP columns longer
         self.tap_nets()
+        if row.taps > FREE_TAPS:
+            self.pattern()
         self.line_nets()
         self.err_wires()
         for each in ROWS:
@@ -287,12 +287,14 @@ class Model:
         """Taps 3 on repeat taps 1 and 2 at one pitch: the same rows, sites one pitch along, the same D column and
         track."""
         model, on = self.model, [self.groups["pattern"]]
-        self.pitch = model.NewIntVar(0, self.most, "pitch")
+        pitch = model.NewIntVar(0, self.most, "pitch")
         for k in range(3, self.row.taps + 1):
             for name in ("stage", "errff"):
                 here, there = f"{name}_{k - 2}", f"{name}_{k}"
-                model.Add(self.start[there] == self.start[here] + self.pitch).OnlyEnforceIf(on)
+                model.Add(self.start[there] == self.start[here] + pitch).OnlyEnforceIf(on)
                 model.Add(self.upper[there] == self.upper[here]).OnlyEnforceIf(on)
+            model.Add(self.d_choice[k] == self.d_choice[k - 2]).OnlyEnforceIf(on)
+            model.Add(self.high[k] == self.high[k - 2]).OnlyEnforceIf(on)
 
     # TAP DISTANCE
     def tap_distance(self):
@@ -360,9 +362,6 @@ class Model:
                     table.append((a, h, abs(pair_y(d_local, a) - track)))
             model.AddAllowedAssignments([across, high, rise_d], table)
             self.length[k] = SITE * (east - west) + rise_y + rise_d + 2 * VIA2_PAD_LENGTH
-            if k > 2 and row.taps > FREE_TAPS:
-                model.Add(d == self.d_choice[k - 2]).OnlyEnforceIf(self.groups["pattern"])
-                model.Add(high == self.high[k - 2]).OnlyEnforceIf(self.groups["pattern"])
         if self.length:
             longest = model.NewIntVar(0, 100 * PAIR, "longest_tap_net")
             shortest = model.NewIntVar(0, 100 * PAIR, "shortest_tap_net")
@@ -461,7 +460,6 @@ def place(row, widths, rows, report=print, tap_distance=None, limit=DETERMINISTI
         raise PlacementError(f"{rows} rows: each errff_1 has room for {column(ERRFF_ERR[0]) - column(ERRFF_D[1][0])} "
                              "ERR columns between its D and ERR pins, one for each row of its side")
     model = Model(row, widths, rows, tap_distance, most)
-    model.groups_by_index = {group.Index(): name for name, group in model.groups.items()}
     stages = []
 
     solver, summary = solve(model, model.width, "width", report, limit)
