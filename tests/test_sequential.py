@@ -284,7 +284,12 @@ def test_the_two_parts_of_a_flop_read_headers_of_their_own(tmp_path, monkeypatch
     from orcanary import characterise
 
     decks = {}
+    histories, _ = sequential.restart_plan(sequential.FLOPS["dff_1"], float(TT["vdd"]))
+
     def run(deck, folder, name="deck", init=None):
+        if name == "settle":
+            for number, (time, _, _) in enumerate(histories):
+                settled_raw(folder / f"settled_{number}.raw", NODES, first_ns=time - 0.5, last_ns=time)
         return decks.setdefault(name, deck)
 
     monkeypatch.setattr(characterise.bench, "run", run)
@@ -292,5 +297,154 @@ def test_the_two_parts_of_a_flop_read_headers_of_their_own(tmp_path, monkeypatch
     for part in sequential.PARTS:
         characterise.sequential_part(ROOT, "dff_1", "tt", netlist, tmp_path, part)
     includes = {part: [line for line in deck.splitlines() if "header.spice" in line] for part, deck in decks.items()}
-    assert set(includes) == set(sequential.PARTS)
+    assert set(includes) == {*sequential.PARTS, "settle"}
+    assert includes["settle"] == includes["constraints"]
     assert len({line for lines in includes.values() for line in lines}) == len(sequential.PARTS)
+    assert decks["constraints"].count("source ") == len(histories)
+    assert (tmp_path / "constraints" / "restart_0.sp").read_text().count(".ic ") == 2
+
+
+# RESTART
+def test_history_splits_off_before_the_restart():
+    wave = sequential.Wave(0.0).to(1.8, 0.5, 0.02).to(0.0, 6.5, 0.02).to(1.8, 12.5, 0.2).to(0.0, 12.5, 0.2, sign=1)
+    history, rest = wave.split(11.0)
+    assert history.ramps == wave.ramps[:2]
+    assert rest.start == 0.0
+    assert rest.ramps == [(1.8, 1.5, 0.2, 0), (0.0, 1.5, 0.2, 1)]
+    assert rest.points()[1] == (sequential.s(1.4), 0.0)
+
+
+@pytest.mark.parametrize("time", [6.5, 12.4 - sequential.LEAD_NS + 0.001])
+def test_restart_inside_or_just_before_a_ramp_fails(time):
+    wave = sequential.Wave(0.0).to(1.8, 0.5, 0.02).to(0.0, 6.5, 0.02).to(1.8, 12.5, 0.2)
+    with pytest.raises(ValueError, match="too close to a restart"):
+        wave.split(time)
+
+
+def test_restart_just_clear_of_the_next_ramp_passes():
+    wave = sequential.Wave(0.0).to(1.8, 12.5, 0.2)
+    assert wave.split(12.4 - sequential.LEAD_NS)[1].ramps[0][1] == pytest.approx(0.1 + sequential.LEAD_NS)
+
+
+def test_restart_waits_the_quiet_time_after_the_last_edge_of_the_history():
+    flop = sequential.FLOPS["errff_1"]
+    run = sequential.constraint_run(flop, 1.8, "hold", "rise", 0.1, 0.25)
+    time, wave, data = run.restart(flop)
+    assert time == pytest.approx(6.5 + 0.125 + flop.quiet_ns)
+    assert len(wave.ramps) == 2 and len(data.ramps) == 1
+    shifted = run.shifted(time)
+    assert shifted.capture == pytest.approx(run.capture - time)
+    assert shifted.data.moving() == pytest.approx((run.data.moving()[0] - time, 1))
+
+
+def test_history_still_moving_at_the_capture_edge_runs_in_full():
+    flop = sequential.FLOPS["errff_1"]
+    slow = sequential.CONSTRAINT_SLEWS_NS[-1] / bench.SLEW_SHARE
+    assert sequential.constraint_run(flop, 1.8, "hold", "rise", slow, slow).restart(flop) is None
+    histories, uses = sequential.restart_plan(flop, 1.8)
+    assert "hold_rise_2_2" not in uses and "setup_rise_2_2" in uses
+    # pulse_high's history is hold_fall's at the sharpest D
+    assert uses["pulse_high"] == uses["hold_fall_0_0"]
+    assert len({time for time, _, _ in histories}) > 1
+
+
+def settled_raw(path, nodes, moved=("", 0.0), first_ns=10.5, last_ns=11.0):
+    """An ASCII raw file of two points in which node `moved[0]` moves by `moved[1]` V."""
+    names = ["time"] + [f"v({node})" for node in nodes] + ["i(vclk)"]
+    lines = ["Title: * settle", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 2", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, time in enumerate((first_ns * 1e-9, last_ns * 1e-9)):
+        values = [time] + [nodes[node] + (moved[1] if index and node == moved[0] else 0.0) for node in nodes] + [0.0]
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+NODES = {"clk": 0.0, "d": 1.8, "q": 1.8, "xdut.m": 0.6, "m.xdut.x1.msky130_fd_pr__nfet_01v8#body": 0.01, "vpwr": 1.8}
+
+
+def test_restarted_circuit_holds_every_node_but_the_driven_and_inner_ones(tmp_path):
+    text = sequential.restart_circuit(session(tmp_path), (11.0, None, None), settled_raw(tmp_path / "a.raw", NODES))
+    assert [line for line in text.splitlines() if line.startswith(".ic")] == [".ic v(q)=1.8", ".ic v(xdut.m)=0.6"]
+    assert "xdut clk d vgnd vnb vpb vpwr q dff_1" in text and text.endswith(".end\n")
+
+
+@pytest.mark.parametrize("moved, good", [(0.089, True), (0.091, False), (-0.091, False)])
+def test_node_that_still_moves_at_the_restart_fails(tmp_path, moved, good):
+    raw = settled_raw(tmp_path / "a.raw", NODES, ("xdut.m", moved))
+    if good:
+        sequential.restart_circuit(session(tmp_path), (11.0, None, None), raw)
+    else:
+        with pytest.raises(ValueError, match="xdut.m moves 91 mV"):
+            sequential.restart_circuit(session(tmp_path), (11.0, None, None), raw)
+
+
+def test_inner_node_may_move_at_the_restart(tmp_path):
+    raw = settled_raw(tmp_path / "a.raw", NODES, ("m.xdut.x1.msky130_fd_pr__nfet_01v8#body", 0.5))
+    assert ".ic v(q)=1.8" in sequential.restart_circuit(session(tmp_path), (11.0, None, None), raw)
+
+
+def test_settled_state_without_its_quiet_window_fails(tmp_path):
+    raw = settled_raw(tmp_path / "a.raw", NODES, first_ns=10.99)
+    with pytest.raises(ValueError, match="after the quiet window"):
+        sequential.restart_circuit(session(tmp_path), (11.0, None, None), raw)
+
+
+@pytest.mark.parametrize("text", ["", "Values:\n", "No. Variables: x\n"])
+def test_missing_or_garbled_settled_state_fails(tmp_path, text):
+    raw = tmp_path / "a.raw"
+    if text:
+        raw.write_text(text)
+    with pytest.raises((ValueError, FileNotFoundError)):
+        sequential.restart_circuit(session(tmp_path), (11.0, None, None), raw)
+
+
+def test_restarted_searches_fall_back_to_the_whole_history(tmp_path):
+    flop = sequential.FLOPS["dff_1"]
+    histories, uses = sequential.restart_plan(flop, 1.8)
+    circuits = [tmp_path / f"restart_{k}.sp" for k in range(len(histories))]
+    deck = sequential.constraints_deck(session(tmp_path), circuits)
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith("source ")] == [f"source {path}" for path in circuits]
+    full = len(circuits) + 1
+    assert lines[lines.index(f"source {circuits[-1]}") + 2] == f"setcirc {full}"
+    # every run picks its circuit, and a restarted one has its full copy beside it
+    runs = sum(line.startswith("tran ") for line in lines)
+    restarted = sum(line.startswith("if moves ge ") for line in lines)
+    assert restarted > runs / 3
+    assert lines.count(f"setcirc {full}") == runs - restarted + 1
+    assert lines.count("destroy all") == runs - restarted
+    for tag, _, _ in sequential.search_order(flop):
+        assert f'echo "edge {tag} $hi"' in deck
+    assert len(uses) < len(list(sequential.search_order(flop)))
+
+
+def test_restarted_circuits_must_match_the_histories(tmp_path):
+    with pytest.raises(ValueError, match="1 restarted circuits for"):
+        sequential.constraints_deck(session(tmp_path), [tmp_path / "restart_0.sp"])
+
+
+def test_a_restarted_run_matches_the_whole_history(tmp_path):
+    from orcanary.characterise import window
+
+    flop, netlist = sequential.FLOPS["dff_1"], ROOT / "build/extracted/dff_1.spice"
+    header = window.header_file(TT, tmp_path)
+    histories, uses = sequential.restart_plan(flop, float(TT["vdd"]))
+    tag, run, _, _ = next(found for found in sequential.searches(flop, float(TT["vdd"])) if found[0] == "hold_rise_0_0")
+    history = histories[uses[tag]]
+    bench.run(sequential.settle_deck(sequential.Session(flop, TT, netlist, header), [history]), tmp_path, "settle")
+    session = sequential.Session(flop, TT, netlist, header)
+    circuit = tmp_path / "restart.sp"
+    circuit.write_text(sequential.restart_circuit(session, history, tmp_path / "settled_0.raw"))
+    loads = session.loads("Q", sequential.SEARCH_LOAD_PF)
+    session.full = 2
+    session.control += [f"source {circuit}", *loads, "setcirc 2", *loads]
+    session.control += sequential.reference_lines(session, run, "restarted", (1, history[0]))
+    session.control += sequential.reference_lines(session, run, "whole", None)
+    printed = bench.run(session.text(), tmp_path, "both")
+    found = {words[1]: float(words[2]) for words in map(str.split, printed.splitlines()) if words[:1] == ["reference"]}
+    assert set(found) == {"restarted", "whole"}
+    assert found["restarted"] == pytest.approx(found["whole"], abs=1e-5)  # ns

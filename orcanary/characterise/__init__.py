@@ -110,9 +110,24 @@ def sequential_part(root, cell, corner_name, netlist, folder, part):
     # The two parts of a flop run at once, so each writes its own header: one rewritten under the other's ngspice
     # was read empty.
     header = window.header_file(corner, Path(folder, part))
-    session = sequential.Session(sequential.FLOPS[cell], corner, netlist, header)
-    deck = sequential.tables_deck(session) if part == "tables" else sequential.constraints_deck(session)
-    return bench.run(deck, folder, part)
+    flop = sequential.FLOPS[cell]
+    session = sequential.Session(flop, corner, netlist, header)
+    if part == "tables":
+        return bench.run(sequential.tables_deck(session), folder, part)
+
+    # SETTLED HISTORIES
+    work = Path(folder, part)
+    for old in work.glob("settled_*.raw"):
+        old.unlink()
+    histories, _ = sequential.restart_plan(flop, session.vdd)
+    if histories:
+        bench.run(sequential.settle_deck(sequential.Session(flop, corner, netlist, header), histories), work, "settle")
+    circuits = []
+    for number, history in enumerate(histories):
+        path = Path(work, f"restart_{number}.sp")
+        path.write_text(sequential.restart_circuit(session, history, Path(work, f"settled_{number}.raw")))
+        circuits.append(path)
+    return bench.run(sequential.constraints_deck(session, circuits), folder, part)
 
 
 def job(arguments):

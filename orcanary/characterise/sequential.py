@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from orcanary.characterise import bench, window
+from orcanary.characterise import bench, settle, window
 
 # GRIDS
 # Constraints are searched at the ends and the middle of the delay tables' slews, so OpenSTA never extrapolates.
@@ -23,6 +23,13 @@ SETTLE_NS = 3.0  # table runs: time for an output to settle, plus SETTLE_NS_PER_
 SETTLE_NS_PER_PF = 60.0
 PUSH_OUT = 1.1  # a probe passes while Q is at most 10 % later than far from the edge
 
+# RESTART
+# A search step starts at T0 from the state that a settling run of its history left, where the history ends at
+# least the flop's quiet time before T0 and T0 comes before the capture edge and the step's own moving edge.
+LEAD_NS = 0.02  # least time from T0 to the next edge of a restarted step
+QUIET_WINDOW_NS = 0.5
+QUIET_SHARE = 0.05  # largest move of any node in the last QUIET_WINDOW_NS before T0, share of VDD
+
 # LEAKAGE
 LEAK_STEP_S = 1e-6
 LEAK_STOP_S = 1e-3
@@ -42,6 +49,7 @@ class Flop:
     sample_ns: float
     closed_ns: float
     start_ps: dict  # first guess of each constraint, which the first aligned bracket holds
+    quiet_ns: float  # from the last edge of a search's history to its restart
 
     @property
     def outputs(self):
@@ -49,11 +57,12 @@ class Flop:
 
 
 # errff_1's shadow latch closes on the delayed clock, about 2 ns after CLK at tt and 3 ns at ss, so its hold
-# is that late, and every read waits for the latch.
+# is that late, and every read waits for the latch. Its delayed clock also ends the history of a search, about
+# 4 ns after CLK falls at ss.
 FLOPS = {
-    "dff_1": Flop("dff_1", False, 2.0, 2.0, 1.5, 0.5, {"setup": 0, "hold": 0, "pulse_high": 0, "pulse_low": 0}),
+    "dff_1": Flop("dff_1", False, 2.0, 2.0, 1.5, 0.5, {"setup": 0, "hold": 0, "pulse_high": 0, "pulse_low": 0}, 1.3),
     "errff_1": Flop("errff_1", True, 6.0, 4.0, 5.0, 3.3,
-                    {"setup": 0, "hold": 2048, "pulse_high": 0, "pulse_low": 1024}),
+                    {"setup": 0, "hold": 2048, "pulse_high": 0, "pulse_low": 1024}, 4.5),
 }
 
 PARTS = ("tables", "constraints")
@@ -117,6 +126,29 @@ class Wave:
         text = " ".join(f"{time} {level:g}" for time, level in self.points())
         return lines + [f"alter @{source}[pwl] = [ {text} ]"]
 
+    def moving(self):
+        """Start of the moving ramp in ns, as (base, sign) for base + sign * x / 1000, or None."""
+        found = [(middle - ramp / 2, sign) for _, middle, ramp, sign in self.ramps if sign]
+        return found[0] if found else None
+
+    def split(self, time):
+        """The fixed ramps that end by `time` ns, and the rest as a wave that starts at `time`.
+
+        Every later fixed ramp must start at least LEAD_NS after `time`; a moving ramp is the caller's to place.
+        """
+        history, later = Wave(self.start), []
+        for new, middle, ramp, sign in self.ramps:
+            if not later and not sign and middle + ramp / 2 <= time:
+                history.ramps.append((new, middle, ramp, sign))
+            elif not sign and middle - ramp / 2 < time + LEAD_NS:
+                raise ValueError(f"a ramp from {middle - ramp / 2:g} to {middle + ramp / 2:g} ns is too close to a "
+                                 f"restart at {time:g} ns")
+            else:
+                later.append((new, middle - time, ramp, sign))
+        rest = Wave(history.ramps[-1][0] if history.ramps else self.start)
+        rest.ramps = later
+        return history, rest
+
 
 class Session:
     """One ngspice session of a flop at a corner: the cell, its sources and loads, and the control lines."""
@@ -145,6 +177,8 @@ class Session:
         self.lines += ["vclk clk 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)"]
         self.lines += [f"cload_{pin.lower()} {pin.lower()} 0 {OTHER_LOAD_PF}p" for pin in flop.outputs]
         self.nodes = {pin: pin.lower() for pin in flop.outputs}  # outputs that a probe reads, by pin
+        self.driven = ["clk", "d"] + [port.lower() for port in self.ports if port in bench.SUPPLIES]
+        self.full = None  # ngspice's number of this circuit where restarted copies are loaded too
         self.control = []
 
     def level(self, high):
@@ -178,6 +212,21 @@ class Probe:
     clock_ramp: float
     sample: float  # where the outputs are read, ns
     reference: float  # x of the reference run, ps
+
+    def restart(self, flop):
+        """T0 in ns and the CLK and D before it, or None where the history is still moving at the capture edge."""
+        active = self.capture - self.clock_ramp / 2
+        ends = [middle + ramp / 2 for wave in (self.wave, self.data) for _, middle, ramp, sign in wave.ramps
+                if not sign and middle - ramp / 2 < active]
+        time = max(ends) + flop.quiet_ns
+        if time + LEAD_NS > active:
+            return None
+        return time, self.wave.split(time)[0], self.data.split(time)[0]
+
+    def shifted(self, time):
+        """The same probe from `time` ns on, its moving edge assumed later."""
+        return Probe(self.wave.split(time)[1], self.data.split(time)[1], self.expected, self.capture - time,
+                     self.clock_ramp, self.sample - time, self.reference)
 
 
 def constraint_run(flop, vdd, kind, direction, clock_ramp, data_ramp):
@@ -216,38 +265,59 @@ def pulse_run(flop, vdd, kind, ramp):
     return Probe(wave, data, True, capture, ramp, capture + flop.sample_ns, phase * 1000 / 2)
 
 
-def probe_lines(session, probe):
+def run_lines(session, probe, restart, simulate):
+    """`simulate` lines of one run: on a restarted copy where its moving edge comes after T0, else from time 0.
+
+    `restart` is (ngspice circuit number, T0 in ns) or None.
+    """
+    if restart is None:
+        return ([f"setcirc {session.full}"] if session.full else []) + simulate(probe)
+    number, time = restart
+    base, sign = next(found for found in (probe.wave.moving(), probe.data.moving()) if found)
+    return [f"let moves = {s(base)} + {sign} * $x * 1e-12", f"if moves ge {s(time + LEAD_NS)}", f"setcirc {number}",
+            *simulate(probe.shifted(time)), "else", f"setcirc {session.full}", *simulate(probe), "end"]
+
+
+def probe_lines(session, probe, restart=None):
     """Run one probe at the ps value in $x and set $ok to 1 when the outputs hold what the model says.
 
     Q must cross half VDD toward its new level within PUSH_OUT times $tref, its delay in the reference run,
     and every output must hold its level at the sample time.
     """
     half = session.vdd / 2
-    lines = probe.wave.alter("vclk", "x") + probe.data.alter("vd", "x") + [session.tran(probe.sample + 0.05)]
-    lines += [f"let late = {s(probe.capture)} + {PUSH_OUT} * $tref * 1e-9",
-              f"meas tran v_late find v({session.nodes['Q']}) at=$&late"]
+
+    def simulate(run):
+        lines = run.wave.alter("vclk", "x") + run.data.alter("vd", "x") + [session.tran(run.sample + 0.05)]
+        lines += [f"let late = {s(run.capture)} + {PUSH_OUT} * $tref * 1e-9",
+                  f"meas tran v_late find v({session.nodes['Q']}) at=$&late"]
+        lines += [f"meas tran v_{pin.lower()} find v({node}) at={s(run.sample)}" for pin, node in session.nodes.items()]
+        return lines
+
     checks = [f"v_late {'gt' if probe.expected else 'lt'} {half}"]
-    for pin, node in session.nodes.items():
-        lines.append(f"meas tran v_{pin.lower()} find v({node}) at={s(probe.sample)}")
+    for pin in session.nodes:
         high = probe.expected if pin == "Q" else False
         checks.append(f"v_{pin.lower()} {'gt' if high else 'lt'} {half}")
-    lines += ["set ok = 0", f"if {' and '.join(checks)}", "set ok = 1", "end", "destroy all"]
-    return lines
+    return run_lines(session, probe, restart, simulate) + [
+        "set ok = 0", f"if {' and '.join(checks)}", "set ok = 1", "end", "destroy all"]
 
 
-def reference_lines(session, probe, tag):
+def reference_lines(session, probe, tag, restart=None):
     """The reference run: Q's delay from the capture edge with the moving edge far away, into $tref."""
     half = session.vdd / 2
-    td = s(probe.capture - probe.clock_ramp)
     edge = "rise" if probe.expected else "fall"
-    return [f"set x = {probe.reference:g}"] + probe.wave.alter("vclk", "x") + probe.data.alter("vd", "x") + [
-        session.tran(probe.sample + 0.05),
-        f"meas tran tref trig v(clk) val={half} td={td} rise=1 targ v({session.nodes['Q']}) val={half} td={td} "
-        f"{edge}=1",
+
+    def simulate(run):
+        td = s(max(run.capture - run.clock_ramp, 0.0))
+        return run.wave.alter("vclk", "x") + run.data.alter("vd", "x") + [
+            session.tran(run.sample + 0.05),
+            f"meas tran tref trig v(clk) val={half} td={td} rise=1 targ v({session.nodes['Q']}) val={half} "
+            f"td={td} {edge}=1"]
+
+    return [f"set x = {probe.reference:g}"] + run_lines(session, probe, restart, simulate) + [
         "let tref = tref * 1e9", "set tref = $&tref", f'echo "reference {tag} $tref"', "destroy all"]
 
 
-def search_lines(session, tag, run, first, width):
+def search_lines(session, tag, run, first, width, restart=None):
     """A bisection of one edge between an aligned bracket that holds it: the least passing x, in ps.
 
     The bracket is `width` ps wide and aligned to its width, so the last bracket is the same 1 ps cell from any
@@ -255,9 +325,9 @@ def search_lines(session, tag, run, first, width):
     ngspice prints every probe; the edge is recomputed from them.
     """
     steps = int(math.log2(width / RESOLUTION_PS))
-    probe = probe_lines(session, run)
-    lines = reference_lines(session, run, tag) + [f"let lo = {width} * floor({first} / {width})", "set lo = $&lo", f"let hi = $lo + {width}",
-             "set hi = $&hi"]
+    probe = probe_lines(session, run, restart)
+    lines = reference_lines(session, run, tag, restart) + [
+        f"let lo = {width} * floor({first} / {width})", "set lo = $&lo", f"let hi = $lo + {width}", "set hi = $&hi"]
     for end in ("lo", "hi"):
         lines += [f"set x = ${end}"] + probe + [f"set ok{end} = $ok", f'echo "end {tag} $x $ok"']
     lines += [
@@ -487,10 +557,8 @@ def tables_deck(session):
     return session.text()
 
 
-def constraints_deck(session):
-    flop, vdd = session.flop, session.vdd
-    control = session.control
-    control += session.loads("Q", SEARCH_LOAD_PF)
+def searches(flop, vdd):
+    """(tag, probe, first, width) of every search in session order; a first of $previous chains the grid walk."""
     for kind in KINDS:
         for direction in DIRECTIONS:
             start = flop.start_ps[kind]
@@ -499,10 +567,89 @@ def constraints_deck(session):
                 data_ramp = CONSTRAINT_SLEWS_NS[j] / bench.SLEW_SHARE
                 run = constraint_run(flop, vdd, kind, direction, clock_ramp, data_ramp)
                 first, width = (start, FIRST_WIDTH_PS) if number == 0 else ("$previous", NEXT_WIDTH_PS)
-                control += search_lines(session, f"{kind}_{direction}_{i}_{j}", run, first, width)
+                yield f"{kind}_{direction}_{i}_{j}", run, first, width
     for kind in PULSES:
-        run = pulse_run(flop, vdd, kind, PULSE_SLEW_NS / bench.SLEW_SHARE)
-        control += search_lines(session, kind, run, flop.start_ps[kind], FIRST_WIDTH_PS)
+        yield kind, pulse_run(flop, vdd, kind, PULSE_SLEW_NS / bench.SLEW_SHARE), flop.start_ps[kind], FIRST_WIDTH_PS
+
+
+def restart_plan(flop, vdd):
+    """The histories that searches restart from, as (T0, CLK, D), and the index of each search's history by tag."""
+    histories, keys, uses = [], [], {}
+    for tag, run, _, _ in searches(flop, vdd):
+        found = run.restart(flop)
+        if found is None:
+            continue
+        key = (found[0], tuple(found[1].points()), tuple(found[2].points()))
+        if key not in keys:
+            keys.append(key)
+            histories.append(found)
+        uses[tag] = keys.index(key)
+    return histories, uses
+
+
+def settle_deck(session, histories):
+    """Every history run to its T0 and written with its last QUIET_WINDOW_NS to settled_<index>.raw."""
+    control = session.control
+    control += session.loads("Q", SEARCH_LOAD_PF) + ["set filetype=ascii"]
+    for index, (time, wave, data) in enumerate(histories):
+        control += wave.alter("vclk") + data.alter("vd")
+        control += [f"tran 1p {s(time)} {s(time - QUIET_WINDOW_NS)} {MAX_STEP_PS}p", f"write settled_{index}.raw all",
+                    "destroy all"]
+    return session.text()
+
+
+def window_start(path):
+    """Time and node voltages of the first point of an ASCII raw file that settle.read_state has read."""
+    lines = Path(path).read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1] for k in range(count)]
+    values = " ".join(lines[lines.index("Values:") + 1:]).split()[1:count + 1]
+    return float(values[0]) * 1e9, {name[2:-1].lower(): float(value) for name, value in zip(names[1:], values[1:])
+                                    if name.startswith("v(") and name.endswith(")")}
+
+
+def restart_circuit(session, history, raw):
+    """The session's circuit held at the state that `raw` ends on, for steps that restart at the history's T0.
+
+    Nodes between off transistors still drift by tens of mV per ns there; a restart starts them where the
+    history left them, so only a node that still switches is refused.
+    """
+    cell, time = session.flop.cell, history[0]
+    state = settle.read_state(raw)
+    try:
+        first, before = window_start(raw)
+        moves = [(abs(value - before[node]), node) for node, value in state.items() if "#" not in node]
+    except (StopIteration, ValueError, IndexError, KeyError):
+        raise ValueError(f"{raw}: no first point to compare the settled state with") from None
+    if first > time - QUIET_WINDOW_NS + MAX_STEP_PS / 1000:
+        raise ValueError(f"{raw}: starts at {first:.3f} ns, after the quiet window before {time:g} ns")
+    moved, node = max(moves)
+    if moved > QUIET_SHARE * session.vdd:
+        raise ValueError(f"{cell}: {node} moves {moved * 1000:.0f} mV in the {QUIET_WINDOW_NS:g} ns before a "
+                         f"restart at {time:g} ns; the history has not settled")
+    return "\n".join([f"* {cell} restarted at {time:g} ns", *session.lines[1:],
+                      *settle.ic_lines(state, session.driven), ".end"]) + "\n"
+
+
+def constraints_deck(session, circuits=()):
+    """Every search; `circuits` are the restarted copies, one file for each history of restart_plan in its order."""
+    flop, vdd = session.flop, session.vdd
+    histories, uses = restart_plan(flop, vdd) if circuits else ([], {})
+    if len(circuits) != len(histories):
+        raise ValueError(f"{flop.cell}: {len(circuits)} restarted circuits for {len(histories)} histories")
+    control = session.control
+    loads = session.loads("Q", SEARCH_LOAD_PF)
+    # ngspice numbers its circuits from the last one loaded, so the session's own becomes the highest
+    for path in circuits:
+        control += [f"source {Path(path).resolve()}"] + loads
+    if circuits:
+        session.full = len(circuits) + 1
+        control.append(f"setcirc {session.full}")
+    control += loads
+    for tag, run, first, width in searches(flop, vdd):
+        restart = (len(circuits) - uses[tag], histories[uses[tag]][0]) if tag in uses else None
+        control += search_lines(session, tag, run, first, width, restart)
     return session.text()
 
 
