@@ -348,6 +348,11 @@ def test_history_still_moving_at_the_capture_edge_runs_in_full():
     assert len({time for time, _, _ in histories}) > 1
 
 
+def test_flop_without_a_quiet_time_runs_every_step_in_full():
+    flop = sequential.Flop("other", False, 2.0, 2.0, 1.5, 0.5, {"setup": 0})
+    assert sequential.constraint_run(flop, 1.8, "setup", "rise", 0.1, 0.1).restart(flop) is None
+
+
 def settled_raw(path, nodes, moved=("", 0.0), first_ns=10.5, last_ns=11.0):
     """An ASCII raw file of two points in which node `moved[0]` moves by `moved[1]` V."""
     names = ["time"] + [f"v({node})" for node in nodes] + ["i(vclk)"]

@@ -49,7 +49,7 @@ class Flop:
     sample_ns: float
     closed_ns: float
     start_ps: dict  # first guess of each constraint, which the first aligned bracket holds
-    quiet_ns: float  # from the last edge of a search's history to its restart
+    quiet_ns: float = None  # from the last edge of a search's history to its restart; None runs every step in full
 
     @property
     def outputs(self):
@@ -215,6 +215,8 @@ class Probe:
 
     def restart(self, flop):
         """T0 in ns and the CLK and D before it, or None where the history is still moving at the capture edge."""
+        if flop.quiet_ns is None:
+            return None
         active = self.capture - self.clock_ramp / 2
         ends = [middle + ramp / 2 for wave in (self.wave, self.data) for _, middle, ramp, sign in wave.ramps
                 if not sign and middle - ramp / 2 < active]
