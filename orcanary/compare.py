@@ -126,7 +126,7 @@ def combinational_deck(pair, functions):
     for tag in Pair.TAGS:
         lines += [f"vin_{pin.lower()}_{tag} {pair.node(pin, tag)} 0 pulse(0 0 0 1n 1n 1n 2n)" for pin in inputs]
         lines += [f"cload_{pin.lower()}_{tag} {pair.node(pin, tag)} 0 1f" for pin in outputs]
-    control = [".control", "set num_threads=1"]
+    control = list(bench.CONTROL)
 
     def level(pin, high):
         value = vdd if high else 0
@@ -223,7 +223,7 @@ def flop_deck(pair):
         lines += [f"cload_q_{tag} {pair.node('Q', tag)} 0 {FLOP_LOAD_PF}p"]
         if "ERR" in pair.ports[tag]:
             lines.append(f"cload_err_{tag} {pair.node('ERR', tag)} 0 {sequential.OTHER_LOAD_PF}p")
-    control = [".control", "set num_threads=1"]
+    control = list(bench.CONTROL)
 
     # CLOCK TO Q
     ramp = FLOP_SLEW_NS / bench.SLEW_SHARE

@@ -192,7 +192,7 @@ class Session:
         return f"tran 1p {s(stop_ns)} 0 {step_ps}p"
 
     def text(self):
-        return "\n".join(self.lines + [".control", "set num_threads=1"] + self.control
+        return "\n".join(self.lines + bench.CONTROL + self.control
                          + ['echo "done"', ".endc", ".end"]) + "\n"
 
 
@@ -630,7 +630,7 @@ def restart_circuit(session, history, raw):
     if moved > QUIET_SHARE * session.vdd:
         raise ValueError(f"{cell}: {node} moves {moved * 1000:.0f} mV in the {QUIET_WINDOW_NS:g} ns before a "
                          f"restart at {time:g} ns; the history has not settled")
-    return "\n".join([f"* {cell} restarted at {time:g} ns", *session.lines[1:],
+    return "\n".join([f"* {cell} restarted at {time:g} ns", *session.lines[1:], bench.SOLVER,
                       *settle.ic_lines(state, session.driven), ".end"]) + "\n"
 
 

@@ -203,7 +203,7 @@ def arrival_lines(sample, nodes, launched, half):
 def control_lines(saved):
     # Only the measured nodes are kept, and no plot is destroyed: a destroyed plot stops XSPICE models (the
     # stand-in rows of the tests) in every later analysis.
-    return [".control", "set num_threads=1", f"save {' '.join(f'v({node})' for node in saved)}"]
+    return [*bench.CONTROL, f"save {' '.join(f'v({node})' for node in saved)}"]
 
 
 def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds, title, settling=SETTLING):

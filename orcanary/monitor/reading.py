@@ -153,7 +153,7 @@ def deck(row, header, vdd, period, read_ps, title):
     half = vdd / 2
     launches = list(range(SETTLING + 1, SETTLING + 3))
     stop = budget.FIRST_PS + launches[-1] * period + read_ps + AFTER_READ_PS
-    control = [".control", "set num_threads=1", f"tran 1p {stop}p 0 {MAX_STEP_PS}p"]
+    control = [*bench.CONTROL, f"tran 1p {stop}p 0 {MAX_STEP_PS}p"]
     for launch in launches:
         control += budget.launch_measures(launch, vdd, node(row.launched))
         control.append(f"let read = launch_{launch} + {(period + read_ps) * 1e-12:.6e}")
