@@ -23,8 +23,10 @@ so its gate area grows by 1, 4 and 16 with W/L fixed. Each area has 300 samples 
 - fit: least squares of log sigma against log area. The standard error of each slope comes from the sample count,
   1 / sqrt(2 (n - 1)) on each log sigma.
 
-ngspice's set-up time grows with about the square of the instances in a netlist (design review S1), so each area
-runs in netlists of 100 inverters for VM and 50 chains for the delay, each with its own seed.
+ngspice's set-up time grows faster than the instances in a netlist (design review S1), so each area runs in
+netlists of 100 inverters for VM and 50 chains for the delay, each with its own seed. With ng_nomodcheck, which
+signoff's and the kit's start-up files set, 50 chains of 1x stages set up in 2.5 CPU s, 100 in 4.1 s and 300 in
+24 s. The netlists cannot be merged without drawing other devices, since each draws from its own seed.
 
 Results of the mismatch bench in ``signoff run`` at tt, in the clean-clone CI run of commit ac85d12 (signoff's
 seed), where every mismatch row and both faults passed:
@@ -99,11 +101,27 @@ Worst detection window
 
 errff_1 runs on the extracted netlist at tt and ss, 30 samples per corner in three netlists of ten copies. Every
 copy has its own D source, and all ten copies bisect the same edge at once, seven steps per edge and D direction,
-28 transients a netlist. The close edge is searched as the errff_window bench searches it, from the top of the open
+28 transients of 6.9 ns a netlist at tt. The close edge is searched as the errff_window bench searches it, from the top of the open
 edge's bracket to the read time of doc/datasheets/errff_1.csv (a step of about 20 ps). The open edge's bracket is
 120 ps each side of the stated edge (design review S2), a step of 1.9 ps. A sample's window is its close edge less
 its open edge, and the worst is the least over samples and both directions (``worst_window``, whose test holds it to
 the least with the values in several orders).
+
+Each step simulates the same history up to the first D move, so every netlist runs that history once per D
+direction with each D at rest, in a settling session that writes every node voltage from shortly before the open
+bracket on. Each search session then starts from the state at a time point of that history before the earliest D
+move that any of its steps can make. The open search and the close search's first step start 50 ps before the open
+bracket (4.08 ns at tt), and the close search's other six steps 50 ps before the least lower bound that the copies'
+brackets hold after that step (5.56 ns at tt when every copy's close edge lies past the first probe). A search
+session holds every node but the models' inner ones at its settled voltage for the operating point and shifts the
+clock and every D move by its start, so a netlist runs five sessions of the same seed and the same devices.
+The sessions use ngspice's KLU solver, which is a tenth to a fifth faster than its default and printed the same
+digits on the area law and on the probes that we compared.
+
+The delay line is still switching at every start, so the state is not at rest. tests/test_mismatch_hand.py holds
+the settled state of two copies against a full run's at the same time point (the same to the last digit), and a
+probe from the restart against the same probe from the start: ERR at the read time agrees within 1 mV and the
+delayed clock's rise within 0.2 ps (0.06 ps in that run), while the two copies' delayed clocks lie 33 ps apart.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +138,7 @@ the least with the values in several orders).
      - 1843.3 / 1850.8
    * - ss
      - 2631.8
-     - 2717.1, 32.4
+     - 2716.1, 31.3
      - 2721.1, 37.6
      - 2715.9 / 2715.4
 
@@ -140,8 +158,16 @@ zero. Two faults of the specification are caught:
 Cost
 ----
 
-``signoff run signoff/orcanary.toml --only spec`` on the tree of commit ac85d12 took 15.3 CPU minutes on all cores,
-the errff_window bench included, which took about 1 (doc/ci.rst). In the CI run of ac85d12 the ss corner's study
-took 174 s of wall time. The area law is about 2 CPU minutes at tt (124 CPU s in a scratch run of the same code),
-and each corner's window the rest, nearly all of it in the 28 transients of each ten-copy netlist (145 CPU s a
-netlist at tt).
+On 2 cores (``signoff sim signoff/orcanary.toml mismatch``, one ngspice session at a time per corner), the bench
+took 2668 CPU s at tt and ss together with every step run from the start (commit f77190f), about 1350 s at tt and
+1320 s at ss by their wall times, and nearly all of it in the window sessions. With the restarts it took 575 CPU s
+at tt, the area law included, and 550 s at ss. The settling session of a netlist costs about 29 CPU s at tt, each
+open session (eight steps of 2.8 ns) about 50 s and each close session (six steps of 1.3 ns) about 23 s.
+
+Side by side on the same netlists and seeds, every printed figure at tt and the worst window at ss stayed the
+same, and 239 of the 240 edges stayed where they were. One close edge at ss (netlist 2, copy c7, rising D) moved
+by one final step, 29.1 ps, so the ss window_sigma_ps_rise moved from 32.44 to 31.29 ps and window_mean_ps_rise
+from 2717.05 to 2716.08 ps. Its sixth probe lay within 1 ps of the edge, where ERR at the read time was still
+settling (1.5967 V of 1.6 V): a full run with the KLU solver alone puts the edge between 2703.1 and 2704.1 ps and
+the full run with the default solver between 2704.6 and 2706.1 ps, so that probe falls on either side with any
+change of the time steps.

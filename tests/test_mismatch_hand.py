@@ -86,3 +86,51 @@ def test_delay_sigma_against_the_sensitivities(tmp_path):
     expected = math.sqrt(float(np.sum(np.square(terms)))) / nominal
     assert abs(mean / nominal - 1) < 0.02
     assert abs((sigma / mean) / expected - 1) < TOLERANCE, f"study {sigma / mean:.5f}, sensitivities {expected:.5f}"
+
+
+# The restart against the full run, on two copies of the extracted errff_1 drawn from one seed: the settled history
+# against a full run's points before D moves, then one probe of the open search from the restart against the same
+# probe from the start. The delayed clock's last rise differs by picoseconds between draws, so it shows that the
+# restart draws the same devices.
+def test_restart_reproduces_the_full_run(tmp_path):
+    stated = window.read(ROOT / "doc/datasheets/errff_1.csv", "tt")
+    read = stated["rise"]["read_ps"]
+    setup = window.Setup(mismatch.header(TT, tmp_path), ROOT / "build/extracted/errff_1.spice", TT["vdd"], "test",
+                         stated["rise"]["period_ps"], stated["rise"]["ramp_ps"], init=bench.kit_init(tmp_path))
+    plan = mismatch.window_searches(stated, read)
+    bench.run(mismatch.settle_deck(setup, plan, read, 2, 5, 0), tmp_path, "settle", setup.init)
+    history = mismatch.read_history(tmp_path / mismatch.settled_raw("rise"))
+    origin, state = mismatch.state_at(history, mismatch.earliest_restart(setup, plan, "rise"))
+    arrival = plan[0].low + 1  # the earliest D move of the open search
+    half = setup.vdd / 2
+
+    def probe(deck, names, shift, extra):
+        control = [line for name in names for line in deck.move(name, "rise", f"{arrival}")]
+        control += [deck.tran(window.FIRST_PS + setup.period + read + mismatch.READ_TAIL_PS)] + extra
+        for name in names:
+            control += [f"meas tran level find v(err_{name}) at={deck.s(deck.capture + read - shift)}",
+                        f"meas tran clock when v(x_{name}.dclkp)={half} rise=last",
+                        f'echo "probe {name} $&level $&clock"']
+        return deck.text(control)
+
+    def printed(text):
+        return {words[1]: (float(words[2]), float(words[3]) * 1e12) for words in map(str.split, text.splitlines())
+                if words[:1] == ["probe"]}
+
+    full, names = mismatch.window_circuit(setup, 2, 5, 0, "rise", arrival)
+    text = probe(full, names, 0.0, ["set filetype=ascii", "write full.raw all"])
+    whole = printed(bench.run(text.replace("tran 1e-12 6.900000e-09 0 ", f"tran 1e-12 6.900000e-09 "
+                                           f"{full.s(history[0][0])} "), tmp_path, "full", setup.init))
+    times, nodes, voltages = mismatch.read_history(tmp_path / "full.raw")
+    point = list(times).index(origin)
+    held = [node for node in nodes if "#" not in node]
+    assert nodes == history[1] and len(held) > 50
+    assert max(abs(voltages[point][nodes.index(node)] - state[node]) for node in held) < 1e-6
+
+    restart, names = mismatch.restart_circuit(setup, 2, 5, 0, "rise", read, origin, state)
+    again = printed(bench.run(probe(restart, names, origin, []), tmp_path, "restart", setup.init))
+    # the restart moves the delayed clock by 0.06 ps: it is taken while the delay line still switches
+    for name in names:
+        assert abs(again[name][0] - whole[name][0]) < 1e-3
+        assert abs(again[name][1] + origin - whole[name][1]) < 0.2
+    assert abs(whole["c0"][1] - whole["c1"][1]) > 2

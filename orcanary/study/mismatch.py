@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from orcanary import liberty_reader
-from orcanary.characterise import bench, window
+from orcanary.characterise import bench, settle, window
 from orcanary.study import prediction
 
 SCALES = prediction.SCALES
@@ -24,10 +24,16 @@ EDGE_NS = 0.1 / bench.SLEW_SHARE  # the chain's input ramp, 0 to 100 %
 STOP_NS = {1: 1.1, 2: 2.4, 4: 6.5}
 DELAY_STEP_PS = {1: 5, 2: 10, 4: 20}
 
+# SOLVER
+# KLU factors these matrices a tenth to a fifth faster than ngspice's default Sparse 1.3; the study's probes and
+# samples printed the same digits with either.
+SOLVER = ".option klu"
+
 # BATCHES
-# ngspice's set-up time grows with about the square of the instances in a netlist: 50 chains of 1x stages took
-# 4.7 CPU s, 100 took 30 s and 300 took 254 s, nearly all before the first time step. The samples of an area are
-# therefore split into netlists of these sizes, each drawing from its own seed.
+# ngspice's set-up time grows faster than the instances in a netlist: 50 chains of 1x stages took 2.5 CPU s, 100
+# took 4.1 s and 300 took 24 s with ng_nomodcheck set, as signoff's and the kit's start-up files do, and 50 and 100
+# took 12 s and 44 s without it. The samples of an area are therefore split into netlists of these sizes, each
+# drawing from its own seed.
 VM_BATCH = 100
 DELAY_BATCH = 50
 
@@ -70,7 +76,7 @@ def inverter_subckt(inverter, scale, name):
 
 
 def preamble(title, header_path, corner, seed):
-    return [f"* {title}", f'.include "{Path(header_path).resolve()}"', f".option seed={seed}",
+    return [f"* {title}", f'.include "{Path(header_path).resolve()}"', f".option seed={seed}", SOLVER,
             f"vdd vdd 0 {corner['vdd']}"]
 
 
@@ -222,36 +228,253 @@ def window_searches(stated, read):
     return plan
 
 
-def window_deck(setup, plan, read, copies, seed, number):
-    """`copies` copies of errff_1 that bisect the same edge at once, each on its own D source."""
-    deck = window.Deck(setup, f"mismatch netlist {number}, {copies} copies")
-    deck.lines.insert(1, f".option seed={seed + 1000 + number}")
+# RESTART
+# Every step of a search simulates the same history up to its first D move. Each netlist therefore runs that history
+# once per D direction with every D at rest, and each search session starts from the state at a time point of it
+# before the earliest move that any of its steps can make: the open search and the close search's first step start
+# before the open bracket, the close search's later steps before the least lower bound of the copies' brackets.
+RESTART_MARGIN_PS = 50
+CLOSE_FIRST_STEPS = 1
+READ_TAIL_PS = 20  # each step's run ends this long after the read time
+
+
+class Restart(window.Deck):
+    """A window deck whose time 0 stands at `origin` ps of the full run, which lasts until `stop` ps: the clock and
+    every D move come that much earlier."""
+
+    def __init__(self, setup, title, origin, stop):
+        super().__init__(setup, title)
+        if setup.ruler is not None:
+            raise ValueError("a restart drives D from its own source only")
+        self.origin = float(origin)
+        if not 0 <= self.origin < stop:
+            raise ValueError(f"a restart at {origin} ps of a run that stops at {stop} ps")
+        found = [k for k, line in enumerate(self.lines) if line.startswith("vclk ")]
+        if len(found) != 1:
+            raise ValueError("the window deck holds no single clock source")
+        self.lines[found[0]] = f"vclk clk 0 pwl({' '.join(clock_points(self.lines[found[0]], self.origin, stop))})"
+
+    def copy(self, name, direction, arrival):
+        super().copy(name, direction, arrival - self.origin)
+
+    def move(self, name, direction, arrival):
+        return super().move(name, direction, f"{arrival} - {self.origin:.6f}")
+
+    def tran(self, stop):
+        return super().tran(stop - self.origin)
+
+
+def clock_points(line, origin, stop):
+    """The pulse of a clock source from `origin` to `stop` ps as PWL time and value pairs, its time 0 at `origin`."""
+    words = line.replace("(", " ").replace(")", " ").split()
+    try:
+        low, high, delay, rise, fall, width, period = (float(word) for word in words[words.index("pulse") + 1:])
+    except ValueError:
+        raise ValueError(f"cannot read the clock pulse in {line!r}") from None
+    origin, stop = origin * 1e-12, stop * 1e-12
+    shape = ((0, low), (rise, high), (rise + width, high), (rise + width + fall, low))
+
+    def level(time):
+        if time <= delay:
+            return low
+        phase = (time - delay) % period
+        for (start, first), (end, last) in zip(shape, shape[1:]):
+            if start <= phase < end:
+                return first + (last - first) * (phase - start) / (end - start)
+        return low
+
+    points = [(0.0, level(origin))]
+    cycle = max(0, int((origin - delay) // period))
+    while delay + cycle * period <= stop:
+        for corner, value in shape:
+            time = delay + cycle * period + corner
+            if origin < time <= stop + period:
+                points.append((time - origin, value))
+        cycle += 1
+    return [f"{time:.6e} {value:g}" for time, value in points]
+
+
+def move_start(setup, direction, arrival):
+    """Where D starts to move for an arrival after the capture edge, in ps of the full run."""
+    return window.FIRST_PS + setup.period - setup.ramp / 2 - setup.shift[direction] + arrival
+
+
+def run_stop(setup, read):
+    """The end of a search step, in ps of the full run: just past the read time."""
+    return window.FIRST_PS + setup.period + read + READ_TAIL_PS
+
+
+def resting(setup, read):
+    """An arrival at which D moves only after the run."""
+    return run_stop(setup, read) - window.FIRST_PS - setup.period + setup.ramp
+
+
+def read_history(path):
+    """Every node voltage at every time point of an ASCII raw file: the times in ps, the node names in lower case,
+    and the voltages by point and node."""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"no settled history at {path}; the settling session wrote nothing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = np.array(" ".join(lines[lines.index("Values:") + 1:]).split(), float)
+    except (StopIteration, ValueError, IndexError):
+        raise MismatchError(f"{path}: not an ASCII raw file") from None
+    width = count + 1  # each point opens with its index
+    if points < 1 or values.size != points * width:
+        raise MismatchError(f"{path}: {values.size} values where {points} points of {count} vectors need "
+                            f"{points * width}")
+    table = values.reshape(points, width)
+    if names[0] != "time" or np.any(table[:, 0] != np.arange(points)) or np.any(np.diff(table[:, 1]) <= 0):
+        raise MismatchError(f"{path}: the points are not in time order")
+    nodes = [k for k, name in enumerate(names) if name.startswith("v(") and name.endswith(")")]
+    if not nodes:
+        raise MismatchError(f"{path}: no node voltage")
+    return table[:, 1] * 1e12, [names[k][2:-1].lower() for k in nodes], table[:, [k + 1 for k in nodes]]
+
+
+def state_at(history, time):
+    """The last time point at or before `time` ps, and every node voltage there."""
+    times, names, voltages = history
+    point = int(np.searchsorted(times, time, side="right")) - 1
+    if point < 0:
+        raise MismatchError(f"the settled history starts at {times[0]:.1f} ps, after the restart at {time:.1f} ps")
+    return float(times[point]), dict(zip(names, (float(value) for value in voltages[point])))
+
+
+# WINDOW SESSIONS
+def window_circuit(setup, copies, seed, number, direction, arrival, origin=None, stop=None):
+    """`copies` copies of errff_1 under one clock, each on its own D source at `arrival`; from `origin` ps on where
+    one is given."""
+    title = f"mismatch netlist {number}, {copies} copies"
+    if origin is None:
+        deck = window.Deck(setup, title)
+    else:
+        deck = Restart(setup, f"{title}, from {origin:.3f} ps of the full run", origin, stop)
+    deck.lines[1:1] = [f".option seed={seed + 1000 + number}", SOLVER]
     names = [f"c{k}" for k in range(copies)]
     for name in names:
-        deck.copy(name, plan[0].direction, (plan[0].low + plan[0].high) / 2)
+        deck.copy(name, direction, arrival)
+    return deck, names
+
+
+def settle_deck(setup, plan, read, copies, seed, number):
+    """The history of every copy with D at rest, once per D direction, written from before each direction's
+    earliest restart to the end of a search step."""
+    stop = run_stop(setup, read)
+    deck, names = window_circuit(setup, copies, seed, number, plan[0].direction, (plan[0].low + plan[0].high) / 2)
+    control = ["set filetype=ascii"]
+    for direction in window.DIRECTIONS:
+        # a point at or before the restart, whatever the steps
+        first = earliest_restart(setup, plan, direction) - 2 * window.MAX_STEP_PS
+        for name in names:
+            control += deck.move(name, direction, f"{resting(setup, read)}")
+        control += [f"tran 1e-12 {deck.s(stop)} {deck.s(first)} {deck.s(window.MAX_STEP_PS)}",
+                    f"write {settled_raw(direction)} all", "destroy all"]
+    return deck.text(control)
+
+
+def settled_raw(direction):
+    return f"settled_{direction}.raw"
+
+
+def earliest_restart(setup, plan, direction):
+    """The restart of a direction's open search and first close steps: before every bracket of that direction."""
+    low = min(search.low for search in plan if search.direction == direction)
+    return move_start(setup, direction, low) - RESTART_MARGIN_PS
+
+
+def close_restart(setup, direction, left):
+    """The restart of a close search's later steps: before the least lower bound of the copies' brackets."""
+    return move_start(setup, direction, min(float(low) for low, _ in left.values())) - RESTART_MARGIN_PS
+
+
+def bisection(deck, search, names, read, steps, origin=0.0):
+    """Control lines that bisect the same edge on every copy at once for the given steps, from each copy's bracket
+    in low_<copy> and high_<copy>; the deck's time 0 stands at `origin` ps of the full run."""
     half = deck.vdd / 2
-    at = deck.s(deck.capture + read)
+    at = deck.s(deck.capture + read - origin)
+    control = []
+    for step in steps:
+        for name in names:
+            control += [f"let mid = ($low_{name} + $high_{name}) / 2", f"set mid_{name} = $&mid"]
+            control += deck.move(name, search.direction, f"$mid_{name}")
+        control.append(deck.tran(deck.capture + read + READ_TAIL_PS))
+        for name in names:
+            control += [
+                f"meas tran level find v(err_{name}) at={at}",
+                f'echo "probe {search.name} {name} {step} $mid_{name} $&level"',
+                f"if level > {half}",
+                f"set {'high' if search.edge == 'open' else 'low'}_{name} = $mid_{name}",
+                "else",
+                f"set {'low' if search.edge == 'open' else 'high'}_{name} = $mid_{name}",
+                "end",
+            ]
+        control.append("destroy all")
+    return control
+
+
+def brackets(search, names):
+    return [line for name in names
+            for line in (f"set low_{name} = {search.low:.4f}", f"set high_{name} = {search.high:.4f}")]
+
+
+def restart_circuit(setup, copies, seed, number, direction, read, origin, state):
+    """The copies from `origin` ps on, each node held at its settled state for the operating point."""
+    stop = run_stop(setup, read)
+    deck, names = window_circuit(setup, copies, seed, number, direction, resting(setup, read), origin, stop)
+    driven = ["vpwr", "clk"] + [f"d_{name}" for name in names]
+    deck.lines += settle.ic_lines(state, driven)
+    return deck, names
+
+
+def open_deck(setup, plan, read, copies, seed, number, direction, origin, state):
+    """A direction's open search and its close search's first steps, from the settled state at `origin` ps; the
+    close brackets that these steps leave are printed."""
+    deck, names = restart_circuit(setup, copies, seed, number, direction, read, origin, state)
     control = []
     for search in plan:
-        for name in names:
-            control += [f"set low_{name} = {search.low:.4f}", f"set high_{name} = {search.high:.4f}"]
-        for step in range(search.steps):
-            for name in names:
-                control += [f"let mid = ($low_{name} + $high_{name}) / 2", f"set mid_{name} = $&mid"]
-                control += deck.move(name, search.direction, f"$mid_{name}")
-            control.append(deck.tran(deck.capture + read + 20))
-            for name in names:
-                control += [
-                    f"meas tran level find v(err_{name}) at={at}",
-                    f'echo "probe {search.name} {name} {step} $mid_{name} $&level"',
-                    f"if level > {half}",
-                    f"set {'high' if search.edge == 'open' else 'low'}_{name} = $mid_{name}",
-                    "else",
-                    f"set {'low' if search.edge == 'open' else 'high'}_{name} = $mid_{name}",
-                    "end",
-                ]
-            control.append("destroy all")
+        if search.direction != direction:
+            continue
+        steps = range(search.steps) if search.edge == "open" else range(min(CLOSE_FIRST_STEPS, search.steps))
+        control += brackets(search, names) + bisection(deck, search, names, read, steps, origin)
+        if search.edge == "close":
+            control += [f'echo "bracket {search.name} {name} $low_{name} $high_{name}"' for name in names]
     return deck.text(control)
+
+
+def close_deck(setup, search, read, copies, seed, number, origin, state, left):
+    """The close search's remaining steps, from the settled state at `origin` ps and the brackets `left` by copy."""
+    deck, names = restart_circuit(setup, copies, seed, number, search.direction, read, origin, state)
+    control = [line for name in names for line in (f"set low_{name} = {left[name][0]}",
+                                                    f"set high_{name} = {left[name][1]}")]
+    control += bisection(deck, search, names, read, range(CLOSE_FIRST_STEPS, search.steps), origin)
+    return deck.text(control)
+
+
+def read_brackets(text, search, copies, what):
+    """The bracket of each copy that a session printed for a search, as ngspice holds them."""
+    found = {}
+    for words in session_lines(text, what):
+        if words[:2] != ["bracket", search.name]:
+            continue
+        try:
+            if len(words) != 5:
+                raise ValueError
+            low, high = float(words[3]), float(words[4])
+        except ValueError:
+            raise MismatchError(f"{what}: unreadable ngspice line {' '.join(words)!r}") from None
+        if not low < high:
+            raise MismatchError(f"{what}: copy {words[2]} left an empty bracket {low:g} to {high:g} ps")
+        found[words[2]] = (words[3], words[4])
+    missing = [f"c{k}" for k in range(copies) if f"c{k}" not in found]
+    if missing:
+        raise MismatchError(f"{what}: no {search.name} bracket for {', '.join(missing)}")
+    return found
 
 
 def read_window(text, plan, copies, vdd, what):
@@ -299,14 +522,51 @@ def worst_over_samples(corner, header_path, netlist, datasheet, folder, samples=
                          stated["rise"]["period_ps"], stated["rise"]["ramp_ps"], init=bench.kit_init(folder))
     plan = window_searches(stated, read)
     netlists = samples // copies
+    where = {number: Path(folder, f"window_{number}") for number in range(netlists)}
 
-    def one(number):
-        text = bench.run(window_deck(setup, plan, read, copies, seed, number), Path(folder, f"window_{number}"),
-                         "window", setup.init)
-        return read_window(text, plan, copies, setup.vdd, f"errff_1 window netlist {number} at {corner['name']}")
+    def what(number):
+        return f"errff_1 window netlist {number} at {corner['name']}"
 
+    def settled(number):
+        for direction in window.DIRECTIONS:
+            Path(where[number], settled_raw(direction)).unlink(missing_ok=True)
+        text = bench.run(settle_deck(setup, plan, read, copies, seed, number), where[number], "settle", setup.init)
+        session_lines(text, what(number))
+        found = {}
+        for direction in window.DIRECTIONS:
+            raw = where[number] / settled_raw(direction)
+            found[direction] = read_history(raw)
+            raw.unlink()
+        return found
+
+    def opened(number, direction):
+        origin, state = state_at(histories[number][direction], earliest_restart(setup, plan, direction))
+        return bench.run(open_deck(setup, plan, read, copies, seed, number, direction, origin, state),
+                         where[number], f"open_{direction}", setup.init)
+
+    def closed(number, direction):
+        search = next(each for each in plan if each.edge == "close" and each.direction == direction)
+        if search.steps <= CLOSE_FIRST_STEPS:
+            return ""
+        left = read_brackets(openings[number, direction], search, copies, what(number))
+        origin, state = state_at(histories[number][direction], close_restart(setup, direction, left))
+        return bench.run(close_deck(setup, search, read, copies, seed, number, origin, state, left),
+                         where[number], f"close_{direction}", setup.init)
+
+    sessions = [(number, direction) for number in range(netlists) for direction in window.DIRECTIONS]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        windows = [row for rows in pool.map(one, range(netlists)) for row in rows]
+        histories = dict(zip(range(netlists), pool.map(settled, range(netlists))))
+        openings = dict(zip(sessions, pool.map(lambda each: opened(*each), sessions)))
+        closings = dict(zip(sessions, pool.map(lambda each: closed(*each), sessions)))
+    windows = []
+    for number in range(netlists):
+        texts = []
+        for direction in window.DIRECTIONS:
+            for text in (openings[number, direction], closings[number, direction]):
+                if text:
+                    session_lines(text, what(number))
+                    texts.append(text)
+        windows += read_window("\n".join(texts), plan, copies, setup.vdd, what(number))
     spread([row[direction] for row in windows for direction in row], f"errff_1 window at {corner['name']}")
     return {"windows": windows, "worst_ps": worst_window(windows), "samples": samples, "steps": WINDOW_STEPS}
 
