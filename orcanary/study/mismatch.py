@@ -24,11 +24,6 @@ EDGE_NS = 0.1 / bench.SLEW_SHARE  # the chain's input ramp, 0 to 100 %
 STOP_NS = {1: 1.1, 2: 2.4, 4: 6.5}
 DELAY_STEP_PS = {1: 5, 2: 10, 4: 20}
 
-# SOLVER
-# KLU factors these matrices a tenth to a fifth faster than ngspice's default Sparse 1.3; the study's probes and
-# samples printed the same digits with either.
-SOLVER = ".option klu"
-
 # BATCHES
 # ngspice's set-up time grows faster than the instances in a netlist: 50 chains of 1x stages took 2.5 CPU s, 100
 # took 4.1 s and 300 took 24 s with ng_nomodcheck set, as signoff's and the kit's start-up files do, and 50 and 100
@@ -76,7 +71,7 @@ def inverter_subckt(inverter, scale, name):
 
 
 def preamble(title, header_path, corner, seed):
-    return [f"* {title}", f'.include "{Path(header_path).resolve()}"', f".option seed={seed}", SOLVER,
+    return [f"* {title}", f'.include "{Path(header_path).resolve()}"', f".option seed={seed}", bench.SOLVER,
             f"vdd vdd 0 {corner['vdd']}"]
 
 
@@ -355,7 +350,7 @@ def window_circuit(setup, copies, seed, number, direction, arrival, origin=None,
         deck = window.Deck(setup, title)
     else:
         deck = Restart(setup, f"{title}, from {origin:.3f} ps of the full run", origin, stop)
-    deck.lines[1:1] = [f".option seed={seed + 1000 + number}", SOLVER]
+    deck.lines[1:1] = [f".option seed={seed + 1000 + number}", bench.SOLVER]
     names = [f"c{k}" for k in range(copies)]
     for name in names:
         deck.copy(name, direction, arrival)
