@@ -11,6 +11,7 @@ from orcanary.characterise import bench, window
 STANDIN = ROOT / "tests/cases/errff_standin.spice"
 STANDIN_CLOCKED = ROOT / "tests/cases/errff_standin_clocked.spice"
 STANDIN_TLINE = ROOT / "tests/cases/errff_standin_tline.spice"
+STANDIN_DELAYED = ROOT / "tests/cases/errff_standin_delayed.spice"
 STANDIN_OPEN, STANDIN_CLOSE, STANDIN_READ = 0, 400, 1000
 VDD = 1.8
 
@@ -174,6 +175,71 @@ def test_the_latch_delays_run_past_the_arrival(deck, arrival):
     assert stop >= deck.capture + arrival + 1000
 
 
+# RESTART
+HELD = [".ic v(x_dut.m)=1.8"]
+
+
+@pytest.mark.parametrize("start", [2340, 4260])
+def test_a_restarted_deck_keeps_the_capture_edge_and_d(tmp_path, start):
+    deck = window.Deck(window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in"), "t", start, HELD)
+    text, _ = window.delays_deck(deck, "rise", 150)
+    _, _, delay, rise, _, _, period = pulse(text, "vclk")
+    assert delay + rise / 2 == pytest.approx(window.FIRST_PS + window.PERIOD_PS - start) == pytest.approx(deck.capture)
+    _, _, begin, ramp, _, _, _ = pulse(text, "vd_dut")
+    assert begin + ramp / 2 == pytest.approx(deck.capture + 150)
+    assert HELD[0] in text.splitlines()
+
+
+@pytest.mark.parametrize("start", [2339, 4261])
+def test_a_restart_on_a_clock_edge_fails(tmp_path, start):
+    with pytest.raises(ValueError, match="clock steady low"):
+        window.Deck(window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in"), "t", start, HELD)
+
+
+def test_a_restart_without_a_state_fails(tmp_path):
+    with pytest.raises(ValueError, match="needs a settled state"):
+        window.Deck(window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in"), "t", 3800, [])
+
+
+def test_d_moving_before_the_restart_fails(tmp_path):
+    deck = window.Deck(window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in"), "t", 3800, HELD)
+    deck.copy("a", "rise", -460)  # D's ramp starts at the restart
+    with pytest.raises(ValueError, match="0.1 ps before the deck's restart"):
+        deck.copy("b", "rise", -460.1)
+
+
+def test_the_clock_delays_never_restart(tmp_path):
+    deck = window.Deck(window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in"), "t", 2400, HELD)
+    with pytest.raises(ValueError, match="launch cycle"):
+        window.delays_deck(deck, "rise", window.EARLY_PS)
+
+
+def test_the_restart_stands_its_guard_before_d_moves(tmp_path):
+    setup = window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in")
+    setup.shift = {"rise": 120.0, "fall": 0.0}
+    # D moves at 4300 - 350 - 40 - 120 ps at the earliest, less 100 ps, down to 10 ps
+    assert setup.restart_for(-350) == 3690
+    assert setup.restart_for(-1700) == 2340  # the clock's fall ends at 2340 ps
+    assert setup.restart_for(-1700.1) == 0
+
+
+def test_a_deck_whose_d_moves_before_the_restart_takes_the_full_history(tmp_path):
+    setup = window.Setup(no_models(tmp_path), STANDIN, VDD, "stand-in")
+    assert setup.held("rise", -350) == (0, [])
+    setup.settled = {"rise": (3810, HELD)}
+    assert setup.held("rise", -450) == (3810, HELD)  # D starts at 4300 - 450 - 40 ps
+    assert setup.held("rise", -450.1) == (0, [])
+    assert setup.held("fall", 0) == (0, [])
+
+
+def test_the_held_nodes_leave_out_what_sources_drive(tmp_path):
+    header = no_models(tmp_path)
+    assert window.Deck(window.Setup(header, STANDIN, VDD, "t"), "t").driven("dut") == ["vpwr", "clk", "d_dut"]
+    ruler = window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15)
+    deck = window.Deck(window.Setup(header, STANDIN, VDD, "t", ruler=ruler), "t")
+    assert deck.driven("dut") == ["vpwr", "clk", "s_dut"]
+
+
 def test_delays_are_read_in_ps(monkeypatch, tmp_path):
     printed = "delay t_d 2.0168e-09\ndelay t_d_fall 1.9404e-09\ndelay t_cq 3.762e-10\ndone\n"
     monkeypatch.setattr(bench, "run", lambda text, folder, name, init: printed)
@@ -208,11 +274,13 @@ CANNED_EDGES = {"open_rise": -10.04, "close_rise": 1833.27, "open_fall": -40.36,
 @pytest.fixture
 def canned(monkeypatch, tmp_path):
     """window.state() with ngspice replaced by the canned figures; returns what each search and delay run was given."""
-    calls = {"searches": [], "delays": []}
+    calls = {"searches": [], "delays": [], "settled": []}
 
     def run_delays(setup, direction, arrival, folder):
         calls["delays"].append((direction, arrival))
         names = ("t_d", "t_d_fall", "t_cq") if arrival < 0 else ("t_ds", "t_xor")
+        if arrival < 0 and setup.ruler is not None:
+            names += ("t_drive", "d_edge")
         return {name: CANNED_DELAYS[direction][name] for name in names}
 
     def run_search(setup, search, read, folder):
@@ -222,9 +290,14 @@ def canned(monkeypatch, tmp_path):
             edge = search.bound(search.edge == "close")
         return {"edge_ps": edge, "inside": 1.0, "outside": 0.0}
 
+    def run_settle(setup, direction, start, folder):
+        calls["settled"].append((direction, start, dict(setup.shift)))
+        return start, [f".ic v(x_dut.m_{direction})=0"]
+
     header = no_models(tmp_path)
     monkeypatch.setattr(window, "run_delays", run_delays)
     monkeypatch.setattr(window, "run_search", run_search)
+    monkeypatch.setattr(window, "run_settle", run_settle)
     monkeypatch.setattr(window, "header_file", lambda corner, folder: header)
     monkeypatch.setattr(bench, "kit_init", lambda folder: None)
     return calls
@@ -256,6 +329,23 @@ def test_state_searches_where_the_method_says(canned, tmp_path):
     # latch delays a quarter of each window before its close edge
     assert canned["delays"] == [("rise", window.EARLY_PS), ("fall", window.EARLY_PS),
                                 ("rise", pytest.approx(1372.4425)), ("fall", pytest.approx(1347.74))]
+
+
+def test_state_settles_each_direction_once_before_the_earliest_probe(canned, tmp_path):
+    window.state(library.corner(ROOT, "tt"), STANDIN, tmp_path, 1)
+    # the first open bracket's low end less the bench's range and the level offset: D moves from 4300 - 350 - 40 ps
+    assert canned["settled"] == [("rise", 3810, {"rise": 0.0, "fall": 0.0}), ("fall", 3810, {"rise": 0.0, "fall": 0.0})]
+
+
+def test_a_ruler_state_settles_after_the_shift_is_known(canned, monkeypatch, tmp_path):
+    for each in CANNED_DELAYS.values():
+        monkeypatch.setitem(each, "t_drive", 750.7)
+        monkeypatch.setitem(each, "d_edge", 382.7)
+    ruler = window.Ruler(ROOT / "tests/cases/budget/dlyinv_2.spice", 4.5e-15)
+    window.state(library.corner(ROOT, "ss"), STANDIN, tmp_path, 1, 3800, ruler)
+    shift = {"rise": 750.7, "fall": 750.7}
+    # 4100 - 350 - 40 - 750.7 ps, less the guard, down to 10 ps
+    assert canned["settled"] == [("rise", 2850, shift), ("fall", 2850, shift)]
 
 
 def test_state_refuses_an_edge_at_a_bound(canned, monkeypatch, tmp_path):
@@ -450,6 +540,41 @@ def test_ngspice_finds_the_clocked_standin_window_for_rising_d_only(tmp_path, ed
     found = window.run_search(setup, window.Search(edge, "rise", low, high), STANDIN_READ, tmp_path)
     assert abs(found["edge_ps"] - rise) <= 2 * window.RESOLUTION_PS
     assert window.run_search(setup, window.Search(edge, "fall", low, high), STANDIN_READ, tmp_path)["edge_ps"] == fall
+
+
+@pytest.mark.parametrize("edge, low, high", [("open", -40, 40), ("close", 20, 150)])
+def test_a_restarted_search_finds_the_full_historys_edge(tmp_path, edge, low, high):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    setup = window.Setup(no_models(tmp_path), STANDIN_DELAYED, VDD, "delayed stand-in", period=400)
+    search = window.Search(edge, "rise", low, high)
+    full = window.run_search(setup, search, 150, tmp_path / "full")
+    start, held = window.run_settle(setup, "rise", 600, tmp_path)
+    assert "v(x_dut.dclk)" in " ".join(held) and "v(d_dut)" not in " ".join(held)
+    moving = next(float(line.split("=")[1]) for line in held if "v(x_dut.dclk)" in line)
+    assert 0.3 < moving < 1.5  # the RC still falls at the restart
+    setup.settled = {"rise": (start, held)}
+    again = window.run_search(setup, search, 150, tmp_path / "restart")
+    assert "\n.ic v(x_dut.dclk)=" in (tmp_path / "restart" / f"{search.name}.sp").read_text()
+    assert again["edge_ps"] == pytest.approx(full["edge_ps"], abs=window.RESOLUTION_PS)
+    if edge == "close":
+        assert 70 < full["edge_ps"] < 90
+        # a state that lost the RC closes the window later
+        setup.settled = {"rise": (start, [line.replace(f"={moving:.9g}", "=0") for line in held])}
+        assert window.run_search(setup, search, 150, tmp_path / "lost")["edge_ps"] > full["edge_ps"] + 10
+
+
+def test_a_settling_run_that_writes_no_state_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run", lambda text, folder, name, init: "done\n")
+    setup = window.Setup(no_models(tmp_path), STANDIN_DELAYED, VDD, "delayed stand-in", period=400)
+    with pytest.raises(FileNotFoundError, match="wrote nothing"):
+        window.run_settle(setup, "rise", 600, tmp_path)
+
+
+def test_a_settling_run_past_the_move_of_d_fails(tmp_path):
+    setup = window.Setup(no_models(tmp_path), STANDIN_DELAYED, VDD, "delayed stand-in", period=400)
+    with pytest.raises(ValueError, match="D moves before the settling run's end"):
+        window.run_settle(setup, "rise", 660, tmp_path)
 
 
 def test_a_failing_ngspice_run_fails(standin, tmp_path):
