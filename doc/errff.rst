@@ -287,8 +287,8 @@ it again unchanged in the clean-clone CI run of commit 2144111. Times in ps:
      - read time
    * - tt, rising
      - -10.0
-     - 1833.3
-     - 1843.3
+     - 1834.0
+     - 1843.9
      - 2016.8
      - 1940.4
      - 376.2
@@ -358,6 +358,17 @@ One copy per session is the cheapest way to run the searches, because ngspice's 
 copies in a netlist (design review K4). The sessions include the model files of the kit's section directly, which
 loads in under a second where ``.lib`` took about 11 s (design review K3). In a scratch run at tt a step limit of 10 ps gave
 the same edges as 2 ps, to 0.01 ps.
+
+Every step of a search repeats the launch cycle before D moves, so one settling session per D direction simulates
+it once, up to 100 ps before the earliest D move of any search (on a 10 ps grid, 3.81 ns at tt and ss with the ramp
+driver), and writes every node voltage there. Each search and latch-delay session holds those voltages as ``.ic``
+lines and starts at that time with its sources shifted back, so that ngspice solves only the models' inner nodes
+before the transient. DCLK is still falling from the launch cycle at the restart. The node voltages carry that state,
+so the restart only needs the clock steady low and D not yet moving. The clock-delay sessions count clock edges
+from the launch cycle and keep the whole history. On the same netlist the delays agreed with the full history to
+0.0001 ps and the edges to one final bracket. The close edge at tt for rising D moved by 0.63 ps, because its last
+probe stood on the edge itself (ERR read 0.0003 V before and 1.69 V after). ``make datasheet`` took 731 CPU seconds
+on two cores instead of 1282, and the bench 17 instead of 31 CPU seconds a corner.
 
 ``signoff run signoff/orcanary.toml`` at commit 521b5ce printed the figures below, and ``bash .ci/run`` in a clean
 clone of commit 2144111 printed the same to the last digit:

@@ -117,7 +117,7 @@ the least with the values in several orders).
      - 1796.7
      - 1843.6, 21.0
      - 1852.6, 24.4
-     - 1843.3 / 1850.8
+     - 1843.9 / 1850.8
    * - ss
      - 2631.8
      - 2717.1, 32.4

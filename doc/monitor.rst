@@ -153,7 +153,7 @@ These rows are in doc/datasheets/errff_1.csv with driver ``dlyinv_2``, beside th
      - -55.1
      - 1773.9
      - -10.0
-     - 1833.3
+     - 1834.0
      - 2130.9 to 3831.6
      - 2560
    * - tt, falling
