@@ -135,7 +135,7 @@ delayed clock's rise within 0.2 ps (0.06 ps in that run), while the two copies' 
      - 1796.7
      - 1843.6, 21.0
      - 1852.6, 24.4
-     - 1843.3 / 1850.8
+     - 1843.9 / 1850.8
    * - ss
      - 2631.8
      - 2716.1, 31.3
