@@ -64,3 +64,12 @@ def test_ngspice_writes_what_is_read(tmp_path):
     state = settle.read_state(tmp_path / settle.RAW)
     assert state["b"] == pytest.approx(1.0, abs=1e-6)
     assert settle.ic_lines(state, ["a"]) == [".ic v(b)=1"]
+
+
+def test_an_ic_that_klu_drops_fails(tmp_path):
+    from orcanary.characterise import bench
+    # b has nothing but the voltage source that drives it, so KLU has no diagonal element to hold it with
+    deck = ["* rc", "v1 a 0 1", "b1 b 0 v=v(a)", ".ic v(b)=0.5", "r1 a c 1k", "c1 c 0 1p", *bench.CONTROL,
+            "tran 1p 10p", 'echo "done"', ".endc", ".end"]
+    with pytest.raises(RuntimeError, match="KLU mode cannot create"):
+        bench.run("\n".join(deck) + "\n", tmp_path, "rc")

@@ -256,7 +256,9 @@ def run(deck, folder, name="deck", init=None, on_line=None):
         raise FileNotFoundError("ngspice is not on the PATH") from None
     output = printed + errors
     (folder / f"{name}.log").write_text(output)
-    found = re.findall(r"^\s*error.*$", output, re.M | re.I)
+    # KLU drops an .ic on a node without a diagonal element of its own (one that only a voltage source drives)
+    # with a warning, so that warning fails the session too
+    found = re.findall(r"^\s*error.*$|^.*KLU mode cannot create a new element.*$", output, re.M | re.I)
     if code != 0 or found:
         first = found[0].strip() if found else f"exit {code}"
         raise RuntimeError(f"ngspice failed in {folder} ({first}); see {name}.log")

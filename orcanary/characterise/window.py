@@ -273,7 +273,7 @@ class Deck:
         return ["vpwr", "clk", f"d_{name}" if self.ruler is None else f"s_{name}"]
 
     def text(self, control):
-        return "\n".join(self.lines + [".control", "set num_threads=1"] + control
+        return "\n".join(self.lines + bench.CONTROL + control
                          + ['echo "done"', ".endc", ".end"]) + "\n"
 
 

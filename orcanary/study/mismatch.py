@@ -350,7 +350,7 @@ def window_circuit(setup, copies, seed, number, direction, arrival, origin=None,
         deck = window.Deck(setup, title)
     else:
         deck = Restart(setup, f"{title}, from {origin:.3f} ps of the full run", origin, stop)
-    deck.lines[1:1] = [f".option seed={seed + 1000 + number}", bench.SOLVER]
+    deck.lines[1:1] = [f".option seed={seed + 1000 + number}"]
     names = [f"c{k}" for k in range(copies)]
     for name in names:
         deck.copy(name, direction, arrival)

@@ -10,6 +10,7 @@ bmain D main i=(v(D) - v(main)) * 10m / (1 + exp((v(CLK) - 0.9) / 0.02))
 cmain main 0 10f
 bshadow D shadow i=(v(D) - v(shadow)) * 10m / (1 + exp((v(dclk) - 0.9) / 0.02))
 cshadow shadow 0 10f
-berr ERR 0 v=abs(v(main) - v(shadow))
+berr difference 0 v=abs(v(main) - v(shadow))
+rerr difference ERR 1
 rq Q 0 1k
 .ends
