@@ -151,3 +151,12 @@ def test_kit_liberty_table_is_read():
 def test_kit_cell_missing_from_the_liberty_fails():
     with pytest.raises(KeyError, match="sky130_fd_sc_hd__nokit is not in"):
         compare.kit_table(PDK_ROOT, TT, "nokit", "A", "cell_fall")
+
+
+def test_flop_deck_holds_every_search(tmp_path):
+    flop = ".subckt {name} CLK D VGND VNB VPB VPWR Q\n.ends\n"
+    for name in ("dff_1", "sky130_fd_sc_hd__dfxtp_1"):
+        (tmp_path / f"{name}.spice").write_text(flop.format(name=name))
+    pair = compare.Pair("dff_1", "dfxtp_1", TT, tmp_path, tmp_path / "header.spice")
+    deck = compare.flop_deck(pair)
+    assert deck.count("tran ") > 10 and "setcirc" not in deck
