@@ -207,6 +207,7 @@ class FlopSession:
     def __init__(self, pair, tag):
         self.vdd = pair.vdd
         self.nodes = {"Q": pair.node("Q", tag)}
+        self.full = None  # one circuit, no restarted copies
 
     def tran(self, stop_ns, step_ps=sequential.MAX_STEP_PS):
         return f"tran 1p {sequential.s(stop_ns)} 0 {step_ps}p"

@@ -151,3 +151,18 @@ def test_kit_liberty_table_is_read():
 def test_kit_cell_missing_from_the_liberty_fails():
     with pytest.raises(KeyError, match="sky130_fd_sc_hd__nokit is not in"):
         compare.kit_table(PDK_ROOT, TT, "nokit", "A", "cell_fall")
+
+
+# FLOP DECK
+FLOP = ".subckt {name} CLK D Q VGND VNB VPB VPWR\n.ends\n"
+
+
+def test_flop_deck_searches_both_flops_in_full(tmp_path):
+    for name in ("dff_1", "sky130_fd_sc_hd__dfxtp_1"):
+        (tmp_path / f"{name}.spice").write_text(FLOP.format(name=name))
+    pair = compare.Pair("dff_1", "dfxtp_1", TT, tmp_path, tmp_path / "header.spice")
+    deck = compare.flop_deck(pair)
+    assert "setcirc" not in deck
+    for tag in compare.Pair.TAGS:
+        for direction in ("rise", "fall"):
+            assert f'echo "edge setup_{direction}_{tag} $hi"' in deck
