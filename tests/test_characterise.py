@@ -143,6 +143,18 @@ def test_missing_netlist_fails(tmp_path):
         bench.subckt_ports(tmp_path / "inv_1.spice", "inv_1")
 
 
+# MODELS
+def test_plan_deck_reads_its_model_header(tmp_path):
+    lines = make_plan(tmp_path).deck(tmp_path / "header.spice").splitlines()
+    assert lines[1] == f'.include "{(tmp_path / "header.spice").resolve()}"'
+    assert not any(line.startswith((".lib", ".temp")) for line in lines)
+
+
+def test_plan_deck_without_a_header_reads_the_kit_library(tmp_path):
+    lines = make_plan(tmp_path, corner="ss").deck().splitlines()
+    assert lines[1].startswith(".lib ") and lines[1].endswith(" ss") and lines[2] == ".temp 100"
+
+
 # LEAKAGE
 def test_leakage_is_solved_at_a_small_gmin_and_the_arcs_at_the_default(tmp_path):
     lines = make_plan(tmp_path).deck().splitlines()

@@ -99,8 +99,9 @@ def results(run_plan, leak, points):
 
 
 def characterise(root, cell, corner_name, netlist, folder):
-    run_plan = plan(root, cell, library.corner(root, corner_name), netlist)
-    output = bench.run(run_plan.deck(), folder)
+    corner = library.corner(root, corner_name)
+    run_plan = plan(root, cell, corner, netlist)
+    output = bench.run(run_plan.deck(window.header_file(corner, folder)), folder)
     leak, points = run_plan.read(output)
     return results(run_plan, leak, points)
 
