@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 from orcanary import library
-from orcanary.characterise import bench
+from orcanary.characterise import bench, window
 
 TOLERANCE = 0.20  # a swapped edge of inv_1 is 1.69 times off at the checked point, a factor of 2 is 2
 
@@ -21,7 +21,8 @@ def pull_down_current(cell, corner, netlist, folder, input_pin="A", output_pin="
     """The nfet's current at the output with the input high, at VDD and VDD/2 on the output, in mA."""
     ports = bench.subckt_ports(netlist, cell)
     vdd = float(corner["vdd"])
-    lines = bench.preamble(f"{cell} pull-down current at {corner['name']}", corner, netlist, cell, ports)
+    lines = bench.preamble(f"{cell} pull-down current at {corner['name']}", corner, netlist, cell, ports,
+                           window.header_file(corner, folder))
     lines += [
         f"vin {input_pin.lower()} 0 {vdd}",
         f"vout {output_pin.lower()} 0 0",

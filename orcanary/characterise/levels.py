@@ -3,7 +3,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from orcanary.characterise import bench
+from orcanary.characterise import bench, window
 
 CELL = "errff_1"
 PORTS = {"CLK", "D", "ERR", "Q", "VPWR", "VPB", "VGND", "VNB"}  # bench.preamble names each node as its port
@@ -57,7 +57,7 @@ def probes(edges):
 
 
 # DECK
-def deck(corner, netlist, timing, points):
+def deck(corner, netlist, timing, points, models=None):
     """One errff_1 under a clock, and one transient per (direction, arrival) with ERR found at the read time."""
     vdd = float(corner["vdd"])
     ports = bench.subckt_ports(netlist, CELL)
@@ -67,7 +67,8 @@ def deck(corner, netlist, timing, points):
     period, ramp, read = (timing[key] * 1e-12 for key in TIMING)
     launch = LAUNCH_PS * 1e-12
     capture = launch + period
-    lines = bench.preamble(f"{CELL} ERR at the stated read time at {corner['name']}", corner, netlist, CELL, ports)
+    lines = bench.preamble(f"{CELL} ERR at the stated read time at {corner['name']}", corner, netlist, CELL, ports,
+                           models)
     lines += [
         f"vclk clk 0 pulse(0 {vdd} {launch - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {period / 2 - ramp:.6e} {period:.6e})",
         f"vd d 0 pulse(0 {vdd} {capture:.6e} {ramp:.6e} {ramp:.6e} 1 2)",
@@ -108,7 +109,8 @@ def read_levels(text, count, vdd):
 def measure(corner, netlist, timing, points, folder):
     """ERR / VDD at the read time for each (direction, arrival), in one ngspice session."""
     points = sorted(set(points))
-    text = bench.run(deck(corner, netlist, timing, points), folder, "levels", bench.kit_init(folder))
+    models = window.header_file(corner, folder)
+    text = bench.run(deck(corner, netlist, timing, points, models), folder, "levels", bench.kit_init(folder))
     return dict(zip(points, read_levels(text, len(points), float(corner["vdd"]))))
 
 
