@@ -202,8 +202,9 @@ def arrival_lines(sample, nodes, launched, half):
 
 def control_lines(saved):
     # Only the measured nodes are kept, and no plot is destroyed: a destroyed plot stops XSPICE models (the
-    # stand-in rows of the tests) in every later analysis.
-    return [*bench.CONTROL, f"save {' '.join(f'v({node})' for node in saved)}"]
+    # stand-in rows of the tests) in every later analysis. The solver stays ngspice's default, because mc_source
+    # drew other devices for some samples of the same seeds with bench.SOLVER in the netlist (a tap 20 ps apart).
+    return [".control", "set num_threads=1", f"save {' '.join(f'v({node})' for node in saved)}"]
 
 
 def session_deck(row, header, vdd, offset, tap, edge, read_ps, bisection, seeds, title, settling=SETTLING):
