@@ -3,8 +3,8 @@ Characterisation
 
 We characterise every logic cell on the netlist that ``signoff extract signoff/orcanary.toml <cell>`` writes
 (build/extracted/<cell>.spice), which is the netlist that signoff's ``arcs`` check simulates again. Each cell and
-corner is one ngspice session in its own folder (build/char/<corner>/<cell>/) on one thread, two for a flip-flop,
-so the models load once per table set. ``make lib`` runs ``orcanary characterise``, which starts one worker per core, and then ``orcanary
+corner is one ngspice session in its own folder (build/char/<corner>/<cell>/) on one thread, three for a flip-flop
+(its tables, a settling session and its constraint searches), so the models load once per table set. ``make lib`` runs ``orcanary characterise``, which starts one worker per core, and then ``orcanary
 liberty``. ``make verilog`` writes the Verilog models with their ``specify`` delays, and ``make views`` copies
 Liberty, LEF and Verilog over the committed views.
 
@@ -57,8 +57,8 @@ polarity of the arc and its ``when`` as the condition.
 Sequential cells
 ----------------
 
-dff_1 and errff_1 each take two ngspice sessions per corner, one for the tables and one for the constraint searches,
-so that a corner's four flop sessions run side by side. These sessions include the files of the kit's model section
+dff_1 and errff_1 each take two ngspice sessions per corner, one for the tables and one for the constraint searches
+(after its settling session), so that a corner's four flop sessions run side by side. These sessions include the files of the kit's model section
 directly, as the window sessions do (design review K3), rather than through ``.lib``. Every run starts with a sharp
 CLK edge that stores a known value, and then applies the edges it measures.
 
@@ -94,6 +94,20 @@ at most eight times, and a bracket that still holds no edge fails the run with t
 then stops at 1 ps, and the stated value is the passing end of the last bracket. Because the bracket is aligned to
 its width, the last bracket is the same 1 ps cell from any start, so a rebuild gives the same table. ngspice prints
 every probe, and ``orcanary.characterise.sequential.replay`` recomputes each edge from them.
+
+Every step of a search repeats the cycles that set the flop's state before its edges move, so a settling session
+runs each such history once, to a time T0 that lies the flop's quiet time (4.5 ns for errff_1, 1.3 ns for dff_1)
+after the history's last edge, and writes every node's voltage there. The search session loads one copy of the
+circuit per history with those voltages as ``.ic`` lines and runs each step from T0 with its sources shifted back,
+where the step's moving edge comes after T0, and from time 0 otherwise. The operating point holds the nodes at the
+written voltages and solves the models' inner nodes, so the step continues the history. A history that still
+switches by more than 5 % of VDD in its last 0.5 ns fails the run. Against the full runs, every reference delay
+agreed within 2 fs and every probe's verdict was the same but one, which sits on its pass limit (design review
+Q1). The tables are not restarted, because the points of a slew do not share a history.
+
+Every session of the characterisation includes the corner's model files from a header, as the window sessions do,
+and names ngspice's KLU solver. Through ``.lib`` ngspice took about 7 CPU s per session to find the section, and
+KLU took 15 to 22 % less CPU time than the default solver with the same crossings to 0.02 ps.
 
 The 10 % push-out rule matches signoff's ``arcs`` check. A rule that only asked for Q to settle put dff_1's setup
 for falling D at 57 ps (CLK 150 ps, D 10 ps, tt), where signoff found the cell disturbed at 70 ps. Q was 11 %

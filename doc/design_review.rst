@@ -22,6 +22,8 @@ the cells' LEF and the kit's rules, and placed one row pair with a CP-SAT model 
 seed, deterministic limits). Row V6 came from the reading bench on the dense floorplan, and rows V7 to V11 from a
 fresh review of the built dense floorplan, which read the specification and the plan, ran random placements that
 the model accepts through z3 and the kit's KLayout deck, built other sizes, and ran the budget for 10 taps.
+Rows Q1 to Q9 came from making CI's simulations cheaper (issue 29), each change run side by side against the
+previous code on the same netlists, and row Z6 from the fifth review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -689,3 +691,79 @@ the model accepts through z3 and the kit's KLayout deck, built other sizes, and 
        before it is divided into sites.
      - tests/test_monitor_place.py (131.04 um holds 273 sites; a width bound one site short of the least width
        fails, naming the sites)
+   * - Q1
+     - Restarting errff_1's constraint searches from a settled state moved its setup for falling D at the sharpest
+       CLK and D slews at tt from 53 to 54 ps. The 53 ps probe sits on its pass limit: Q at the late time read
+       0.89912 V in the full run and 0.90024 V restarted, about 0.02 ps of Q's crossing.
+     - low
+     - None: the figure is within the 1 ps of the side by side, and lib/orcanary__tt.lib states 54 ps. Every
+       reference delay agreed within 2 fs and every other probe verdict was the same.
+     - tests/test_sequential.py (a restarted dff_1 reference against the full run within 0.01 ps); signoff
+       ``rebuilt``
+   * - Q2
+     - The restarted window searches moved errff_1's close edge for rising D at tt (ramp row) from 1833.3 to
+       1834.0 ps, and the mismatch study's rising close edge of one sample at ss (netlist 2, copy c7) by one
+       bracket, 2718.66 to 2689.56 ps, which moves the ss rising window sigma from 32.44 to 31.29 ps (3.6 %). In
+       each the last probe stood within 1 ps of the edge, where ERR was still settling at the read time (1.5967 V of
+       1.6 V for c7); KLU alone, or the restart alone, puts that probe on the other side.
+     - low
+     - None: a bisection on a level near the edge is this sensitive to the time grid, and no tolerance was widened.
+       The datasheet and doc/mismatch.rst state the new figures; every other edge of the 150 window figures and
+       the 240 mismatch edges is the same.
+     - tests/test_window.py (restarted searches against full ones on a stand-in that is still moving at the
+       restart); tests/test_mismatch_hand.py (the settled state against a full run's, and a restarted probe)
+   * - Q3
+     - With ``.option klu`` in the netlist, ``mc_source`` drew other devices for some samples of the same seeds:
+       the weekly reading's hand check read tap 7's spread over 16 samples as 7.60 ps against 11.90 ps, one tap
+       20 ps apart, and its factor-of-2 case no longer failed.
+     - medium
+     - The weekly reading keeps ngspice's default solver. The mismatch study draws through ``.option seed`` and
+       printed the same figures with KLU at tt.
+     - tests/test_margin_hand.py
+   * - Q4
+     - ``orcanary compare`` failed once the flop searches could restart (its own flop session had no
+       ``full``), and no test built compare's flop deck.
+     - high
+     - Fixed: compare's flop session runs every probe from time 0.
+     - tests/test_compare.py (compare's flop deck searches both flops in full)
+   * - Q5
+     - Under KLU, an ``.ic`` on a node that only a voltage source drives is dropped with a warning, and the
+       session went on.
+     - medium
+     - ``bench.run`` fails a session that prints the warning.
+     - tests/test_settle.py (a node held by nothing but its source)
+   * - Q6
+     - ngspice's ``meas integ`` uses Simpson's rules where steps are equal, so an energy depends on where the time
+       steps fall: on one dff_1 table point the supply charge read -2.16449e-14 C full and -2.16085e-14 C
+       restarted, where a trapezoid over the same waveforms gave -2.16118e-14 C for both.
+     - low
+     - Not fixed: the flop tables are not restarted (the five loads of a slew share no history), so their grid did
+       not move. The stated energies carry about 0.15 % of this noise in the supply term and 3 % in the body term.
+     - not covered
+   * - Q7
+     - 9 of errff_1's table runs per corner end with "Timestep too small" at their stop time, and ``bench.run``
+       passes them because the line does not start with "error". The measures lie before the stop and print.
+     - medium
+     - Not fixed in this issue.
+     - not covered
+   * - Q8
+     - ``orcanary compare`` simulates our cells at 9 of the characterisation's 25 grid points with the same
+       stimulus, step and measures, and each final open-edge search of errff_1's window datasheet finds its first
+       search's edge again (0.31 ps apart in every row).
+     - low
+     - Not removed: compare would have to rebuild its figures from the characterisation's raw points, and the
+       second open search reads at the final read time. Together about 1.5 CPU minutes of a CI run.
+     - not covered
+   * - Q9
+     - A session that loads the kit's models through ``.lib`` spent about 7 CPU s finding the section, against
+       0.3 s for the same files included from the corner's header.
+     - low
+     - The combinational characterisation, the hand check and the ERR level check read the header.
+       ``study/prediction.py`` still uses ``.lib``, once per test run.
+     - tests/test_characterise.py (the deck names the header)
+   * - Z6
+     - The plan's release 2 estimates broke its own stage budgets: characterisation 30 against 26 CPU minutes and
+       the cells' sign-off 45 against 30.
+     - low
+     - doc/ci.rst budgets the stages again, within 100 CPU minutes for a run.
+     - doc/ci.rst, measured on 2 cores at every release 2 issue
