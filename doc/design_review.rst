@@ -22,7 +22,7 @@ the cells' LEF and the kit's rules, and placed one row pair with a CP-SAT model 
 seed, deterministic limits). Row V6 came from the reading bench on the dense floorplan, and rows V7 to V11 from a
 fresh review of the built dense floorplan, which read the specification and the plan, ran random placements that
 the model accepts through z3 and the kit's KLayout deck, built other sizes, and ran the budget for 10 taps.
-Rows Q1 to Q9 came from making CI's simulations cheaper (issue 29), each change run side by side against the
+Rows Q1 to Q10 came from making CI's simulations cheaper (issue 29), each change run side by side against the
 previous code on the same netlists, and row Z6 from the fifth review of the plan.
 
 .. list-table::
@@ -761,6 +761,16 @@ previous code on the same netlists, and row Z6 from the fifth review of the plan
      - The combinational characterisation, the hand check and the ERR level check read the header.
        ``study/prediction.py`` still uses ``.lib``, once per test run.
      - tests/test_characterise.py (the deck names the header)
+   * - Q10
+     - errff_1's nodes between two off devices (nor_series and pull_up in the XOR, slave_n in the slave) float
+       between edges, and their voltage depends on the solver: at the end of the launch cycle of the tt falling
+       ruler row, nor_series read 2.006 V under KLU and 1.688 V under Sparse 1.3. The precharged pull-up moves
+       t_xor of that row from 89.5 to 85.8 ps (t_cq 405.8 to 405.4 ps, t_ds 286.4 to 286.6 ps), in the full run and
+       in the restarted one alike.
+     - low
+     - None: no edge, read time or slice of the datasheet moved, and doc/datasheets/errff_1.csv states the KLU
+       figures. The restart itself reproduced the full run's delays within 0.0001 ps on each solver.
+     - signoff ``rebuilt`` (the committed datasheet)
    * - Z6
      - The plan's release 2 estimates broke its own stage budgets: characterisation 30 against 26 CPU minutes and
        the cells' sign-off 45 against 30.
