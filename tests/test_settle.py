@@ -37,7 +37,8 @@ def test_reads_the_last_point(tmp_path):
 
 @pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 2", "No. Points: 3"), RAW.rsplit("\t", 1)[0],
                                   RAW.replace("\t1.799000000000000e+00", "\tnan-ish"),
-                                  RAW.replace("Values:", "Valeurs:")])
+                                  RAW.replace("Values:", "Valeurs:"),
+                                  RAW.replace(" 1\t1.000000000000000e-09", " 1\t0.000000000000000e+00")])
 def test_garbled_raw_fails(tmp_path, text):
     path = tmp_path / "settled.raw"
     path.write_text(text)

@@ -600,17 +600,6 @@ def settle_deck(session, histories):
     return session.text()
 
 
-def window_start(path):
-    """Time and node voltages of the first point of an ASCII raw file that settle.read_state has read."""
-    lines = Path(path).read_text().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split()[1] for k in range(count)]
-    values = " ".join(lines[lines.index("Values:") + 1:]).split()[1:count + 1]
-    return float(values[0]) * 1e9, {name[2:-1].lower(): float(value) for name, value in zip(names[1:], values[1:])
-                                    if name.startswith("v(") and name.endswith(")")}
-
-
 def restart_circuit(session, history, raw):
     """The session's circuit held at the state that `raw` ends on, for steps that restart at the history's T0.
 
@@ -618,12 +607,11 @@ def restart_circuit(session, history, raw):
     history left them, so only a node that still switches is refused.
     """
     cell, time = session.flop.cell, history[0]
-    state = settle.read_state(raw)
-    try:
-        first, before = window_start(raw)
-        moves = [(abs(value - before[node]), node) for node, value in state.items() if "#" not in node]
-    except (StopIteration, ValueError, IndexError, KeyError):
-        raise ValueError(f"{raw}: no first point to compare the settled state with") from None
+    times, names, voltages = settle.read_history(raw)
+    state = dict(zip(names, (float(value) for value in voltages[-1])))
+    first = times[0] * 1e9
+    moves = [(abs(last - start), node) for node, start, last in zip(names, voltages[0], voltages[-1])
+             if "#" not in node]
     if first > time - QUIET_WINDOW_NS + MAX_STEP_PS / 1000:
         raise ValueError(f"{raw}: starts at {first:.3f} ns, after the quiet window before {time:g} ns")
     moved, node = max(moves)

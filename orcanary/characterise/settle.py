@@ -4,6 +4,8 @@ are left to ngspice's operating point."""
 
 from pathlib import Path
 
+import numpy as np
+
 RAW = "settled.raw"
 
 
@@ -14,8 +16,9 @@ def control(stop_ns, step_ps, raw=RAW):
     return [f"tran 1p {stop_ns:.6g}n 0 {step_ps:g}p", "set filetype=ascii", f"write {raw} all"]
 
 
-def read_state(path):
-    """Every node voltage at the last time point of an ASCII raw file, by node name in lower case."""
+def read_history(path):
+    """Every node voltage at every time point of an ASCII raw file: the times in s, the node names in lower case,
+    and the voltages by point and node."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no settled state at {path}; the settling session wrote nothing")
@@ -25,22 +28,26 @@ def read_state(path):
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + k].split()[1] for k in range(count)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = np.array(" ".join(lines[lines.index("Values:") + 1:]).split(), float)
     except (StopIteration, ValueError, IndexError):
         raise ValueError(f"{path}: not an ASCII raw file") from None
     width = count + 1  # each point opens with its index
-    if points < 1 or len(values) != points * width:
-        raise ValueError(f"{path}: {len(values)} values where {points} points of {count} vectors need {points * width}")
-    last = values[-width:]
-    if names[0] != "time" or abs(float(last[0]) - (points - 1)) > 0.5:
-        raise ValueError(f"{path}: the last point is not a time point")
-    state = {}
-    for name, value in zip(names[1:], last[2:]):
-        if name.startswith("v(") and name.endswith(")"):
-            state[name[2:-1].lower()] = float(value)
-    if not state:
+    if points < 1 or values.size != points * width:
+        raise ValueError(f"{path}: {values.size} values where {points} points of {count} vectors need "
+                         f"{points * width}")
+    table = values.reshape(points, width)
+    if names[0] != "time" or np.any(table[:, 0] != np.arange(points)) or np.any(np.diff(table[:, 1]) <= 0):
+        raise ValueError(f"{path}: the points are not in time order")
+    nodes = [k for k, name in enumerate(names) if name.startswith("v(") and name.endswith(")")]
+    if not nodes:
         raise ValueError(f"{path}: no node voltage")
-    return state
+    return table[:, 1], [names[k][2:-1].lower() for k in nodes], table[:, [k + 1 for k in nodes]]
+
+
+def read_state(path):
+    """Every node voltage at the last time point of an ASCII raw file, by node name in lower case."""
+    _, names, voltages = read_history(path)
+    return dict(zip(names, (float(value) for value in voltages[-1])))
 
 
 def ic_lines(state, driven):

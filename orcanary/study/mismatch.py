@@ -307,29 +307,11 @@ def resting(setup, read):
 def read_history(path):
     """Every node voltage at every time point of an ASCII raw file: the times in ps, the node names in lower case,
     and the voltages by point and node."""
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"no settled history at {path}; the settling session wrote nothing")
-    lines = path.read_text().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
-        values = np.array(" ".join(lines[lines.index("Values:") + 1:]).split(), float)
-    except (StopIteration, ValueError, IndexError):
-        raise MismatchError(f"{path}: not an ASCII raw file") from None
-    width = count + 1  # each point opens with its index
-    if points < 1 or values.size != points * width:
-        raise MismatchError(f"{path}: {values.size} values where {points} points of {count} vectors need "
-                            f"{points * width}")
-    table = values.reshape(points, width)
-    if names[0] != "time" or np.any(table[:, 0] != np.arange(points)) or np.any(np.diff(table[:, 1]) <= 0):
-        raise MismatchError(f"{path}: the points are not in time order")
-    nodes = [k for k, name in enumerate(names) if name.startswith("v(") and name.endswith(")")]
-    if not nodes:
-        raise MismatchError(f"{path}: no node voltage")
-    return table[:, 1] * 1e12, [names[k][2:-1].lower() for k in nodes], table[:, [k + 1 for k in nodes]]
+        times, names, voltages = settle.read_history(path)
+    except (FileNotFoundError, ValueError) as error:
+        raise MismatchError(str(error)) from None
+    return times * 1e12, names, voltages
 
 
 def state_at(history, time):
