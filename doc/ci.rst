@@ -5,102 +5,189 @@ CI must end within 60 minutes on a machine with only 2 cores, so we keep its bud
 system time) and measure every stage on all cores and on 2 cores (``taskset -c 0,1``). A stage that grows past
 its budget is sped up before more work lands.
 
-Measured times
---------------
 
-The figures below come from runs on 2026-12-21, on an 8-core machine of the kind CI uses. A row that names a commit
-was measured at that commit, as the paragraphs below the table say. The other rows come from clean clones of commit
-4b8bc14 (inv_1, dlyinv_2, xor2_1, dff_1, errff_1, tap_1 and fill_1; the three logic cells characterised at tt and
-ss, errff_1's window stated at tt and ss, the flops not yet characterised for Liberty), with an empty HOME.
-No other heavy job shared the machine. Each stage was run on its own with ``make`` or the command named, first on
-all cores and then under ``taskset -c 0,1``. The characterisation stage is ``make lib verilog``, which also draws
-the cells again and runs ``signoff extract``. The window datasheet is ``orcanary datasheet`` with as many jobs as
-cores, and counts against the characterisation budget.
+Budget and measured times
+-------------------------
+
+The figures below come from one sitting on 2026-12-22, on an 8-core machine of the kind CI uses, with clean clones
+of commit c2beb15 (release 1's last commit) and of commit 02132da (the cheaper simulations of issue 29, with its
+rebuilt views) and an empty HOME. Each stage was run on its own under ``taskset -c 6,7``, with ``make`` or the
+``signoff run --only`` group named, in the order of the table. The c2beb15 stages ran first, while other jobs
+held cores 0 to 5; the 02132da stages ran beside the two whole runs below. The budgets are those of design review
+Z6, within 100 CPU minutes for a run. The stages were not measured on all cores in this sitting.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - budget (CPU min)
-     - CPU min, all cores
-     - wall, all cores
-     - CPU min, 2 cores
-     - wall, 2 cores
-   * - install (venv, numpy, klayout, pytest)
-     - 3
-     - 0.30
-     - 19 s
-     - 0.23
-     - 14 s
-   * - cells, LEF, Magic views
-     - 4
-     - 0.07
-     - 4 s
-     - 0.06
-     - 3 s
-   * - characterisation, 2 corners: Liberty cells, flops included (measured at 43f54c3)
-     - 26 (all four rows)
-     - 11.60
-     - 149 s
-     - 12.57
-     - 399 s
-   * - errff_1 window datasheet: ramp rows at tt and ss, ruler rows at tt, ss and ff (measured on the working tree
-       of the timing budget)
+     - c2beb15 (CPU min)
+     - 02132da (CPU min)
+     - 02132da / c2beb15
+     - 02132da wall
+   * - install (venv, numpy, klayout, pytest, ortools, z3)
+     - 2
+     - 0.52
+     - 0.60
+     - 1.15
+     - 37 s
+   * - cells, LEF, Magic views, ``signoff extract``
+     - 1
+     - 0.26
+     - 0.24
+     - 0.92
+     - 11 s
+   * - characterisation, ``make char lib verilog``
+     - 32 (with the three rows below)
+     - 25.55
+     - 17.70
+     - 0.69
+     - 541 s
+   * - errff_1 window datasheet, ``make datasheet``
      -
-     - 5.58
-     - 56 s
-     - 4.97
-     - 150 s
-   * - monitor timing budget, ``orcanary monitor budget``, tt, ss and ff (the same)
+     - 14.17
+     - 7.78
+     - 0.55
+     - 249 s
+   * - monitor timing budget, ``make budget``
      -
-     - 0.95
-     - 21 s
-     - 0.78
-     - 24 s
-   * - side-by-side with sky130_fd_sc_hd, ``orcanary compare`` (measured at f7ed9aa)
+     - 2.12
+     - 1.47
+     - 0.69
+     - 45 s
+   * - side-by-side with sky130_fd_sc_hd, ``make compare``
      -
-     - 1.71
-     - 28 s
-     - 1.60
-     - 49 s
-   * - routed block (ORFS and the timing report, measured at 6927ce4)
-     - 8
-     - 0.64
-     - 31 s
-     - 0.68
-     - 36 s
-   * - monitor build, z3 check, Magic cell, extraction, ``make monitor`` (measured at 28f4549 on all cores, and on
-       2 cores at c51cc58, before the Magic cell and the extraction)
-     - 6
-     - 0.54
-     - 30 s
-     - 0.16
-     - 10 s
-   * - signoff run, cells and block, with the mismatch study (measured at ac85d12 on all cores, 924073d on 2)
-     - 30
-     - 17.46
-     - 170 s
-     - 29.75
-     - 899 s
-   * - of which the spec check: the errff_window and mismatch benches, tt and ss (``--only spec``)
-     -
-     - 15.3
-     - 159 s
-     - not measured
-     -
-   * - signoff run, monitor: drc, lvs, pex, lef, the reading and wiring benches and the fault (measured at
-       28f4549)
-     - 20
-     - 14.33
-     - 201 s
-     - 11.55
-     - 459 s
+     - 3.00
+     - 2.96
+     - 0.99
+     - 95 s
+   * - routed block, ``make block``
+     - 2
+     - 1.27
+     - 1.07
+     - 0.84
+     - 58 s
+   * - monitor macro, ``make monitor``
+     - 2
+     - 0.94
+     - 0.90
+     - 0.96
+     - 54 s
    * - pytest
      - 3
-     - 0.59
-     - 35 s
-     - 0.57
-     - 34 s
+     - 3.28
+     - 5.66
+     - 1.73
+     - 260 s
+   * - cells' sign-off, every group but ``faults``
+     - 45
+     - 49.60
+     - 24.70
+     - 0.50
+     - 804 s
+   * - of which the spec check: the errff_window and mismatch benches, tt and ss
+     -
+     - 45.09
+     - 20.17
+     - 0.45
+     - 639 s
+   * - of which ``arcs``, signoff's own simulations
+     -
+     - 2.71
+     - 2.78
+     - 1.03
+     - 87 s
+   * - monitor's sign-off, every group
+     - 13
+     - 21.80
+     - 16.36
+     - 0.75
+     - 673 s
+   * - of which the spec check: the reading and wiring benches
+     -
+     - 19.73
+     - 14.24
+     - 0.72
+     - 549 s
+
+A ``signoff run --only faults`` alone runs the whole spec check again for its clean reference, 40.17 CPU minutes
+at c2beb15 and 20.35 at 02132da, which a whole run never does: there the faults take their clean reference from
+the spec check, about half a minute in all. It is left out of the table. Two stages are over their budgets:
+pytest, whose weekly-reading hand check (about 80 s of wall time for 16 mismatch samples of one row) and the
+tests of the restarts of this issue have grown it, and the monitor's sign-off, which is the reading bench's 36
+sessions of one transient each.
+
+The whole of ``bash .ci/run`` ran side by side in two clean clones, c2beb15 under ``taskset -c 0,1`` and 02132da
+under ``taskset -c 2,3``, started together, while cores 6 and 7 ran the stages above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - CPU min
+     - wall
+     - result
+   * - c2beb15
+     - 110.99
+     - 61 min 30 s
+     - exit 0, 541 passed and 1 xpassed, both configurations SIGNOFF PASS
+   * - 02132da
+     - 85.27
+     - 48 min 27 s
+     - exit 0, 771 passed and 1 xpassed, signoff/orcanary.toml SIGNOFF OPEN on pending rows only,
+       signoff/monitor.toml SIGNOFF PASS
+
+02132da used 0.77 of c2beb15's CPU minutes, so issue 29's bar of 0.6 is not met. It ended 11 min 33 s inside the
+60 minutes on 2 cores, where c2beb15 ran 1 min 30 s past them on the same machine. The lock check was not
+applicable in these clones, which lay where no ``../shared`` is. Against c2beb15, 02132da also runs everything
+that issues 22 to 28 added (the weekly reading's tests, the dense placement and its fault, a third errff_1 in the
+ruler rows), and pytest rose from 541 to 771 tests.
+
+Cheaper simulations
+-------------------
+
+No sample count, grid, corner, bound or search range changed. These changed:
+
+- A search's steps start from the state that one settling session wrote at the end of their shared history, held
+  by ``.ic`` lines while ngspice solves the operating point (orcanary/characterise/settle.py): the flops'
+  constraint searches (doc/characterisation.rst), errff_1's window searches for the datasheet and the errff_window
+  bench (doc/errff.rst), and the mismatch study's window searches (doc/mismatch.rst). A history need not be
+  quiet, because node voltages are the whole state of these circuits.
+- Every deck of the characterisation, the window, the study, compare, the budget and the reading names ngspice's
+  KLU solver, which took 15 to 22 % less CPU time than Sparse 1.3. The weekly reading keeps Sparse 1.3 (design
+  review Q3).
+- The combinational characterisation, the hand check and the ERR level check include the corner's model files from
+  a header, as the other sessions did; through ``.lib`` ngspice took about 7 CPU s per session to find the section.
+- The reading and budget row decks keep only the nodes they measure.
+
+Looked at and not changed: errff_1's tables (the loads of a slew share no history, and a moved time grid moves
+``meas integ``, design review Q6); the reading bench (each session runs one transient, with nothing to share); the
+combinational half periods (an energy's tail reaches the end of today's windows at 0.25 %); copies of a cell in one
+transient (two and four copies of xor2_1 cost 2.5 and 5.7 times one); compare's second simulation of our cells and
+the window datasheet's second open-edge search (design review Q8).
+
+Side by side
+~~~~~~~~~~~~
+
+Each changed search was run against the previous code on the same netlists and corners, and the views that
+``make views`` rebuilt in a clean clone of 74c576e (the code of 02132da) were compared with the clean-clone CI
+build of ce5436f:
+
+- Liberty at tt and ss, and the characterisation's figures of every cell: every figure within 0.5 % but errff_1's
+  setup for falling D at the sharpest slews at tt, 53 to 54 ps (design review Q1). Every restarted constraint
+  reference delay agreed with the full run within 2 fs.
+- errff_1's window datasheet: every edge within 1 ps (tt rising close edge 1833.3 to 1834.0 ps, design review Q2),
+  and t_xor of the tt falling ruler row 89.5 to 85.8 ps, which the solver moves through floating nodes in the
+  full run too (design review Q10). The errff_window bench printed the same edges and windows at tt and ss.
+- The mismatch study: every figure at tt and 119 of 120 window edges at ss the same; one ss close edge moved one
+  bracket, and the ss rising window sigma 3.6 % (design review Q2). The least window, the bound, did not move.
+- compare.rst within 0.1 % (0.001144 to 0.001145), the timing budget within 0.1 ps, the combinational cells'
+  figures the same to the last digit.
+
+The committed views were rebuilt by ``make views`` in that clean clone of 74c576e and copied in at 02132da.
+
+Earlier runs
+------------
 
 With errff_1's ruler rows and the timing budget, the whole of ``bash .ci/run`` took 1426 s of wall time (45.26 CPU
 minutes) on 2 cores in a clean clone of commit 05f9718, and 678 s (52.31 CPU minutes) on all cores in another
