@@ -138,8 +138,8 @@ under ``taskset -c 2,3``, started together, while cores 6 and 7 ran the stages a
        signoff/monitor.toml SIGNOFF PASS
 
 02132da used 0.77 of c2beb15's CPU minutes, so issue 29's bar of 0.6 is not met. It ended 11 min 33 s inside the
-60 minutes on 2 cores, where c2beb15 ran 1 min 30 s past them on the same machine. The lock check was not
-applicable in these clones, which lay where no ``../shared`` is. Against c2beb15, 02132da also runs everything
+60 minutes on 2 cores, where c2beb15 ran 1 min 30 s past them on the same machine. signoff found no lock to
+compare in these clones, so its lock check was not applicable there. Against c2beb15, 02132da also runs everything
 that issues 22 to 28 added (the weekly reading's tests, the dense placement and its fault, a third errff_1 in the
 ruler rows), and pytest rose from 541 to 771 tests.
 

@@ -150,14 +150,9 @@ def test_plan_deck_reads_its_model_header(tmp_path):
     assert not any(line.startswith((".lib", ".temp")) for line in lines)
 
 
-def test_plan_deck_without_a_header_reads_the_kit_library(tmp_path):
-    lines = make_plan(tmp_path, corner="ss").deck().splitlines()
-    assert lines[1].startswith(".lib ") and lines[1].endswith(" ss") and lines[2] == ".temp 100"
-
-
 # LEAKAGE
 def test_leakage_is_solved_at_a_small_gmin_and_the_arcs_at_the_default(tmp_path):
-    lines = make_plan(tmp_path).deck().splitlines()
+    lines = make_plan(tmp_path).deck(tmp_path / "header.spice").splitlines()
     first_op, first_tran = lines.index("op"), next(n for n, line in enumerate(lines) if line.startswith("tran "))
     assert lines[first_op - 1] == "option gmin=1e-15 abstol=1e-15"
     assert "option gmin=1e-17 abstol=1e-17" in lines[first_op:first_tran]

@@ -82,7 +82,8 @@ def test_a_missing_level_fails():
 def test_a_missing_netlist_fails(tmp_path):
     timing = {"period_ps": 4000, "ramp_ps": 80, "read_ps": 2580}
     with pytest.raises(FileNotFoundError, match="no netlist of errff_1"):
-        levels.deck(library.corner(ROOT, "tt"), tmp_path / "errff_1.spice", timing, [("rise", 0.0)])
+        levels.deck(library.corner(ROOT, "tt"), tmp_path / "errff_1.spice", timing, [("rise", 0.0)],
+                    tmp_path / "header.spice")
 
 
 def test_a_missing_datasheet_fails(tmp_path):

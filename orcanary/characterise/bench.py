@@ -53,19 +53,16 @@ def subckt_ports(netlist, cell):
     raise ValueError(f"{netlist}: no .subckt {cell}")
 
 
-def preamble(title, corner, netlist, cell, ports, models=None):
-    """Title, models, temperature, the cell as instance xdut, and its supplies.
+def preamble(title, corner, netlist, cell, ports, models):
+    """Title, models, the cell as instance xdut, and its supplies.
 
-    `models` is a header that holds the corner's model section and temperature (window.header_file). ngspice takes
-    about 7 CPU s to find a section of the kit's library through .lib, and 0.3 s to read the same files from it.
+    `models` is the corner's header of model files and temperature (window.header_file). ngspice took about 7 CPU s
+    to find the same section of the kit's library through .lib.
     """
     vdd = float(corner["vdd"])
-    if models is None:
-        lines = [f"* {title}", f'.lib "{Path(os.environ["PDK_ROOT"], MODELS)}" {corner["process"]}',
-                 f".temp {corner['temp']}"]
-    else:
-        lines = [f"* {title}", f'.include "{Path(models).resolve()}"']
-    lines += [
+    lines = [
+        f"* {title}",
+        f'.include "{Path(models).resolve()}"',
         f'.include "{Path(netlist).resolve()}"',
         f"xdut {' '.join(port.lower() for port in ports)} {cell}",
     ]
@@ -111,7 +108,7 @@ class Plan:
         return len(self.slews) // 2, len(self.loads) // 2
 
     # DECK
-    def deck(self, models=None):
+    def deck(self, models):
         vdd = self.vdd
         title = f"{self.cell} characterisation at {self.corner['name']}"
         lines = preamble(title, self.corner, self.netlist, self.cell, self.ports, models)

@@ -57,7 +57,7 @@ def probes(edges):
 
 
 # DECK
-def deck(corner, netlist, timing, points, models=None):
+def deck(corner, netlist, timing, points, models):
     """One errff_1 under a clock, and one transient per (direction, arrival) with ERR found at the read time."""
     vdd = float(corner["vdd"])
     ports = bench.subckt_ports(netlist, CELL)

@@ -182,7 +182,6 @@ def deck(row, header, netlists, wires, vdd, title):
 
     # MEASURES
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    untapped, _ = nodes(row)
     saved = " ".join(f"v({node})" for node in ["clk", "launched", *untapped, *taps])
     control = [*bench.CONTROL, f"save {saved}", f"tran 1p {stop_ps(row)}p 0 {MAX_STEP_PS}p"]
     for launch in range(SETTLING + 1, SETTLING + 3):
