@@ -85,7 +85,8 @@ def build_datasheet(args):
     ruler = window.Ruler(Path(args.netlist).parent / f"{window.RULER}.spice", wires["tap"] + wires["link"],
                          wires["tap_coupling"], wires["link_clock_coupling"])
     runs = [(library.corner(args.root, name), None) for name in args.corners]
-    runs += [(library.corner(args.root, name, budget.LIMITS), ruler) for name in args.ruler_corners]
+    ruler_corners = monitor_corners(args.root) if args.ruler_corners is None else args.ruler_corners
+    runs += [(library.corner(args.root, name, budget.CONFIG), ruler) for name in ruler_corners]
     jobs = max(1, round(args.jobs / len(runs)))
 
     def one(each):
@@ -141,13 +142,20 @@ def build_row(args):
     print(f"{description.name}: every instance of {args.placed} keeps the master that the netlist gave it")
 
 
+def monitor_corners(root):
+    from orcanary import library
+    from orcanary.monitor import budget
+
+    return list(library.corners(root, budget.CONFIG))
+
+
 def run_budget(args):
     from orcanary import library
     from orcanary.monitor import budget, row
 
     description = row.load(args.row)
     description.check(args.root)
-    corners = [library.corner(args.root, name, budget.LIMITS) for name in args.corners]
+    corners = [library.corner(args.root, name, budget.CONFIG) for name in args.corners or monitor_corners(args.root)]
     arrivals, stated = budget.simulate(description, corners, args.datasheet, args.netlists, kit_root(args), args.work)
     rows = budget.budget(description, arrivals, stated)
     for each in rows:
@@ -253,7 +261,7 @@ def run_monitor_reading(args):
         netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
         corner, vdd, folder = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
     else:
-        chosen = library.corner(args.root, args.corner, budget.LIMITS)
+        chosen = library.corner(args.root, args.corner, budget.CONFIG)
         netlist, corner, vdd = args.netlist, args.corner, chosen["vdd"]
         folder = Path(args.work, corner)
         header = window.header_file(chosen, folder)
@@ -288,7 +296,7 @@ def run_margin(args):
             raise ValueError(f"{args.top} has rows 0 to {len(rows) - 1}, not {args.row}")
         rows = [rows[args.row]]
     names = list(dict.fromkeys(args.corners))
-    corners = {name: library.corner(args.root, name, budget.LIMITS) for name in names}
+    corners = {name: library.corner(args.root, name, budget.CONFIG) for name in names}
     stated = {name: window.read(args.datasheet, name, window.RULER) for name in names}
     period = args.period or reading.periods(args.budget)["budget"]
     result = margin.measure(rows, description.offset, corners, stated, period, args.work, args.jobs,
@@ -402,8 +410,8 @@ def main(argv=None):
     sheet = commands.add_parser("datasheet", help="find errff_1's detection window and write its datasheet")
     sheet.add_argument("--root", default=".")
     sheet.add_argument("--corners", nargs="*", default=["tt", "ss"], help="corners of the ramp rows")
-    sheet.add_argument("--ruler-corners", nargs="*", default=["tt", "ss", "ff"],
-                       help="corners of the ruler rows, D driven by a loaded dlyinv_2")
+    sheet.add_argument("--ruler-corners", nargs="*",
+                       help="corners of the ruler rows, D driven by a loaded dlyinv_2 (default: the monitor's)")
     sheet.add_argument("--row", default="flow/design/row.toml", help="the row's period and planned wires")
     sheet.add_argument("--pdk-root", help="default: $PDK_ROOT")
     sheet.add_argument("--netlist", default="build/extracted/errff_1.spice", help="what signoff extract wrote")
@@ -450,7 +458,7 @@ def main(argv=None):
     plan.add_argument("--root", default=".")
     plan.add_argument("--pdk-root", help="default: $PDK_ROOT")
     plan.add_argument("--row", default="flow/design/row.toml")
-    plan.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    plan.add_argument("--corners", nargs="+", help="default: every corner of the monitor's sign-off")
     plan.add_argument("--datasheet", default="build/datasheets/errff_1.csv", help="errff_1's ruler rows")
     plan.add_argument("--netlists", default="build/extracted", help="what signoff extract wrote")
     plan.add_argument("--work", default="build/budget", help="one folder per corner")

@@ -30,19 +30,43 @@ SEQUENTIAL = {
 PHYSICAL_ONLY = {"tap_1", "fill_1"}
 
 
-def corners(root, limits=LIMITS):
-    path = Path(root, limits)
-    data = tomllib.loads(path.read_text())
-    found = {corner["name"]: corner for corner in data.get("corner", [])}
+def corners(root, config=LIMITS):
+    """The corners of a sign-off configuration by name, its own and those of every file that it includes."""
+    found, seen = {}, []
+
+    def read(name):
+        path = Path(root, name)
+        if path in seen:
+            raise ValueError(f"{path} includes itself")
+        seen.append(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise FileNotFoundError(f"no configuration at {path}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        included = data.get("include", [])
+        for each in [included] if isinstance(included, str) else included:
+            read(each)
+        # a corner named again adds keys, as signoff reads it
+        for corner in data.get("corner", []):
+            known = found.setdefault(corner["name"], {})
+            for key, value in corner.items():
+                if known.get(key, value) != value:
+                    raise ValueError(f"{path}: corner {corner['name']} gives {key} as {value!r}, "
+                                     f"an included file as {known[key]!r}")
+                known[key] = value
+
+    read(config)
     if not found:
-        raise ValueError(f"{path}: no [[corner]]")
+        raise ValueError(f"{Path(root, config)}: no [[corner]]")
     return found
 
 
-def corner(root, name, limits=LIMITS):
-    found = corners(root, limits)
+def corner(root, name, config=LIMITS):
+    found = corners(root, config)
     if name not in found:
-        raise KeyError(f"corner {name} is not in {limits} ({', '.join(found)})")
+        raise KeyError(f"corner {name} is not in {config} ({', '.join(found)})")
     return found[name]
 
 

@@ -26,7 +26,7 @@ def samples(tmp_path_factory):
     rising edge, up to tap 7, in each sample."""
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make monitor"
     described = row.load(ROOT / "flow/design/row.toml")
-    corner = library.corner(ROOT, "tt", budget.LIMITS)
+    corner = library.corner(ROOT, "tt", budget.CONFIG)
     folder = tmp_path_factory.mktemp("margin_hand")
     header = margin.mismatch_header(corner, folder / "header")
     first = reading.split(NETLIST.read_text(), described.taps, "monitor_8x4")[0]

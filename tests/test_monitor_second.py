@@ -16,7 +16,7 @@ def arrivals(tmp_path_factory):
     """Row 0 of the extracted macro at tt, at the budget's period, and the budget's own row transient."""
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make monitor"
     described = row.load(ROOT / "flow/design/row.toml")
-    corner = library.corner(ROOT, "tt", budget.LIMITS)
+    corner = library.corner(ROOT, "tt", budget.CONFIG)
     folder = tmp_path_factory.mktemp("second")
     rows = reading.split(NETLIST.read_text(), described.taps, "monitor_8x4")
     stated = window.read(ROOT / "doc/datasheets/errff_1.csv", "tt", window.RULER)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from orcanary.characterise import bench, window
 
-LIMITS = "signoff/monitor.limits.toml"
+CONFIG = "signoff/monitor.toml"
 EDGES = ("rise", "fall")  # the launch flop's Q
 COUNTED = ("tt", "ss")  # corners where the row must flag at least one tap and leave one unflagged
 

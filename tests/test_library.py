@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from orcanary import library
+from orcanary.monitor import budget
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write(folder, name, text):
+    (folder / name).write_text(text)
+    return name
+
+
+def test_the_monitors_corners_are_its_limits_and_its_own():
+    found = library.corners(ROOT, budget.CONFIG)
+    assert list(found) == ["tt", "ss", "ff", "ss_cold"]
+    assert found["ss_cold"] == {"name": "ss_cold", "process": "ss", "vdd": 1.6, "temp": -40}
+    assert found["ss"]["temp"] == 100
+
+
+def test_included_corners_come_first_and_a_corner_named_again_adds_keys(tmp_path):
+    write(tmp_path, "limits.toml", '[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    config = write(tmp_path, "own.toml", 'include = "limits.toml"\n[[corner]]\nname = "tt"\nlib = ["a.lib"]\n'
+                                         '[[corner]]\nname = "cold"\nprocess = "ss"\n')
+    assert library.corners(tmp_path, config) == {"tt": {"name": "tt", "process": "tt", "lib": ["a.lib"]},
+                                                 "cold": {"name": "cold", "process": "ss"}}
+
+
+@pytest.mark.parametrize("own, included", [("ss", "tt"), ("tt", "ss")])
+def test_a_corner_named_again_with_another_value_fails(tmp_path, own, included):
+    write(tmp_path, "limits.toml", f'[[corner]]\nname = "tt"\nprocess = "{included}"\n')
+    config = write(tmp_path, "own.toml", f'include = "limits.toml"\n[[corner]]\nname = "tt"\nprocess = "{own}"\n')
+    with pytest.raises(ValueError, match=f"gives process as '{own}', an included file as '{included}'"):
+        library.corners(tmp_path, config)
+
+
+def test_a_missing_include_fails(tmp_path):
+    config = write(tmp_path, "own.toml", 'include = "nokit.toml"\n')
+    with pytest.raises(FileNotFoundError, match="nokit.toml"):
+        library.corners(tmp_path, config)
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    config = write(tmp_path, "own.toml", '[[corner]\nname = "tt"\n')
+    with pytest.raises(ValueError, match="own.toml"):
+        library.corners(tmp_path, config)
+
+
+def test_a_file_that_includes_itself_fails(tmp_path):
+    config = write(tmp_path, "own.toml", 'include = "own.toml"\n')
+    with pytest.raises(ValueError, match="includes itself"):
+        library.corners(tmp_path, config)
+
+
+def test_a_configuration_without_corners_fails(tmp_path):
+    config = write(tmp_path, "own.toml", 'kind = "analog"\n')
+    with pytest.raises(ValueError, match="no \\[\\[corner\\]\\]"):
+        library.corners(tmp_path, config)
+
+
+def test_an_unknown_corner_names_the_configuration():
+    with pytest.raises(KeyError, match="corner nokit is not in signoff/monitor.toml"):
+        library.corner(ROOT, "nokit", budget.CONFIG)
