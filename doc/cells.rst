@@ -44,8 +44,8 @@ Drawn cells
      - dfxtp_1, 20.0192
    * - errff_1
      - Q takes D at CLK rising; ERR = Q xor S, S from a shadow latch on a delayed clock
-     - dff_1's 24, three long inverters 0.42/1.1 and 1.00/1.1, 12 in the shadow latch and its clock, 10 in the
-       XOR (54 devices)
+     - dff_1's 24, three inverters of series pairs, nfets 0.42/0.5 and pfets 0.90/0.5 (12), 14 in the shadow latch
+       and its clock, 10 in the XOR (60 devices)
      - 22.56 x 3.33
      - 75.1248
      - dfxtp_1 + dlxtn_1 + xor2_1, 43.7920
@@ -67,7 +67,7 @@ sizes. Our cells are taller than the kit's (3.33 um against 2.72 um), so a cell 
 area. inv_1, xor2_1 and dff_1 meet their locked area goals of 4.7952 um2, 12.7872 um2 and 27.1728 um2 exactly.
 dff_1 is 17 sites wide against the kit's 16 sites of 0.46 um for dfxtp_1, so it is 11 % wider and 36 % larger.
 errff_1 has no area bound in the locked limits and is recorded at 75.1248 um2, 1.72 times the kit's dfxtp_1,
-dlxtn_1 and xor2_1 together (20.0192 + 15.0144 + 8.7584 um2). Its delayed clock takes 5.0 um of its 22.56 um,
+dlxtn_1 and xor2_1 together (20.0192 + 15.0144 + 8.7584 um2). Its delayed clock takes 5.35 um of its 22.56 um,
 and doc/errff.rst gives the rest of its design. dlyinv_2 has no area
 bound, because the mismatch sizing below sets its size.
 

@@ -777,3 +777,9 @@ previous code on the same netlists, and row Z6 from the fifth review of the plan
      - low
      - doc/ci.rst budgets the stages again, within 100 CPU minutes for a run.
      - doc/ci.rst, measured on 2 cores at every release 2 issue
+   * - Y6
+     - At ss, 1.6 V, -40 C errff_1's delayed clock sped up while the ruler slowed, and tap 8 missed the shadow
+       latch (reading -1).
+     - high
+     - Delay inverters of series L = 0.5 um pairs, 7 untapped stages, 3750 ps.
+     - monitor_reading and budget at ss_cold

@@ -19,8 +19,8 @@ Circuit
      - dff_1's 24 devices, unchanged
      - Q takes D at CLK rising
    * - delayed clock
-     - three inverters, nfet 0.42/1.1 and pfet 1.00/1.1, from the flop's clkn
-     - ``delayed`` follows CLK, 2.1 ns later at tt and 3.2 ns at ss
+     - three inverters from the flop's clkn, each of two nfets 0.42/0.5 and two pfets 0.90/0.5 in series
+     - ``delayed`` follows CLK, about 2.0 ns later at tt and 3.0 ns at ss (First transient)
    * - shadow clock inverters
      - nfet 0.42/0.15, pfet 0.63/0.15, twice
      - dclkn = !delayed and dclkp = delayed, which is DCLK
@@ -31,7 +31,7 @@ Circuit
      - NOR2 into AOI21, nfets 0.42/0.15, pfets 0.63/0.15
      - ERR = !(Q S + !(Q + S)) = Q xor S
 
-The 54 devices are listed in ``cells/errff/errff_1.spice``. The main flop is dff_1's circuit, so Q behaves as
+The 60 devices are listed in ``cells/errff/errff_1.spice``. The main flop is dff_1's circuit, so Q behaves as
 dff_1's Q apart from the XOR's input load. The XOR takes Q itself rather than an inner node of the slave, because Q
 and S reach it on two met1 runs from opposite ends of the cell (see Layout).
 
@@ -43,55 +43,30 @@ the earlier of T/2 + t_d and T + t_cq (design review R2).
 Sizing the delayed clock
 ------------------------
 
-The timing budget's second condition asks that every late tap of the ruler still falls inside the window. The
-issue that drew this cell set the bar at t_close of at least seven dlyinv_2 tap delays at tt and at ss. With the
-tap delays that doc/cells.rst gave then (220.1 ps and 326.9 ps, for a stand-in load of two dfxtp_1 D pins) that
-is 1541 ps at tt and 2288 ps at ss. With errff_1 itself as the tap load the taps take 252.4 ps and 373.5 ps, and
-seven of them 1767 ps and 2615 ps. The corner ratio matters as much as the delay: the ruler slows by 1.48 from tt
-to ss, so the delayed clock must slow by at least as much.
+The delayed clock sets the close edge of the window, and the monitor's timing budget asks that every late tap of the
+ruler arrive before that edge with 100 ps of margin at every corner of the monitor (doc/monitor.rst, Timing budget).
+The margin holds only if the delayed clock slows as the ruler does over process, supply and temperature. Each of its
+three inverters is therefore a series pair of nfets 0.42/0.5 and a series pair of pfets 0.90/0.5, at dlyinv_2's
+channel length. In each pair the source of the device next to the output sits away from its rail while the pair
+conducts, which raises that device's threshold, so at 1.6 V the delayed clock slows down going cold as the ruler
+does. Inverters of single long-channel devices (L = 1.1 um) sped up going cold instead.
 
-Long-channel inverters slow by more than short ones from tt to ss, because their drive depends more on the gate
-overdrive. A scratch probe of three-stage chains, each stage loaded with 0.5 fF and the chain with a pair of
-short inverters, gave the CLK-to-DCLK delay below (rising edge):
-
-.. list-table::
-   :header-rows: 1
-
-   * - stages, nfet W/L, pfet W/L
-     - tt (ps)
-     - ss (ps)
-     - ss / tt
-   * - 3, 0.42/1.0, 1.00/1.0
-     - 1521
-     - 2323
-     - 1.53
-   * - 3, 0.42/1.1, 1.00/1.1
-     - 1758
-     - 2696
-     - 1.53
-   * - 3, 0.42/1.2, 1.00/1.2
-     - 2021
-     - 3108
-     - 1.54
-   * - 5, 0.42/1.0, 1.00/1.0
-     - 2602
-     - 3970
-     - 1.53
-
-The delay grows with the square of L, as the current falls and the gate capacitance grows with it, so L sets the
-delay more compactly than extra stages do. We chose three stages at L = 1.1 um. The probe's deck was not kept, and
-its loads were estimates. In the cell the delay is longer: the errff_transient bench (below) measures t_d of
-1608 ps at tt and 2464 ps at ss on the schematic, and 2079 ps and 3220 ps on the extracted netlist, 29 % and 31 %
-more, mostly the overlap and wiring capacitance of the long gates.
+In the ruler rows of doc/datasheets/errff_1.csv, at the row's 3750 ps period, t_d is 2759.7 ps at ss and 2825.5 ps
+at ss_cold, 2.4 % more, and in doc/datasheets/monitor_budget.csv the row's tap 8 arrives 0.8 to 1.2 % later at
+ss_cold than at ss. The L = 1.1 um inverters of commit 470c170 gave t_d of 2945.1 ps at ss and 2862.5 ps at
+ss_cold, 2.8 % less, at that commit's 3800 ps period. From tt to ss t_d grows by a factor of 1.46 at the row's
+period (1884.4 to 2759.7 ps), a little less than the 1.48 of the ruler's tap delay (doc/cells.rst, Tap delay). The
+budget's least close margins are those of ss and ss_cold, 189.0 ps and 134.2 ps.
 
 First window searches
 ---------------------
 
-Two scratch searches on the extracted netlist at commit 7a0d539 found the edges of the window, each with many
-copies of errff_1 in one transient and a D source of its own per copy. One swept D in 20 to 25 ps steps and then in
-5 to 10 ps steps with an 8 ns period, the other bisected the close edge in four rounds of four copies with a 10 ns
-period. Neither deck was kept, and neither loaded the kit's ngspice initialisation. The stated window below
-replaces these figures, at a 4 ns period. Times are from CLK at 50 % to D at 50 %.
+Two scratch searches on the extracted netlist at commit 7a0d539, whose delayed clock had inverters of single
+long-channel devices (L = 1.1 um), found the edges of that cell's window, each with many copies of errff_1 in one
+transient and a D source of its own per copy. One swept D in 20 to 25 ps steps and then in 5 to 10 ps steps with an
+8 ns period, the other bisected the close edge in four rounds of four copies with a 10 ns period. Neither deck was
+kept, and neither loaded the kit's ngspice initialisation. The stated window below replaces these figures, at a 4 ns
+period. Times are from CLK at 50 % to D at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -122,12 +97,12 @@ replaces these figures, at a 4 ns period. Times are from CLK at 50 % to D at 50 
      - 2880 to 2886
      - 7.71
 
-The tap delays are the dlyinv_chain bench's 252.4 ps and 373.5 ps. At these long periods the window closes after
-at least 7.35 tap delays at both corners, 88 ps over seven at tt and 265 ps at ss. At the 4 ns period of the
-datasheet the margin is smaller (below). The schematic alone would not meet it: the sweep found t_close of 1460 to 1510 ps at tt and 2260 to 2290 ps at ss there, so the
-bar is held on the extracted netlist, as every figure of this cell is. The two searches agree within 9 ps.
+The tap delays are the dlyinv_chain bench's 252.4 ps and 373.5 ps. At these long periods that window closed at
+least 7.35 tap delays after CLK at both corners. On the schematic the sweep found t_close of 1460 to 1510 ps at tt
+and 2260 to 2290 ps at ss, so every figure of this cell is taken on the extracted netlist. The two searches agreed
+within 9 ps.
 
-The sweep also took the delays that the read slice needs, from the bench's inside copies:
+The sweep also took the delays that the read slice needs, from the bench's inside copies of that cell:
 
 .. list-table::
    :header-rows: 1
@@ -148,13 +123,14 @@ The sweep also took the delays that the read slice needs, from the bench's insid
      - 3029
      - 597
 
-Two things follow for the monitor's timing budget, which doc/design_review.rst keeps as rows E1 and E2:
+Two things follow for the monitor's timing budget, which doc/design_review.rst keeps as rows E1 and E2. The
+figures are those of the present cell.
 
-- The read slice ends when DCLK falls, T/2 plus the falling delay of the delayed clock, which is 118 ps (tt) and
-  191 ps (ss) earlier than the T/2 + t_d of the plan.
-- t_d depends on the period, because the long gates do not settle in half a short period: at ss it was 3246 ps
-  after the first edge, 3220 ps after an 8 ns period and 3157 ps after a 6 ns one. The stated window must be
-  measured at the period the monitor runs at.
+- The read slice ends when DCLK falls, T/2 plus the falling delay of the delayed clock. The datasheet's ramp rows
+  put that end 94.7 ps (tt) and 203.1 ps (ss) earlier than the T/2 + t_d of the plan.
+- t_d depends on the period, because the delayed clock has not settled from CLK's falling edge when CLK rises
+  again. At ss it is 2978.6 ps after an 8 ns period (First transient), 2796.2 ps after a 4 ns one and 2759.7 ps
+  after the row's 3750 ps (the datasheet). The stated window must be measured at the period the monitor runs at.
 
 First transient
 ---------------
@@ -164,7 +140,8 @@ falling D 200 ps after the capture edge, inside the window, and rising and falli
 2.2 ns after the edge at tt and 3.2 ns at ss. CLK has an 8 ns period and 80 ps ramps. ERR is read 2.7 ns after the
 capture edge at tt and 3.9 ns at ss, at least 100 ps past t_close + t_DS + t_xor and inside the read slice. A deck is
 not told its corner, so the deck picks its times from vdd. The figures below are those that
-``signoff sim signoff/orcanary.toml errff_transient --corner tt`` (and ``ss``) printed at commit c5f6642:
+``signoff sim signoff/orcanary.toml errff_transient --corner tt`` (and ``ss``) printed on the working tree of this
+change:
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +153,21 @@ not told its corner, so the deck picks its times from vdd. The figures below are
      - falling D inside
      - falling D after
    * - tt
-     - 2079.4
+     - 1953.3
      - 0.99995
      - 0.0000001
      - 1.00000
      - 0.00002
    * - ss
-     - 3219.9
+     - 2978.6
      - 0.99994
      - 0.000002
      - 1.00000
      - 0.00004
 
-No limit uses the bench, so ``signoff run`` does not run it. The same bench on the schematic
-(``signoff sim ... --schematic``) gives the same levels. The static case of design review R3 (CLK rises with
-D = 0, CLK falls, D rises and holds) gave Q = 0, S = VDD and ERR = VDD on both netlists at both corners, in a
-scratch run.
+No limit uses the bench, so ``signoff run`` does not run it. In a scratch run with the earlier delayed clock
+(L = 1.1 um), the static case of design review R3 (CLK rises with D = 0, CLK falls, D rises and holds) gave Q = 0,
+S = VDD and ERR = VDD on the schematic and the extracted netlist at both corners.
 
 How ERR is modelled
 -------------------
@@ -202,9 +178,10 @@ In any static vector DCLK equals CLK, so the shadow latch is transparent while C
 CLK is low and ``assign ERR = Q ^ shadow``. OpenSTA and Yosys read both forms with no warning.
 
 signoff's logic check drives each vector for 8 ns on this cell (``step_ns`` in signoff/orcanary.toml), because ERR
-follows a change only after the delayed clock. With that, all 26 steps agree for Q and ERR against both models at
-tt and ss. A probe of the check with two wrong models on a stand-in cell showed that it judges ERR: a shadow that
-samples on CLK rising differed in 5 of 23 steps, and a latch open while CLK is high in 16 of 46.
+follows a change only after the delayed clock. With that, all 26 steps agreed for Q and ERR against both models at
+tt and ss in the sign-off of the earlier delayed clock (L = 1.1 um). A probe of the check with two wrong models on a
+stand-in cell showed that it judges ERR: a shadow that samples on CLK rising differed in 5 of 23 steps, and a latch
+open while CLK is high in 16 of 46.
 
 The window itself is not judged by the Liberty but by the errff_window bench (below). The Liberty's timing
 tables, setup and hold are in doc/characterisation.rst. Its hold is the window's close edge, because the model
@@ -217,15 +194,16 @@ errff_1 is 47 sites wide (22.56 um by 3.33 um, 75.1248 um2). From left to right 
 
 - the main flop, drawn by the same code as dff_1 with 0.48 um of extra room before the master's ground contact,
   so that D can drop to a met1 run at y = 0.70;
-- the delayed clock, three long gates with their contacts on the lower two channel rows;
+- the delayed clock in 11 columns, three pairs of gates in series and their five diffusion contact columns, with
+  one poly contact between the two gates of each pair, on the lower two channel rows;
 - the shadow clock inverters and the shadow latch, drawn by the same code as the flop's clock inverters and master;
 - the XOR, NOR2 and AOI21 on shared gate columns.
 
 Two met1 runs cross the cell under and over everything else: D at y = 0.70, from the flop's D pin to the shadow
 latch's data gate, and Q at y = 2.62, from the flop's Q strap to the XOR's two Q gates. The flop's clkn met1 line
-continues at y = 1.08 to the first long gate. ``delayed`` reaches the shadow clock inverter over the dclkp strap on
-a short met1 hop. In the XOR, S reaches its second gate on a met1 hop over the ERR strap, and the NOR2 output
-crosses under the ERR strap on poly to a contact beside its pfet drain.
+continues at y = 1.08 to the poly contact of the first gate pair. ``delayed`` reaches the shadow clock inverter over
+the dclkp strap on a short met1 hop. In the XOR, S reaches its second gate on a met1 hop over the ERR strap, and the
+NOR2 output crosses under the ERR strap on poly to a contact beside its pfet drain.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +217,7 @@ crosses under the ERR strap on poly to a contact beside its pfet drain.
    * - Q
      - (8.40, 1.665)
    * - ERR
-     - (20.40, 0.555)
+     - (20.88, 0.555)
 
 ERR's point lies on the lowest pin row, because the met1 hop of S passes over its strap at y = 1.50.
 
@@ -249,8 +227,8 @@ Stated window
 ``orcanary datasheet`` (``make datasheet``) finds the window of the extracted errff_1 and writes
 ``doc/datasheets/errff_1.csv``, one row per corner, D driver and D direction. The rows with driver ``ramp`` are
 described here. The rows with driver ``dlyinv_2`` state the window again with D driven by a loaded ruler stage at
-the monitor row's period, at tt, ss and ff, for the monitor's timing budget (doc/monitor.rst). Each corner runs as
-follows, at a 4 ns period with 80 ps ramps on CLK and D, the launch edge one period before the capture edge:
+the monitor row's period, at tt, ss, ff and ss_cold, for the monitor's timing budget (doc/monitor.rst). Each corner
+runs as follows, at a 4 ns period with 80 ps ramps on CLK and D, the launch edge one period before the capture edge:
 
 1. A D that arrives 1 ns before the capture edge gives t_d (CLK rising to DCLK rising), the falling delay of DCLK
    and t_cq. The read slice ends at the earlier of T/2 plus DCLK's falling delay (design review E1) and T + t_cq.
@@ -264,12 +242,11 @@ follows, at a 4 ns period with 80 ps ramps on CLK and D, the launch edge one per
    ones stated.
 
 A shadow latch on an inverted clock passes D until the read time less t_DS and t_xor, so its window reads at least
-a fifth too wide, twice the 10 % that errff_window_stated allows (design review X2). The step 3 timing matters at ss:
-with a 4 ns period DCLK stays high from the previous cycle until 742 ps after the capture edge, so a D at +200 ps
-waits for the latch, and t_DS read from it was 687 and 830 ps instead of 276 and 376 (design review E4).
+a fifth too wide, twice the 10 % that errff_window_stated allows (design review X2). The timing of step 3 matters
+at ss. With a 4 ns period DCLK stays high from the previous cycle until 593 ps after the capture edge, so a D at
++200 ps would wait for the latch and its t_DS would include the wait (design review E4).
 
-The command wrote the file below at commit 521b5ce in 25 s of wall time and 2.5 CPU minutes (8 jobs), and wrote
-it again unchanged in the clean-clone CI run of commit 2144111. Times in ps:
+The ramp rows of doc/datasheets/errff_1.csv on the working tree of this change are below. Times in ps:
 
 .. list-table::
    :header-rows: 1
@@ -286,55 +263,56 @@ it again unchanged in the clean-clone CI run of commit 2144111. Times in ps:
      - read slice
      - read time
    * - tt, rising
-     - -10.0
-     - 1834.0
-     - 1843.9
-     - 2016.8
-     - 1940.4
-     - 376.2
-     - 177.1
-     - 124.5
-     - 2141 to 3940
-     - 2580
+     - -11.7
+     - 1711.5
+     - 1723.3
+     - 1896.1
+     - 1801.4
+     - 368.0
+     - 177.0
+     - 124.4
+     - 2020.4 to 3801.4
+     - 2430
    * - tt, falling
-     - -40.4
-     - 1810.4
-     - 1850.8
-     - 2016.8
-     - 1940.4
-     - 405.7
+     - -48.1
+     - 1691.1
+     - 1739.2
+     - 1896.1
+     - 1801.4
+     - 396.8
      - 243.8
-     - 85.7
-     - 2141 to 3940
-     - 2580
+     - 85.6
+     - 2020.4 to 3801.4
+     - 2430
    * - ss, rising
-     - -35.1
-     - 2680.7
-     - 2715.9
-     - 2982.9
-     - 2743.8
-     - 598.1
+     - -38.1
+     - 2490.3
+     - 2528.4
+     - 2796.2
+     - 2593.1
+     - 585.3
      - 275.7
-     - 206.4
-     - 3189 to 4598
-     - 3810
+     - 206.2
+     - 3002.5 to 4585.3
+     - 3590
    * - ss, falling
-     - -50.4
-     - 2665.0
-     - 2715.4
-     - 2982.9
-     - 2743.8
-     - 640.6
+     - -62.7
+     - 2481.0
+     - 2543.7
+     - 2796.2
+     - 2593.1
+     - 623.5
      - 375.6
-     - 129.5
-     - 3189 to 4598
-     - 3810
+     - 129.4
+     - 3002.5 to 4585.3
+     - 3590
 
-The window closes earlier than at the long periods of the first searches, by about 48 ps at tt and 215 ps at ss,
-because the delayed clock's long gates do not settle in a 2 ns half period (design review E2). Against the tap
-delays of 252.4 and 373.5 ps, the earlier close edge (falling D) comes 7.17 tap delays after CLK at tt, 44 ps over
-seven, and 7.14 at ss, 50 ps over. The monitor's period comes from its
-timing budget, and the window is stated again at that period when the monitor is built (design review E3).
+At the 4 ns period t_d is 57.2 ps shorter at tt and 182.4 ps shorter at ss than after the 8 ns period of the first
+transient, because the delayed clock has not settled from CLK's falling edge (design review E2). Counted in the
+dlyinv_chain bench's tap delays of 252.4 and 373.5 ps (doc/cells.rst, Tap delay), the earlier close edge (falling D)
+comes 6.70 tap delays after CLK at tt and 6.64 at ss. The condition that the monitor needs is the timing budget's
+close margin, which is at least 134.2 ps (ss_cold) against the 100 ps asked. The ruler rows state the window again
+at the monitor row's period of 3750 ps (doc/monitor.rst, Window at the ruler's slew).
 
 The errff_window bench
 ----------------------
@@ -370,8 +348,8 @@ from the launch cycle and keep the whole history. On the same netlist the delays
 probe stood on the edge itself (ERR read 0.0003 V before and 1.69 V after). ``make datasheet`` took 731 CPU seconds
 on two cores instead of 1282, and the bench 17 instead of 31 CPU seconds a corner.
 
-``signoff run signoff/orcanary.toml`` at commit 521b5ce printed the figures below, and ``bash .ci/run`` in a clean
-clone of commit 2144111 printed the same to the last digit:
+With the earlier delayed clock (L = 1.1 um), ``signoff run signoff/orcanary.toml`` at commit 521b5ce printed the
+figures below, and ``bash .ci/run`` in a clean clone of commit 2144111 printed the same to the last digit:
 
 .. list-table::
    :header-rows: 1
@@ -398,16 +376,17 @@ clone of commit 2144111 printed the same to the last digit:
      - 0.99941
      - 0.00030
 
-All six errff_window rows pass at both corners. The bench took about 35 CPU seconds a corner and 13 s of wall time
-under ``signoff sim``.
+At those commits all six errff_window rows passed at both corners. The bench took about 35 CPU seconds a corner
+and 13 s of wall time under ``signoff sim``.
 
 The inverted shadow clock
 -------------------------
 
-``tests/faults/shadow_clock_inverted.patch`` chains the two shadow clock inverters the other way round in the
-layout generator and swaps dclkp and dclkn on the latch's four clocked gates in the schematic, so that LVS still
-passes and the latch is transparent while DCLK is high. Two fault entries apply it, with only the cells rebuilt, so
-the bench holds the faulty cell to the committed datasheet. In the same run both were caught:
+``tests/faults/shadow_clock_inverted.patch`` chains the two shadow clock inverters the other way round in the layout
+generator and swaps dclkp and dclkn on the latch's four clocked gates in the schematic, so that LVS still passes and
+the latch is transparent while DCLK is high. Two fault entries apply it, with only the cells rebuilt, so the bench
+holds the faulty cell to the committed datasheet. With the earlier delayed clock (L = 1.1 um) both were caught in
+the same run:
 
 .. list-table::
    :header-rows: 1
@@ -425,9 +404,9 @@ the bench holds the faulty cell to the committed datasheet. In the same run both
      - 23.9
      - 0.588 / 0.409
 
-The close edge moves to about 300 ps before the read time at tt, and ERR no longer has full levels either side of
-it, because nothing regenerates at that edge: D simply races the read time through the latch and the XOR. So the
-fault fails errff_window_stated and errff_close_outside (and errff_close_inside) at both corners. The open edge is
+The close edge moved to about 300 ps before the read time at tt, and ERR had no full level either side of it,
+because nothing regenerates at that edge. D simply races the read time through the latch and the XOR. So the fault
+failed errff_window_stated and errff_close_outside (and errff_close_inside) at both corners. The open edge is
 the main flop's and does not move.
 
 Second simulation of the stated window
@@ -459,9 +438,9 @@ scratch run of levels.py as committed in 23e1dcf printed these counts:
    * - close edge moved out to twice the window
      - 2
 
-The exchange of directions is caught because the two directions' edges lie 30.4 ps (open) and 22.9 ps (close)
-apart at tt, more than the 10 ps offset of the probes. At ss they lie 15.3 and 15.7 ps apart, and the test runs at
-tt only.
+The exchange of directions is caught because the two directions' edges lie 36.4 ps (open) and 20.4 ps (close)
+apart at tt in the datasheet, more than the 10 ps offset of the probes. At ss they lie 24.6 and 9.3 ps apart, and
+the test runs at tt only.
 
 We also planted the exchange once as a patch applied to a copy of the repository, which swapped the direction
 column of the two tt rows in doc/datasheets/errff_1.csv. ``test_err_is_where_the_datasheet_says_at_tt`` then failed

@@ -112,7 +112,7 @@ def test_more_rows_than_the_placement_keeps_err_columns_for_fail(small):
         macro.Macro(described, found, 3, GDS)
 
 
-@pytest.mark.parametrize("rows, message", [(39, "39 rows: each errff_1 has room for 38 ERR columns"),
+@pytest.mark.parametrize("rows, message", [(40, "40 rows: each errff_1 has room for 39 ERR columns"),
                                            (0, "at least one row, not 0")])
 def test_a_row_count_past_the_err_columns_or_below_one_fails_before_the_solve(small, rows, message):
     described, widths, _ = small
@@ -122,7 +122,7 @@ def test_a_row_count_past_the_err_columns_or_below_one_fails_before_the_solve(sm
 
 def test_as_many_rows_as_err_columns_are_placed(small):
     described, widths, _ = small
-    assert place.place(described, widths, 38, report=lambda line: None).rows == 38
+    assert place.place(described, widths, 39, report=lambda line: None).rows == 39
 
 
 def test_one_more_errff_past_the_width_bound_names_the_sites(small):
@@ -133,7 +133,8 @@ def test_one_more_errff_past_the_width_bound_names_the_sites(small):
 
 
 @pytest.mark.parametrize("case, where", [
-    # design review V1: a flop in the other row 41 sites to the left puts its ERR columns on this flop's CLK column
+    # design review V1: a flop in the other row 41 or 42 sites to the left puts its ERR columns on this flop's CLK
+    # column
     ("an errff_1's ERR columns on another's CLK", {"errff_1": (0, 10), "errff_2": (1, 51)}),
     # a stage in the other row with its A and Y on a flop's ERR columns
     ("a stage's pins on an errff_1's ERR columns", {"errff_1": (0, 10), "stage_1": (1, 49)}),
@@ -151,7 +152,7 @@ def test_a_met2_column_taken_twice_names_the_columns(small, case, where):
 def test_the_same_cells_apart_by_one_more_site_are_placed(small):
     described, widths, _ = small
     model = place.Model(described, widths, 4)
-    for name, (upper, site) in {"errff_1": (0, 10), "errff_2": (1, 52)}.items():
+    for name, (upper, site) in {"errff_1": (0, 10), "errff_2": (1, 53)}.items():
         model.model.Add(model.upper[name] == upper)
         model.model.Add(model.start[name] == site)
     place.solve(model, model.width, "width", lambda line: None)

@@ -30,7 +30,12 @@ def arrivals(tmp_path_factory):
 
 
 def agree(extracted, planned):
-    return all(abs(a / b - 1) <= SHARE for edge in budget.EDGES for a, b in zip(extracted[edge], planned[edge]))
+    """Every arrival within SHARE, and at every tap the same launch the later one. The two launches reach tap 1
+    3.6 to 3.7 % apart at tt, inside SHARE, so the order is what tells them apart."""
+    near = all(abs(a / b - 1) <= SHARE for edge in budget.EDGES for a, b in zip(extracted[edge], planned[edge]))
+    order = all((a - b) * (c - d) > 0 for a, b, c, d in zip(extracted["rise"], extracted["fall"], planned["rise"],
+                                                            planned["fall"]))
+    return near and order
 
 
 def test_the_extracted_row_meets_the_budgets_transient(arrivals):

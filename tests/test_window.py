@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 from orcanary import library
 from orcanary.characterise import bench, window
+from orcanary.monitor import budget
 
 STANDIN = ROOT / "tests/cases/errff_standin.spice"
 STANDIN_CLOCKED = ROOT / "tests/cases/errff_standin_clocked.spice"
@@ -446,7 +447,8 @@ def test_the_committed_read_times_follow_the_rule():
     text = (ROOT / "doc/datasheets/errff_1.csv").read_text().splitlines()
     rows = [dict(zip(text[1].split(","), line.split(","))) for line in text[2:]]
     groups = {(row["corner"], row["driver"]) for row in rows}
-    assert groups == {("tt", "ramp"), ("ss", "ramp"), ("tt", "dlyinv_2"), ("ss", "dlyinv_2"), ("ff", "dlyinv_2")}
+    assert groups == ({("tt", "ramp"), ("ss", "ramp")}
+                      | {(corner, "dlyinv_2") for corner in library.corners(ROOT, budget.CONFIG)})
     for corner, driver in groups:
         both = [row for row in rows if (row["corner"], row["driver"]) == (corner, driver)]
         value = lambda key: max(float(row[key]) for row in both)  # noqa: E731
@@ -456,7 +458,7 @@ def test_the_committed_read_times_follow_the_rule():
 
 
 def test_the_ruler_rows_are_read_apart():
-    for corner in ("tt", "ss", "ff"):
+    for corner in library.corners(ROOT, budget.CONFIG):
         stated = window.read(ROOT / "doc/datasheets/errff_1.csv", corner, window.RULER)
         assert {each["wire_ff"] for each in stated.values()} != {0.0}
     with pytest.raises(ValueError, match="no rising and falling D rows at ff with the ramp driver"):

@@ -19,14 +19,14 @@ module errff_1 (
 
     assign ERR = Q ^ shadow;
     specify
-        $hold(posedge CLK, posedge D, 2.2430);
-        $hold(posedge CLK, negedge D, 2.2080);
-        $setup(posedge D, posedge CLK, 0.2050);
-        $setup(negedge D, posedge CLK, 0.3980);
-        (posedge CLK => (ERR : D)) = (0.6344);
-        (negedge CLK => (ERR : D)) = (2.4179);
-        if (!CLK & !Q) (D +=> ERR) = (0.4395, 0.4541);
-        if (!CLK & Q) (D -=> ERR) = (0.4745, 0.3423);
-        (posedge CLK => (Q : D)) = (0.4490, 0.4711);
+        $hold(posedge CLK, posedge D, 2.1090);
+        $hold(posedge CLK, negedge D, 2.0750);
+        $setup(posedge D, posedge CLK, 0.2090);
+        $setup(negedge D, posedge CLK, 0.4070);
+        (posedge CLK => (ERR : D)) = (0.6258);
+        (negedge CLK => (ERR : D)) = (2.2843);
+        if (!CLK & !Q) (D +=> ERR) = (0.4393, 0.4541);
+        if (!CLK & Q) (D -=> ERR) = (0.4744, 0.3422);
+        (posedge CLK => (Q : D)) = (0.4408, 0.4624);
     endspecify
 endmodule

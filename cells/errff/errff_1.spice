@@ -33,13 +33,20 @@ XMP11 sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * OUTPUT
 XMN12 Q sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP12 Q sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-* DELAYED CLOCK: three long-channel inverters from clkn, so that delayed follows CLK
-XMN13 delay1 clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.1
-XMP13 delay1 clkn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=1.1
-XMN14 delay2 delay1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.1
-XMP14 delay2 delay1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=1.1
-XMN15 delayed delay2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.1
-XMP15 delayed delay2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=1.1
+* DELAYED CLOCK: three inverters from clkn, each a series pair of dlyinv_2's channel length, so that delayed
+* follows CLK and slows down cold at low supply as the ruler does
+XMN13 delay1 clkn delay1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMN13B delay1_n clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP13 delay1 clkn delay1_p VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
+XMP13B delay1_p clkn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
+XMN14 delay2 delay1 delay2_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMN14B delay2_n delay1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP14 delay2 delay1 delay2_p VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
+XMP14B delay2_p delay1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
+XMN15 delayed delay2 delayed_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMN15B delayed_n delay2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP15 delayed delay2 delayed_p VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
+XMP15B delayed_p delay2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.5
 * shadow clock inverters: dclkp is DCLK
 XMN16 dclkn delayed VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP16 dclkn delayed VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15

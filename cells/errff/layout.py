@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from orcanary import template as t
-from orcanary.layout import CONTACT, CellLayout, contact, family, gate, um
+from orcanary.layout import CONTACT, POLY_ENCLOSURE, CellLayout, contact, family, gate, um
 
 dff = family(Path(__file__).parents[1] / "dff" / "layout.py")
 
@@ -10,7 +10,9 @@ CELLS = {
     "errff_1": 47,
 }
 
-DELAY_L, DELAY_WP = 1.1, 1.00
+# Each delay inverter is a series pair of dlyinv_2's channel length, so that the delayed clock slows down cold at
+# low supply as the ruler does.
+DELAY_L, DELAY_WN, DELAY_WP = 0.5, 0.42, 0.9
 XOR_WP = 0.63
 A, B, C, D = dff.LEVEL_A, dff.LEVEL_B, dff.LEVEL_C, dff.LEVEL_D
 # met1 runs under and over everything in the flop: D to the shadow latch, Q to the XOR
@@ -20,19 +22,22 @@ TOP = 2.09
 
 FLOP = 0
 CHAIN = 24
-SHADOW = CHAIN + 8
+SHADOW = CHAIN + 11
 XOR = SHADOW + 14
 
 
 def chain_columns():
+    def pair(net):
+        return [gate(net, length=DELAY_L, wn=DELAY_WN, wp=DELAY_WP)] * 2
+
     return [
         contact("delay1", "delay1"),
-        gate("clkn", length=DELAY_L, wp=DELAY_WP),
+        *pair("clkn"),
         contact("VGND", "VPWR"),
-        gate("delay1", length=DELAY_L, wp=DELAY_WP),
+        *pair("delay1"),
         contact("delay2", "delay2"),
         contact("VGND", "VPWR"),
-        gate("delay2", length=DELAY_L, wp=DELAY_WP),
+        *pair("delay2"),
         contact("delayed", "delayed"),
     ]
 
@@ -71,6 +76,17 @@ def drop(cell, x, top):
     cell.mcon(x, LOW, along="x")
 
 
+def pair_contact(cell, devices, index, y):
+    """One poly contact between a series pair of gates at height y, with poly joining both; returns its x."""
+    left, right = devices.columns[index], devices.columns[index + 1]
+    x = um((devices.x[index] + devices.x[index + 1]) / 2)
+    along = CONTACT / 2 + POLY_ENCLOSURE[1]
+    cell.box("poly", um(devices.x[index] - left.length / 2), um(y - along),
+             um(devices.x[index + 1] + right.length / 2), um(y + along))
+    cell.gate_contact(x, y, "y")
+    return x
+
+
 def draw(name):
     cell = CellLayout(name, CELLS[name])
     cell.frame()
@@ -84,24 +100,22 @@ def draw(name):
     drop(cell, data_x, dff.PIN_Y)
 
     # DELAY CHAIN
-    for index in (CHAIN, CHAIN + 4, CHAIN + 7):
+    for index in (CHAIN, CHAIN + 6, CHAIN + 10):
         dff.strap(cell, devices, index)
-    devices.gate_contact(CHAIN + 1, A, along="y")
-    dff.via(cell, x[CHAIN + 1], A)
-    cell.wire("met1", (x[16] - dff.AWAY, A), (x[CHAIN + 1], A))
-    devices.gate_contact(CHAIN + 3, B, along="y")
-    cell.wire("li1", (x[CHAIN], B), (x[CHAIN + 3], B))
-    devices.gate_contact(CHAIN + 6, B, along="y")
-    cell.wire("li1", (x[CHAIN + 4], B), (x[CHAIN + 6], B))
+    clkn_x = pair_contact(cell, devices, CHAIN + 1, A)
+    dff.via(cell, clkn_x, A)
+    cell.wire("met1", (x[16] - dff.AWAY, A), (clkn_x, A))
+    for output, index in ((CHAIN, CHAIN + 4), (CHAIN + 6, CHAIN + 8)):
+        cell.wire("li1", (x[output], B), (pair_contact(cell, devices, index, B), B))
 
     # SHADOW LATCH
     dff.front(cell, devices, SHADOW, onward=False)
     # The delayed clock reaches its inverter over the dclkp strap, its mcon low on the landing so that its
     # met1 clears the dclkp run above.
     clock_x, clock_y = x[SHADOW + 3] - 0.1, C - 0.08
-    dff.via(cell, x[CHAIN + 7], B)
+    dff.via(cell, x[CHAIN + 10], B)
     dff.via(cell, clock_x, clock_y)
-    cell.wire("met1", (x[CHAIN + 7], B), (clock_x, B))
+    cell.wire("met1", (x[CHAIN + 10], B), (clock_x, B))
     cell.wire("met1", (clock_x, B), (clock_x, clock_y), width=0.23)
     shadow_drop = um((x[SHADOW + 4] + x[SHADOW + 5]) / 2)
     cell.wire("li1", (shadow_drop, C), (x[SHADOW + 6] - 0.12, C))

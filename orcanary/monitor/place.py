@@ -23,7 +23,7 @@ DFF_D = (1680, 1665)
 DFF_Q = (7920, 1665)
 ERRFF_CLK = (720, 1665)
 ERRFF_D = ((1680, 1665), (2160, 1665))
-ERRFF_ERR = (20400, 555)
+ERRFF_ERR = (20880, 555)
 
 # MET3 TRACKS
 # Row-local y on the template's met3 grid (0.37 + 0.74 j um); a flipped row takes PAIR less each. Every net but
