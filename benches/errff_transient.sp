@@ -1,8 +1,7 @@
 * errff_1 transient: rising and falling D inside and after the window, ERR read in the read slice
 * A deck is not told its corner, so the corner's times follow vdd: 1.80 V at tt, 1.60 V at ss.
-* On the extracted netlist the window closes about 1.9 ns (tt) and 2.9 ns (ss) after CLK rises, so D after the
-* window comes 300 ps later, and ERR is read at least 170 ps after that D would have passed the shadow latch and XOR.
-* The schematic's window closes earlier (1.5 ns and 2.3 ns), so the same times hold with --schematic.
+* D after the window comes 2.2 ns (tt) and 3.2 ns (ss) after CLK rises, past the close edge of the extracted netlist,
+* and ERR is read 500 ps (tt) and 700 ps (ss) after that.
 * The 8 ns period lets the shadow latch reopen about 1 ns before the capture edge at ss.
 .param period=8n
 .param ramp=80p

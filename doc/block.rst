@@ -112,9 +112,8 @@ had no slew limit and the flow's final report stopped on a division.
 Results
 -------
 
-The figures below come from ``make block`` and ``signoff run signoff/orcanary.toml --only routed`` on 2026-12-21,
-on the row with N = 8, in the working tree of commit 05f9718. Its clean-clone CI run on 2 cores wrote the same
-report. OpenROAD 26Q2 placed and routed the row, and the detailed router ended with no violation.
+The figures below come from ``make block`` and signoff's ``routed`` check in the clean-clone CI run of commit
+cc0f441 on 8 cores, on the row with N = 7. OpenROAD 26Q2 placed and routed the row, and the detailed router ended with no violation.
 
 .. list-table::
    :header-rows: 1
@@ -122,21 +121,21 @@ report. OpenROAD 26Q2 placed and routed the row, and the detailed router ended w
    * - figure
      - value
    * - die
-     - 47.47 um by 47.47 um (core margin 2 um, utilisation set to 45 %)
+     - 47.265 um by 47.265 um (core margin 2 um, utilisation set to 45 %)
    * - core area
      - 1707.09 um2
    * - cell area, tap_1 included, fill_1 left out
-     - 883.92 um2
+     - 875.92 um2
    * - utilisation
-     - 51.8 %
+     - 51.3 %
    * - signal wire, detailed route
-     - 412.9 um
+     - 396.5 um
    * - tap nets (tap_1 to tap_8, each to the next stage and its errff_1)
-     - 2.22 to 15.60 um
+     - 2.22 to 16.12 um
    * - instances
-     - 1 dff_1, 1 inv_1, 16 dlyinv_2, 8 errff_1, 7 xor2_1, 21 tap_1, 515 fill_1
+     - 1 dff_1, 1 inv_1, 15 dlyinv_2, 8 errff_1, 7 xor2_1, 21 tap_1, 520 fill_1
    * - signoff ``routed``
-     - every row cell used as now drawn; Magic and KLayout DRC with no violation; LVS with 576 devices matched
+     - every row cell used as now drawn; Magic and KLayout DRC with no violation; LVS with 621 devices matched
 
 The tap nets differ by a factor of seven, because the global placer knows nothing of equal lengths. The monitor's
 own placer holds them equal within one track.
@@ -146,11 +145,13 @@ Timing
 
 ``make block`` ends with flow/design/report.tcl, which extracts the routed wires with OpenRCX on the flow's sky130
 rules (read in place from $FLOW_HOME/platforms/sky130hd) and runs OpenSTA at tt on our Liberty. The SDC clocks CLK
-at the timing budget's period, 3.80 ns since the monitor's dense floorplan (4.02 ns before), and a test holds it
-equal to period_ps in flow/design/row.toml.
+at the timing budget's period, 3.75 ns, and a test holds it equal to period_ps in flow/design/row.toml.
 
-The timing below comes from ``make block`` at 4.02 ns in the clean-clone CI run of commit 28f4549 on 2 cores, with
-the routed row as above; it was not read again at 3.80 ns. OpenSTA timed 9 setup and 9 hold paths. The worst setup slack is
+In the CI run of cc0f441 at 3.75 ns OpenSTA timed 9 setup and 9 hold paths, with a worst setup slack of +0.35 ns and
+a worst hold slack of -0.002 ns, at errff_1: tap 1 arrives 1.75 ns after the launching edge against errff_1's
+Liberty hold of 1.75 ns, its window's close edge for an 80 ps ramp. The budget's transient puts tap 1 232.4 ps past
+the ruler rows' later close edge at tt, for the reasons below. The paths below were read in the CI run of commit 28f4549 at 4.02 ns, on the row
+with 8 untapped stages. The worst setup slack is
 +0.40 ns, at errff_8, whose tap arrives 3.57 ns after the launching edge against a setup of 40 ps. The worst hold
 slack is +0.03 ns, at errff_1: tap 1 arrives 1.87 ns after the launching edge, and errff_1's hold is its window's
 close edge for an 80 ps ramp, 1.84 ns. Read this way no tap is late at tt, while the budget's transient reads taps

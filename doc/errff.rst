@@ -246,6 +246,13 @@ a fifth too wide, twice the 10 % that errff_window_stated allows (design review 
 at ss. With a 4 ns period DCLK stays high from the previous cycle until 593 ps after the capture edge, so a D at
 +200 ps would wait for the latch and its t_DS would include the wait (design review E4).
 
+Every window and read time of the datasheet is stated with ERR unloaded but for its own wire. A load on ERR
+delays its edge, so a loaded ERR must be read later by that delay, still inside the read slice. The Liberty lets
+ERR drive up to 50 fF (max_capacitance 0.05 pF), and into 50 fF its rising edge comes 1.23 ns later than into
+0.5 fF at ss and 0.91 ns later at tt (the CLK-falling arcs of lib/orcanary__ss.lib and lib/orcanary__tt.lib at a
+10 ps clock slew). That is more than the margin by which the read time follows the close edge (step 4), so with
+ERR at 50 fF the reading at ss fails at the stated read time.
+
 The ramp rows of doc/datasheets/errff_1.csv on the working tree of this change are below. Times in ps:
 
 .. list-table::

@@ -30,8 +30,8 @@ on 8 cores `make margin` took 20 minutes and 108.5 CPU minutes, nearly all of it
 `make block` places and routes one monitor row with OpenROAD-flow-scripts on a platform assembled from the built
 views (doc/block.rst). Its work folder is build/block, and nothing is written under $FLOW_HOME.
 `make budget` runs `orcanary monitor budget`, which sets the monitor row's untapped offset and clock period from a
-row transient at tt, ss and ff, with the wires of the extracted macro that flow/design/row.toml carries. `make
-monitor` places the 8x4 monitor macro with CP-SAT (`orcanary monitor build --taps 8 --rows 4`), every instance in
+row transient at every corner of signoff/monitor.toml (tt, ss, ss_cold and ff), with the wires of the extracted
+macro that flow/design/row.toml carries. `make monitor` places the 8x4 monitor macro with CP-SAT (`orcanary monitor build --taps 8 --rows 4`), every instance in
 either row of its pair, writes its GDS, Magic cell, schematic and LEF (lef/monitor/), and checks its wires with z3
 (`orcanary monitor check`); signoff reads it with `orcanary monitor reading` (doc/monitor.rst). Other sizes take
 `--taps` and `--rows` (8x8 and 32x2 build and pass the wiring check in about a minute; only the 8-tap row has a
