@@ -36,27 +36,15 @@ def test_a_corner_named_again_with_another_value_fails(tmp_path, own, included):
         library.corners(tmp_path, config)
 
 
-def test_a_missing_include_fails(tmp_path):
-    config = write(tmp_path, "own.toml", 'include = "nokit.toml"\n')
-    with pytest.raises(FileNotFoundError, match="nokit.toml"):
-        library.corners(tmp_path, config)
-
-
-def test_a_garbled_configuration_fails(tmp_path):
-    config = write(tmp_path, "own.toml", '[[corner]\nname = "tt"\n')
-    with pytest.raises(ValueError, match="own.toml"):
-        library.corners(tmp_path, config)
-
-
-def test_a_file_that_includes_itself_fails(tmp_path):
-    config = write(tmp_path, "own.toml", 'include = "own.toml"\n')
-    with pytest.raises(ValueError, match="includes itself"):
-        library.corners(tmp_path, config)
-
-
-def test_a_configuration_without_corners_fails(tmp_path):
-    config = write(tmp_path, "own.toml", 'kind = "analog"\n')
-    with pytest.raises(ValueError, match="no \\[\\[corner\\]\\]"):
+@pytest.mark.parametrize("text, error, message", [
+    ('include = "nokit.toml"\n', FileNotFoundError, "nokit.toml"),
+    ('[[corner]\nname = "tt"\n', ValueError, "own.toml"),
+    ('include = "own.toml"\n', ValueError, "includes itself"),
+    ('kind = "analog"\n', ValueError, "no \\[\\[corner\\]\\]"),
+], ids=["missing include", "garbled", "includes itself", "no corner"])
+def test_a_bad_configuration_fails(tmp_path, text, error, message):
+    config = write(tmp_path, "own.toml", text)
+    with pytest.raises(error, match=message):
         library.corners(tmp_path, config)
 
 
