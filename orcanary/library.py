@@ -32,13 +32,13 @@ PHYSICAL_ONLY = {"tap_1", "fill_1"}
 
 def corners(root, config=LIMITS):
     """The corners of a sign-off configuration by name, its own and those of every file that it includes."""
-    found, seen = {}, []
+    found, reading = {}, []
 
     def read(name):
         path = Path(root, name)
-        if path in seen:
+        if path in reading:
             raise ValueError(f"{path} includes itself")
-        seen.append(path)
+        reading.append(path)
         try:
             data = tomllib.loads(path.read_text())
         except FileNotFoundError:
@@ -56,6 +56,7 @@ def corners(root, config=LIMITS):
                     raise ValueError(f"{path}: corner {corner['name']} gives {key} as {value!r}, "
                                      f"an included file as {known[key]!r}")
                 known[key] = value
+        reading.pop()
 
     read(config)
     if not found:

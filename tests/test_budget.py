@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import Missed
 from orcanary import cli, library
 from orcanary.characterise import window
 from orcanary.monitor import budget, row
@@ -365,7 +366,7 @@ EDGE_MISSES = {("ff", "rise", "fall")}
 
 
 @pytest.mark.parametrize("corner, edge, sense", [
-    pytest.param(corner, edge, sense, marks=pytest.mark.xfail(reason="5.2 % at ff", strict=True))
+    pytest.param(corner, edge, sense, marks=pytest.mark.xfail(reason="5.2 % at ff", raises=Missed, strict=True))
     if (corner, edge, sense) in EDGE_MISSES else (corner, edge, sense)
     for corner in library.corners(ROOT, budget.CONFIG) for edge in budget.EDGES for sense in ("rise", "fall")])
 def test_the_ruler_rows_have_the_rows_own_tap_edges(corner, edge, sense):
@@ -373,7 +374,9 @@ def test_the_ruler_rows_have_the_rows_own_tap_edges(corner, edge, sense):
     [each] = [each for each in committed() if (each["corner"], each["edge"]) == (corner, edge)]
     stated_at = window.read(ROOT / "doc/datasheets/errff_1.csv", corner, window.RULER)
     assert stated_at[sense]["period_ps"] == float(each["period_ps"])
-    assert float(each[f"edge_{sense}_ps"]) == pytest.approx(stated_at[sense]["d_edge_ps"], rel=0.05)
+    found, stated = float(each[f"edge_{sense}_ps"]), stated_at[sense]["d_edge_ps"]
+    if found != pytest.approx(stated, rel=0.05):
+        raise Missed(f"the row's tap edge {found} ps against the ruler rows' {stated} ps")
 
 
 def test_the_routed_block_is_clocked_at_the_rows_period():

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, Missed
 from orcanary.monitor import budget, hand, row
 
 TAP = 1
@@ -24,10 +24,12 @@ def arrivals():
 # LISTED MISS
 # With 7 untapped stages the sum puts tap 1 of a falling Q launched 19 ps ahead of a rising one, against 68 ps in
 # the transient, so the gap misses the 30 % that agrees asks. Each arrival is within 7.4 % of the transient's.
-@pytest.mark.xfail(reason="the two launches' gap at tap 1 is 19 ps in the sum and 68 ps in the transient", strict=True)
+@pytest.mark.xfail(reason="the two launches' gap at tap 1 is 19 ps in the sum and 68 ps in the transient",
+                   raises=Missed, strict=True)
 def test_tap_1_agrees_with_the_liberty_sum(arrivals):
     simulated, summed = arrivals
-    assert hand.agrees(simulated, summed), arrivals
+    if not hand.agrees(simulated, summed):
+        raise Missed(arrivals)
 
 
 @pytest.mark.parametrize("factor", [2, 0.5])

@@ -28,6 +28,14 @@ def test_included_corners_come_first_and_a_corner_named_again_adds_keys(tmp_path
                                                  "cold": {"name": "cold", "process": "ss"}}
 
 
+def test_a_file_included_along_two_paths_is_read_twice_and_agrees(tmp_path):
+    write(tmp_path, "corners.toml", '[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    write(tmp_path, "a.toml", 'include = "corners.toml"\n')
+    write(tmp_path, "b.toml", 'include = "corners.toml"\n')
+    config = write(tmp_path, "own.toml", 'include = ["a.toml", "b.toml"]\n')
+    assert library.corners(tmp_path, config) == {"tt": {"name": "tt", "process": "tt"}}
+
+
 @pytest.mark.parametrize("own, included", [("ss", "tt"), ("tt", "ss")])
 def test_a_corner_named_again_with_another_value_fails(tmp_path, own, included):
     write(tmp_path, "limits.toml", f'[[corner]]\nname = "tt"\nprocess = "{included}"\n')
